@@ -1,0 +1,60 @@
+Gamlow loop gain, broken at the mirror gates
+* A subcircuit cannot be cut from outside, so the blocks of gamlow are placed
+* here as in cells/gamlow.sp, with the amplifier output on its own net aout.
+* tests/test_benches.py checks that the two stay alike.
+.include $ROOT/cells/gamlow.sp
+
+Vsup sup 0 {vdd}
+Rsup sup vdd 10
+Ren vdd en 10k
+* ADC reference input, 5 pF
+Xload vref 0 cap_cmim w=57.7u l=57.7u
+
+Xcore na nb vref 0 gamlow_core
+Xmirror vdd gate casc na nb vref gamlow_mirror
+Xamp vdd 0 nb na aout casc nbias on off gamlow_amp
+Xstart vdd 0 gate na on nbias gamlow_startup
+Xenable vdd 0 en on off gate vref gamlow_enable
+
+Cw_gate gate 0 40f
+Cw_casc casc 0 30f
+Cw_na na 0 20f
+Cw_nb nb 0 20f
+Cw_vref vref 0 30f
+Cw_on on 0 20f
+Cw_off off 0 20f
+Cw_nbias nbias 0 20f
+
+* Probe: zero volts and zero amps at DC. One run injects a voltage in
+* series, the other a current into the gate node (Middlebrook's double injection).
+Vprobe aout gate dc 0 ac 1
+Iprobe 0 gate dc 0 ac 0
+
+.control
+save v(aout) v(gate) v(vref) i(vprobe)
+* A failed operating point falls back to a transient one, which can leave the
+* reference off. Measure only a running reference.
+op
+let vref_op = v(vref)
+echo "vref_op = $&vref_op"
+if vref_op > 1.0
+  ac dec 20 10 100meg
+  let tv = -v(aout)/v(gate)
+  alter @vprobe[acmag] = 0
+  alter @iprobe[acmag] = 1
+  ac dec 20 10 100meg
+  let ti = -i(vprobe)/(i(vprobe) + 1)
+  let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+  let tmag = mag(t)
+  let tphase = cph(t)*180/pi
+  meas ac loop_gain_10hz_db find vdb(t) at=10
+  meas ac loop_phase_10hz find tphase at=10
+  meas ac crossover_hz when tmag=1 fall=1
+  meas ac crossover_phase find tphase when tmag=1 fall=1
+  let phase_margin = 180 + crossover_phase
+  echo "phase_margin = $&phase_margin"
+else
+  echo "operating point has VREF at $&vref_op V: the reference is not running, nothing measured"
+end
+.endc
+.end

@@ -1,0 +1,66 @@
+* Gamlow error amplifier, two-stage Miller, resistor bias
+
+.subckt gamlow_amp vdd vss inp inn out casc nbias en en_b
+
+* Bias, about 1 uA at tt and 3.3 V
+* W=4u L=10u unit: 1 uA at about 1.2 V gate drive, long L for matching
+XB1 pbias pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 10 x 218 kOhm rhigh sets (VDD - VSG) / RB
+XRB0 pbias rb1 vss rhigh w=0.5u l=80u
+XRB1 rb1 rb2 vss rhigh w=0.5u l=80u
+XRB2 rb2 rb3 vss rhigh w=0.5u l=80u
+XRB3 rb3 rb4 vss rhigh w=0.5u l=80u
+XRB4 rb4 rb5 vss rhigh w=0.5u l=80u
+XRB5 rb5 rb6 vss rhigh w=0.5u l=80u
+XRB6 rb6 rb7 vss rhigh w=0.5u l=80u
+XRB7 rb7 rb8 vss rhigh w=0.5u l=80u
+XRB8 rb8 rb9 vss rhigh w=0.5u l=80u
+XRB9 rb9 rbx vss rhigh w=0.5u l=80u
+XBEN rbx en vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* PMOS sources off while disabled
+XBOFF pbias en vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* NMOS bias, 1 uA
+XB2 nbias pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XB3 nbias nbias vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XBCL nbias en_b vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Cascode bias for the mirror, 1 uA
+* W/L=0.1 runs in strong inversion, about 0.4 V above the cascodes' gate drive
+XCB1 casc casc vdd vdd sg13_hv_pmos w=2u l=20u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCB2 casc nbias vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* Tail, 4 uA
+XT0 tail pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XT1 tail pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XT2 tail pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XT3 tail pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* Input pair, bulk on the tail to drop the body effect at 0.7 V common mode
+* W=40u L=5u: weak inversion for gm, 200 um2 each for flicker noise
+XP1 n1 inn tail tail sg13_hv_pmos w=40u l=5u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XP2 o1 inp tail tail sg13_hv_pmos w=40u l=5u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+
+* Load mirror, L=20u for low gm and low flicker noise
+XL1 n1 n1 vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XL2 o1 n1 vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* Second stage, 4 uA
+* W/L twice the load's at twice its current, so no systematic offset
+XS1 out o1 vss vss sg13_hv_nmos w=8u l=20u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XS2 out pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XS3 out pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XS4 out pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XS5 out pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* Miller compensation, 5 pF. The 80 kOhm nulling resistor puts a left-half-plane
+* zero near 400 kHz, which buys about 10 degrees at crossover.
+XCC out cz cap_cmim w=57.7u l=57.7u
+XRZ cz o1 vss rppd w=1u l=307u
+
+* Clamps while disabled. The Miller capacitor would otherwise lift o1 when
+* the mirror gates are parked at vdd, and leave the second stage on.
+XCL1 o1 en_b vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCL2 n1 en_b vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+.ends gamlow_amp

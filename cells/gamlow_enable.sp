@@ -1,0 +1,16 @@
+* Gamlow enable buffer and switches
+
+.subckt gamlow_enable vdd vss en_pin en en_b gate vref
+
+* EN buffer
+XIN1 en_b en_pin vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XIP1 en_b en_pin vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XIN2 en en_b vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XIP2 en en_b vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* park the mirror gates at vdd
+XPARK gate en vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* discharge VREF and its 5 pF load
+XDIS vref en_b vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+.ends gamlow_enable

@@ -1,0 +1,187 @@
+"""Settle time of VREF after each event listed by the deck.
+
+EVENTFILE holds one line per event, ``event = T_REF T_END T_CENTRE`` (seconds);
+blank lines and lines starting with ``*`` or ``#`` are skipped, anything else
+is an error. For each event:
+
+    c     = V(T_CENTRE)                       (linear interpolation)
+    band  : |V - c| <= BAND * |c|
+    LO <= c <= HI                             (with --alive; else "not at an operating level")
+    V(T_END) in the band                      (else "did not settle by T_END")
+    t_settle = (last entry into the band in [T_REF, T_END]) - T_REF
+             = 0 exactly when V stays in the band over the whole of [T_REF, T_END]
+
+Samples before T_REF are ignored. The entry is the linear-interpolated crossing
+of the band edge after the last sample outside the band. Event times that fall
+outside the waveform by less than 1e-6 of its largest time (rounding of the
+printed times) are taken as its end; further out is an error.
+
+    python3 -m gamlow_measure.settle WAVEFILE EVENTFILE [--column v(vref)] [--band 0.01] [--alive LO HI]
+
+prints settle_time (us, the largest over the events), then settle_time_N (us)
+for event N, 1-based, in file order.
+"""
+
+from __future__ import annotations
+
+import math
+import sys
+from dataclasses import dataclass
+from typing import Sequence
+
+import numpy as np
+
+from gamlow_measure.common import MeasureError, Parser, as_series, read_wrdata, require_finite, run_cli
+
+TIME_REL_TOL = 1e-6
+MIN_POINTS = 3
+
+
+@dataclass(frozen=True)
+class Event:
+    t_ref: float
+    t_end: float
+    t_centre: float
+    where: str = ""  # "file:line", for messages
+
+
+def parse_event_line(line: str, where: str = "") -> Event | None:
+    """An Event from 'event = T_REF T_END T_CENTRE'; None for a blank or comment line."""
+    text = line.strip()
+    if not text or text[0] in "*#":
+        return None
+    key, eq, rest = text.partition("=")
+    values = rest.split()
+    if key.strip() != "event" or not eq or len(values) != 3:
+        raise MeasureError(f"{where}: expected 'event = T_REF T_END T_CENTRE', got {text!r}")
+    try:
+        t_ref, t_end, t_centre = (float(v) for v in values)
+    except ValueError:
+        raise MeasureError(f"{where}: cannot read the times in {text!r}") from None
+    if not all(math.isfinite(v) for v in (t_ref, t_end, t_centre)):
+        raise MeasureError(f"{where}: non-finite time in {text!r}")
+    return Event(t_ref, t_end, t_centre, where)
+
+
+def read_events(path: str) -> list[Event]:
+    try:
+        with open(path, encoding="utf-8") as handle:
+            lines = handle.read().splitlines()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as exc:
+        raise MeasureError(f"{path}: cannot read: {exc}") from None
+    events = [e for n, line in enumerate(lines, start=1)
+              if (e := parse_event_line(line, f"{path}:{n}")) is not None]
+    if not events:
+        raise MeasureError(f"{path}: no 'event = T_REF T_END T_CENTRE' line")
+    return events
+
+
+def waveform(time: Sequence[float], value: Sequence[float]) -> tuple[np.ndarray, np.ndarray]:
+    """Checked transient: at least MIN_POINTS samples, time strictly increasing as written."""
+    t, v = as_series(time, value, "waveform")
+    if t.size < MIN_POINTS:
+        raise MeasureError(f"waveform has {t.size} samples; need {MIN_POINTS}")
+    steps = np.diff(t)
+    if np.any(steps <= 0):
+        i = int(np.flatnonzero(steps <= 0)[0])
+        raise MeasureError(f"time is not strictly increasing at sample {i + 2} "
+                           f"({t[i]:.9g} s then {t[i + 1]:.9g} s)")
+    return t, v
+
+
+def _on_waveform(t: np.ndarray, instant: float, what: str) -> float:
+    tol = TIME_REL_TOL * max(abs(t[0]), abs(t[-1]))
+    if instant < t[0] - tol or instant > t[-1] + tol:
+        raise MeasureError(f"{what} {instant:.9g} s is outside the waveform "
+                           f"{t[0]:.9g} .. {t[-1]:.9g} s")
+    return min(max(instant, float(t[0])), float(t[-1]))
+
+
+def settle_time(time, value, t_ref: float, t_end: float, t_centre: float,
+                band: float = 0.01, alive: tuple[float, float] | None = None) -> float:
+    """Seconds from t_ref to VREF's last entry into the band |V - V(t_centre)| <= band |V(t_centre)|."""
+    require_finite("event times", t_ref, t_end, t_centre)
+    require_finite("band", band)
+    if not 0 < band < 1:
+        raise MeasureError(f"band {band:g} must lie between 0 and 1")
+    t, v = waveform(time, value)
+    t_ref = _on_waveform(t, t_ref, "T_REF")
+    t_end = _on_waveform(t, t_end, "T_END")
+    t_centre = _on_waveform(t, t_centre, "T_CENTRE")
+    if not t_ref < t_end:
+        raise MeasureError(f"T_REF {t_ref:.9g} s is not before T_END {t_end:.9g} s")
+
+    centre = float(np.interp(t_centre, t, v))
+    if alive is not None:
+        lo, hi = alive
+        require_finite("alive window", lo, hi)
+        if not lo < hi:
+            raise MeasureError(f"alive window {lo:g} .. {hi:g} V is empty")
+        if not lo <= centre <= hi:
+            raise MeasureError(f"VREF was not at an operating level: {centre:.6g} V at T_CENTRE "
+                               f"{t_centre:.9g} s, outside {lo:g} .. {hi:g} V")
+    half_width = band * abs(centre)
+    if half_width == 0.0:
+        raise MeasureError(f"VREF is 0 V at T_CENTRE {t_centre:.9g} s; the band is empty")
+
+    inner = (t > t_ref) & (t < t_end)
+    seg_t = np.concatenate(([t_ref], t[inner], [t_end]))
+    seg_v = np.concatenate(([np.interp(t_ref, t, v)], v[inner], [np.interp(t_end, t, v)]))
+    outside = np.abs(seg_v - centre) > half_width
+    if outside[-1]:
+        raise MeasureError(f"VREF did not settle by T_END {t_end:.9g} s: {seg_v[-1]:.6g} V, "
+                           f"band {centre:.6g} V +- {band * 100:g}%")
+    if not outside.any():
+        return 0.0
+    i = int(np.flatnonzero(outside)[-1])  # last sample outside; i + 1 is inside
+    edge = centre + half_width if seg_v[i] > centre else centre - half_width
+    fraction = (edge - seg_v[i]) / (seg_v[i + 1] - seg_v[i])
+    fraction = min(max(fraction, 0.0), 1.0)
+    t_in = seg_t[i] + fraction * (seg_t[i + 1] - seg_t[i])
+    return float(t_in - t_ref)
+
+
+def measure_files(wave_path: str, event_path: str, column: str | None = None,
+                  band: float = 0.01, alive: tuple[float, float] | None = None) -> list[float]:
+    """Settle time in seconds of each event in event_path, in file order."""
+    table = read_wrdata(wave_path)
+    name, v = table.column(column)
+    events = read_events(event_path)
+    times = []
+    for n, event in enumerate(events, start=1):
+        try:
+            times.append(settle_time(table.scale, v, event.t_ref, event.t_end, event.t_centre,
+                                     band, alive))
+        except MeasureError as exc:
+            raise MeasureError(f"{wave_path}: {name}: event {n} ({event.where}): {exc}") from None
+    return times
+
+
+def _parser() -> Parser:
+    parser = Parser(prog="python3 -m gamlow_measure.settle",
+                    description="Settle time of VREF after each event in EVENTFILE.")
+    parser.add_argument("wavefile", help="wrdata transient: time, then vectors")
+    parser.add_argument("eventfile", help="lines 'event = T_REF T_END T_CENTRE' (s)")
+    parser.add_argument("--column", default=None, help="vector to use (default: the second column)")
+    parser.add_argument("--band", type=float, default=0.01, help="relative half-width of the band")
+    parser.add_argument("--alive", nargs=2, type=float, default=None, metavar=("LO", "HI"),
+                        help="the band centre must lie in LO..HI volts")
+    return parser
+
+
+def _compute(args) -> list[tuple[str, float]]:
+    alive = tuple(args.alive) if args.alive is not None else None
+    times = measure_files(args.wavefile, args.eventfile, args.column, args.band, alive)
+    figures = [("settle_time", max(times) * 1e6)]
+    figures += [(f"settle_time_{n}", t * 1e6) for n, t in enumerate(times, start=1)]
+    return figures
+
+
+def main(argv: Sequence[str] | None = None) -> int:
+    return run_cli(_parser(), _compute, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

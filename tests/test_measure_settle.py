@@ -1,0 +1,228 @@
+"""Known-answer tests of gamlow_measure.settle (settle time after each event)."""
+
+import contextlib
+import importlib.util
+import io
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from gamlow_measure.common import MeasureError  # noqa: E402
+from gamlow_measure.settle import main, measure_files, parse_event_line, settle_time  # noqa: E402
+
+MODULE = "gamlow_measure.settle"
+LINE = re.compile(r"^([a-z0-9_]+) = (\S+)$")
+US = 1e-6
+
+
+def case(name):
+    return CASES / f"settle_{name}.txt", CASES / f"settle_{name}.events"
+
+
+class Result:
+    def __init__(self, returncode, stdout, stderr):
+        self.returncode, self.stdout, self.stderr = returncode, stdout, stderr
+
+
+def run(*args):
+    """The CLI in this process (fast): main(argv), with its exit status and output."""
+    out, err = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+        try:
+            code = main([str(a) for a in args])
+        except SystemExit as exc:
+            code = exc.code
+    return Result(code, out.getvalue(), err.getvalue())
+
+
+def run_subprocesses(cases):
+    """Each case as `python -m MODULE ARGS` in /work/main, all at once."""
+    procs = {name: subprocess.Popen([sys.executable, "-m", MODULE, *map(str, args)], cwd=ROOT,
+                                    stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+             for name, args in cases.items()}
+    results = {}
+    for name, proc in procs.items():
+        out, err = proc.communicate(timeout=60)
+        results[name] = Result(proc.returncode, out, err)
+    return results
+
+
+def figures(proc):
+    assert proc.returncode == 0, proc.stderr
+    assert proc.stderr == ""
+    out = {}
+    for line in proc.stdout.splitlines():
+        match = LINE.match(line)
+        assert match, f"bad figure line {line!r}"
+        out[match.group(1)] = float(match.group(2))
+    return out
+
+
+def assert_fails(proc, *words):
+    assert proc.returncode == 1
+    assert proc.stdout == ""
+    lines = proc.stderr.strip().splitlines()
+    assert len(lines) == 1, proc.stderr
+    for word in words:
+        assert word in lines[0], lines[0]
+
+
+SUBPROCESS_CASES = {
+    "exp": [*case("exp"), "--column", "v(vref)", "--band", "0.01", "--alive", "1.0", "1.35"],
+    "two_ba": [CASES / "settle_two.txt", CASES / "settle_two_ba.events"],
+    "dead": [*case("dead"), "--alive", "1.0", "1.35"],
+    "unsettled": list(case("unsettled")),
+}
+
+
+@pytest.fixture(scope="module")
+def procs():
+    return run_subprocesses(SUBPROCESS_CASES)
+
+
+def test_subprocess_cli(procs):
+    exp = figures(procs["exp"])
+    assert list(exp) == ["settle_time", "settle_time_1"]
+    assert exp["settle_time"] == pytest.approx(5.10517019, abs=5e-4)
+    assert figures(procs["two_ba"]) == {"settle_time": 7.0, "settle_time_1": 7.0, "settle_time_2": 3.0}
+    assert_fails(procs["dead"], "not at an operating level")
+    assert_fails(procs["unsettled"], "did not settle by T_END")
+
+
+# v = 1.2 (1 - exp(-(t - 2 us) / 1 us)) from t0 = 2 us, T_REF = 1.5 us, final value at 27 us:
+# |v - 1.2| <= 0.012 from t0 + tau ln(100); settle = 2 + 4.60517019 - 1.5 = 5.10517019 us.
+# (Linear interpolation between samples 50 ns apart is good to about 1e-4 us.)
+def test_exponential_approach():
+    f = figures(run(*case("exp")))
+    assert f["settle_time"] == pytest.approx(5.10517019, abs=5e-4)
+    assert f["settle_time"] == pytest.approx(0.5 + math.log(100), abs=5e-4)
+    assert f["settle_time_1"] == f["settle_time"]
+
+
+def test_exponential_wider_band():
+    # 5% band: t0 + tau ln(20) - T_REF = 0.5 + 2.99573227 = 3.49573227 us
+    f = figures(run(*case("exp"), "--band", "0.05"))
+    assert f["settle_time"] == pytest.approx(3.49573227, abs=5e-4)
+
+
+def test_settled_before_t_ref_is_exactly_zero():
+    # a glitch at 3 us lies before T_REF = 10 us and is ignored
+    proc = run(*case("before"))
+    assert proc.stdout == "settle_time = 0\nsettle_time_1 = 0\n"
+    assert measure_files(*map(str, case("before"))) == [0.0]
+
+
+def test_settles_five_us_after_t_ref():
+    # 1.176 V at 14 us to 1.2 V at 16 us crosses 1.188 V at 15 us; T_REF = 10 us
+    f = figures(run(*case("5us")))
+    assert f["settle_time"] == pytest.approx(5.0, abs=1e-9)
+
+
+def test_ringing_gives_last_entry():
+    # in at 12 us, out above 1.212 V at 14 us, in again at 17 us; T_REF = 10 us: 7 us, not 2 us
+    f = figures(run(*case("ring")))
+    assert f["settle_time"] == pytest.approx(7.0, abs=1e-9)
+
+
+def test_supply_ramp_behind_resistance():
+    # the pin v(vdd) stops at 2.6 V; T_REF = source at 2.7 V = 2.7/3.3 * 10 us = 8.18181818 us;
+    # VREF enters the band at 11.9 us: 3.71818182 us
+    f = figures(run(*case("ramp_resistive"), "--alive", "1.0", "1.35"))
+    assert f["settle_time"] == pytest.approx(3.71818182, abs=1e-7)
+
+
+def test_dead_reference_fails():
+    proc = run(*case("dead"), "--alive", "1.0", "1.35")
+    assert_fails(proc, "not at an operating level", "0.002")
+    assert "settle_time" not in proc.stdout
+
+
+def test_not_settled_at_t_end_fails():
+    # tau = 20 us: 0.472 V at T_END = 10 us, far from the 1.19 V centre sampled at 100 us
+    assert_fails(run(*case("unsettled")), "did not settle by T_END", "event 1")
+
+
+@pytest.mark.parametrize("events, first, second", [
+    ("settle_two_ab.events", 3.0, 7.0),
+    ("settle_two_ba.events", 7.0, 3.0),
+])
+def test_two_events_worst_is_reported(events, first, second):
+    # power-up: in band at 13 us, T_REF 10 us: 3 us; enable: in band at 47 us, T_REF 40 us: 7 us
+    f = figures(run(CASES / "settle_two.txt", CASES / events))
+    assert list(f) == ["settle_time", "settle_time_1", "settle_time_2"]
+    assert f["settle_time"] == pytest.approx(7.0, abs=1e-9)
+    assert f["settle_time_1"] == pytest.approx(first, abs=1e-9)
+    assert f["settle_time_2"] == pytest.approx(second, abs=1e-9)
+
+
+def test_from_above_and_negative_reference():
+    t = np.linspace(0, 20 * US, 4001)
+    tau = 1 * US
+    above = 1.2 * (1 + np.exp(-t / tau))  # from 2.4 V down to 1.2 V
+    assert settle_time(t, above, 0.0, t[-1], t[-1]) / US == pytest.approx(math.log(100), abs=1e-4)
+    assert settle_time(t, -above, 0.0, t[-1], t[-1]) / US == pytest.approx(math.log(100), abs=1e-4)
+
+
+def test_event_line_parsing():
+    assert parse_event_line("   ") is None
+    assert parse_event_line("* comment") is None
+    assert parse_event_line("  # comment") is None
+    e = parse_event_line("event = 1e-05 2e-05 3e-05")
+    assert (e.t_ref, e.t_end, e.t_centre) == (1e-05, 2e-05, 3e-05)
+    for bad in ["event = 1e-05 2e-05", "event = 1e-05 2e-05 3e-05 4e-05", "evnt = 1 2 3",
+                "event 1 2 3", "event = 1 x 3", "event = 1 nan 3", "settle_time = 5"]:
+        with pytest.raises(MeasureError):
+            parse_event_line(bad)
+
+
+@pytest.mark.parametrize("args, words", [
+    ([CASES / "settle_two.txt", CASES / "settle_garbled.events"], ["settle_garbled.events:4"]),
+    ([CASES / "settle_two.txt", CASES / "settle_none.events"], ["no 'event"]),
+    ([CASES / "settle_two.txt", CASES / "no_such.events"], ["no such file"]),
+    ([CASES / "no_such.txt", CASES / "settle_two_ab.events"], ["no such file"]),
+    ([CASES / "tempco_garbled.txt", CASES / "settle_two_ab.events"], ["tempco_garbled.txt:15"]),
+    ([CASES / "tempco_empty.txt", CASES / "settle_two_ab.events"], ["empty file"]),
+    ([*case("5us"), "--column", "v(nope)"], ["v(nope)"]),
+    ([*case("5us"), "--band", "0"], ["band"]),
+    ([*case("5us"), "--alive", "1.35", "1.0"], ["alive"]),
+    ([*case("5us"), "--alive", "1.0"], ["--alive"]),
+    ([CASES / "settle_5us.txt", CASES / "settle_two_ab.events"], ["outside the waveform"]),
+    ([CASES / "settle_5us.txt"], ["eventfile"]),
+])
+def test_cli_failures(args, words):
+    assert_fails(run(*args), *words)
+
+
+def test_api_failures():
+    t = np.linspace(0, 10 * US, 11)
+    v = np.full(11, 1.2)
+    with pytest.raises(MeasureError, match="not before"):
+        settle_time(t, v, 5 * US, 5 * US, 10 * US)
+    with pytest.raises(MeasureError, match="not before"):
+        settle_time(t, v, 6 * US, 5 * US, 10 * US)
+    with pytest.raises(MeasureError, match="band is empty"):
+        settle_time(t, np.zeros(11), 0.0, 10 * US, 10 * US)
+    with pytest.raises(MeasureError, match="strictly increasing"):
+        settle_time(t[::-1], v, 0.0, 10 * US, 10 * US)
+    with pytest.raises(MeasureError, match="strictly increasing"):
+        settle_time(np.concatenate((t, [10 * US])), np.full(12, 1.2), 0.0, 10 * US, 10 * US)
+    with pytest.raises(MeasureError):
+        settle_time(t, np.where(t > 5 * US, np.nan, 1.2), 0.0, 10 * US, 10 * US)
+
+
+def test_cases_match_generator():
+    spec = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
+    make_cases = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(make_cases)
+    for name, text in make_cases.settle_cases().items():
+        assert (CASES / name).read_text() == text, f"{name} is stale: run tests/cases/make_cases.py"
