@@ -37,7 +37,7 @@ save v(aout) v(gate) v(vref) i(vprobe)
 op
 let vref_op = v(vref)
 echo "vref_op = $&vref_op"
-if vref_op > 1.0
+if vref_op > 0.5
   ac dec 20 10 100meg
   let tv = -v(aout)/v(gate)
   alter @vprobe[acmag] = 0
