@@ -25,19 +25,26 @@ Cw_on on 0 20f
 Cw_off off 0 20f
 Cw_nbias nbias 0 20f
 
+* Starting guess for the enable buffer and the mirror gates. Without it gmin
+* stepping stalls in the inverters and the loop at the slow corner.
+.nodeset v(on)={vdd} v(off)=0 v(gate)={vdd-1.3}
+
 * Probe: zero volts and zero amps at DC. One run injects a voltage in
 * series, the other a current into the gate node (Middlebrook's double injection).
 Vprobe aout gate dc 0 ac 1
 Iprobe 0 gate dc 0 ac 0
 
 .control
-save v(aout) v(gate) v(vref) i(vprobe)
+save v(aout) v(gate) v(vref) v(na) v(nb) i(vprobe)
 * A failed operating point falls back to a transient one, which can leave the
-* reference off. Measure only a running reference.
+* reference off or its loop unsettled. Measure only a running reference whose
+* amplifier inputs agree within 1 mV.
 op
 let vref_op = v(vref)
+let loop_error_mv = 1e3*abs(v(na) - v(nb))
 echo "vref_op = $&vref_op"
-if vref_op > 0.5
+echo "loop_error_mv = $&loop_error_mv"
+if vref_op > 0.5 and loop_error_mv < 1
   ac dec 20 10 100meg
   let tv = -v(aout)/v(gate)
   alter @vprobe[acmag] = 0
@@ -54,7 +61,7 @@ if vref_op > 0.5
   let phase_margin = 180 + crossover_phase
   echo "phase_margin = $&phase_margin"
 else
-  echo "operating point has VREF at $&vref_op V: the reference is not running, nothing measured"
+  echo "operating point has VREF at $&vref_op V and na - nb at $&loop_error_mv mV: the reference is not running, nothing measured"
 end
 .endc
 .end

@@ -6,6 +6,9 @@ Rsup sup vdd 10
 Ren vdd en 10k
 
 Xdut vdd 0 en vref gamlow
+* Starting guess for the enable buffer and the mirror gates. Without it gmin
+* stepping stalls in the inverters and the loop at the slow corner.
+.nodeset v(xdut.on)={vdd} v(xdut.off)=0 v(xdut.gate)={vdd-1.3}
 
 * Small-signal current injection into leg 2 (nb) and leg 3 (VREF), for the
 * gain of each leg's current error to VREF
@@ -16,11 +19,14 @@ Xload vref 0 cap_cmim w=57.7u l=57.7u
 
 .control
 * A failed operating point falls back to a transient one, which can leave the
-* reference off. Measure only a running reference.
+* reference off or its loop unsettled. Measure only a running reference whose
+* amplifier inputs agree within 1 mV.
 op
 let vref_op = v(vref)
+let loop_error_mv = 1e3*abs(v(xdut.na) - v(xdut.nb))
 echo "vref_op = $&vref_op"
-if vref_op > 0.5
+echo "loop_error_mv = $&loop_error_mv"
+if vref_op > 0.5 and loop_error_mv < 1
   ac dec 10 1 10meg
   let rejection = -vdb(vref)
   meas ac psrr_100hz find rejection at=100
@@ -37,7 +43,7 @@ if vref_op > 0.5
   let leg2_to_leg3_gain = 1/leg2_to_leg3_gain
   echo "leg2_to_leg3_gain = $&leg2_to_leg3_gain"
 else
-  echo "operating point has VREF at $&vref_op V: the reference is not running, nothing measured"
+  echo "operating point has VREF at $&vref_op V and na - nb at $&loop_error_mv mV: the reference is not running, nothing measured"
 end
 .endc
 .end

@@ -3,8 +3,8 @@
 .subckt gamlow_enable vdd vss en_pin en en_b gate vref
 
 * EN buffer
-* first stage: weak NMOS, strong PMOS, so the trip point sits near VDD/2 at every corner
-XIN1 en_b en_pin vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* first stage: PMOS twice as strong as the NMOS, so the trip point sits near VDD/2
+XIN1 en_b en_pin vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XIP1 en_b en_pin vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XIN2 en en_b vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XIP2 en en_b vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
