@@ -14,11 +14,6 @@ integrated exactly:
 
 Band edges are interpolated on the same power law. The spectrum must cover the
 band and f_at (to a relative 1e-6); every value must be positive and finite.
-
-    python3 -m gamlow_measure.noise FILE [--column onoise_spectrum] [--at 100] [--band 0.5 150]
-
-prints density_100hz (uV/rtHz) and integrated_0p5_150hz (uVrms); the names
-follow --at and --band (e.g. --at 1000 prints density_1000hz).
 """
 
 from __future__ import annotations

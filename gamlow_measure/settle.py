@@ -15,11 +15,6 @@ Samples before T_REF are ignored. The entry is the linear-interpolated crossing
 of the band edge after the last sample outside the band. Event times that fall
 outside the waveform by less than 1e-6 of its largest time (rounding of the
 printed times) are taken as its end; further out is an error.
-
-    python3 -m gamlow_measure.settle WAVEFILE EVENTFILE [--column v(vref)] [--band 0.01] [--alive LO HI]
-
-prints settle_time (us, the largest over the events), then settle_time_N (us)
-for event N, 1-based, in file order.
 """
 
 from __future__ import annotations

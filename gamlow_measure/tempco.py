@@ -5,10 +5,6 @@
 Vmax and Vmin are taken over the sweep points with Tfrom <= T <= Tto; Vnom is
 V at the nominal temperature, by linear interpolation. The sweep must reach
 both ends of the range (within 1e-6 C). It may come in either order.
-
-    python3 -m gamlow_measure.tempco FILE [--column v(vref)] [--from -40 --to 85] [--nominal 27]
-
-prints box_ppm_per_c (ppm/C), vref_min, vref_max (V), t_at_min, t_at_max (C).
 """
 
 from __future__ import annotations

@@ -1,11 +1,7 @@
 """Known-answer tests of gamlow_measure.settle (settle time after each event)."""
 
-import contextlib
 import importlib.util
-import io
 import math
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,15 +9,14 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from gamlow_measure.common import MeasureError  # noqa: E402
+from measure_cli import CASES, assert_fails, figures, in_process, subprocesses  # noqa: E402
 from gamlow_measure.settle import main, measure_files, parse_event_line, settle_time  # noqa: E402
 
 MODULE = "gamlow_measure.settle"
-LINE = re.compile(r"^([a-z0-9_]+) = (\S+)$")
 US = 1e-6
 
 
@@ -29,52 +24,12 @@ def case(name):
     return CASES / f"settle_{name}.txt", CASES / f"settle_{name}.events"
 
 
-class Result:
-    def __init__(self, returncode, stdout, stderr):
-        self.returncode, self.stdout, self.stderr = returncode, stdout, stderr
-
-
 def run(*args):
-    """The CLI in this process (fast): main(argv), with its exit status and output."""
-    out, err = io.StringIO(), io.StringIO()
-    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
-        try:
-            code = main([str(a) for a in args])
-        except SystemExit as exc:
-            code = exc.code
-    return Result(code, out.getvalue(), err.getvalue())
+    return in_process(main, *args)
 
 
 def run_subprocesses(cases):
-    """Each case as `python -m MODULE ARGS` in /work/main, all at once."""
-    procs = {name: subprocess.Popen([sys.executable, "-m", MODULE, *map(str, args)], cwd=ROOT,
-                                    stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-             for name, args in cases.items()}
-    results = {}
-    for name, proc in procs.items():
-        out, err = proc.communicate(timeout=60)
-        results[name] = Result(proc.returncode, out, err)
-    return results
-
-
-def figures(proc):
-    assert proc.returncode == 0, proc.stderr
-    assert proc.stderr == ""
-    out = {}
-    for line in proc.stdout.splitlines():
-        match = LINE.match(line)
-        assert match, f"bad figure line {line!r}"
-        out[match.group(1)] = float(match.group(2))
-    return out
-
-
-def assert_fails(proc, *words):
-    assert proc.returncode == 1
-    assert proc.stdout == ""
-    lines = proc.stderr.strip().splitlines()
-    assert len(lines) == 1, proc.stderr
-    for word in words:
-        assert word in lines[0], lines[0]
+    return subprocesses(MODULE, cases)
 
 
 SUBPROCESS_CASES = {
