@@ -16,11 +16,12 @@ XRB6 rb6 rb7 vss rhigh w=0.5u l=80u
 XRB7 rb7 rb8 vss rhigh w=0.5u l=80u
 XRB8 rb8 rb9 vss rhigh w=0.5u l=80u
 XRB9 rb9 rbx vss rhigh w=0.5u l=80u
+* string switch: 2/0.5 um, its drop is negligible against 2.2 MOhm
 XBEN rbx en vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * PMOS sources off while disabled
 XBOFF pbias en vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* NMOS bias, 1 uA
+* NMOS bias, 1 uA, L=20u as the load devices
 XB2 nbias pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XB3 nbias nbias vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XBCL nbias en_b vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -30,7 +31,7 @@ XBCL nbias en_b vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u
 XCB1 casc casc vdd vdd sg13_hv_pmos w=2u l=20u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCB2 casc nbias vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* Tail, 4 uA
+* Tail, 4 uA from four bias units
 XT0 tail pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XT1 tail pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XT2 tail pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -45,7 +46,7 @@ XP2 o1 inp tail tail sg13_hv_pmos w=40u l=5u ng=1 as=13.6p ad=13.6p ps=80.68u pd
 XL1 n1 n1 vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XL2 o1 n1 vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* Second stage, 4 uA
+* Second stage, 4 uA from four bias units
 * W/L twice the load's at twice its current, so no systematic offset
 XS1 out o1 vss vss sg13_hv_nmos w=8u l=20u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XS2 out pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -58,7 +59,7 @@ XS5 out pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 XCC out cz cap_cmim w=57.7u l=57.7u
 XRZ cz o1 vss rppd w=1u l=307u
 
-* Clamps while disabled. The Miller capacitor would otherwise lift o1 when
+* Clamps while disabled, minimum switches as they carry no DC current. The Miller capacitor would otherwise lift o1 when
 * the mirror gates are parked at vdd, and leave the second stage on.
 XCL1 o1 en_b vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCL2 n1 en_b vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -91,11 +91,14 @@ unless VREF is above 0.5 V and na and nb agree within 1 mV.
 EN at 0.3 VDD turned the reference on
 -------------------------------------
 
-With equal-strength inverters, EN at 0.3 VDD (1.08 V) at fast read as high and
-the reference drew its full 41 uA. The first inverter now has a 4/0.5 um PMOS
-and a 1/1 um NMOS, so the trip point sits near VDD/2. At 0.3 VDD the reference
-stays off and only the first inverter conducts, 4.2 uA at fast. The datasheet
-states the EN levels, and off current is specified at EN = VSS.
+With a 2/0.5 um PMOS and a 1/0.5 um NMOS in the first inverter, EN at 0.3 VDD
+(1.08 V) at fast read as high and the reference drew its full 41 uA. A
+4/0.5 um PMOS with a 0.5/2 um NMOS moved the trip point up, but then the
+operating point at slow failed (see the note on operating points). A 1/1 um NMOS converged, but drew
+10.7 uA of crowbar current at 0.3 VDD at tt and 17 uA at fast. The first
+inverter is now a 4/2 um PMOS and a 1/4 um NMOS. At 0.3 VDD the reference stays
+off and the inverter draws 1.9, 0.27 and 3.5 uA at tt, slow and fast. Off
+current is specified at EN = VSS, and the README gives the EN levels.
 
 Measurement name shadowing a node
 ---------------------------------

@@ -110,10 +110,11 @@ Findings on the plan
        and switches driven from EN itself stay partly on.
      - moderate
      - Off current is specified at EN = VSS, and every switch takes the
-       buffered enable. The first inverter's trip point was moved near VDD/2.
+       buffered enable. The first inverter's trip point was moved up, so EN at
+       0.3 VDD reads low at every corner.
      - The enable bench holds EN at 0.3 VDD at the end of its run and prints
        off_current_en_0p3vdd (no row).
-     - 2.6, 0.5 and 4.2 uA at tt, slow and fast, all of it crowbar current in
+     - 1.9, 0.27 and 3.5 uA at tt, slow and fast, all of it crowbar current in
        the first inverter; the reference stays off.
 
 Cases from the second reading

@@ -40,7 +40,7 @@ and the amplifier's offset and noise reach VREF multiplied by about five rather 
 |---|---|---|
 | VDD | supply | 2.7 to 3.6 V |
 | VSS | ground | ground and substrate |
-| EN | input | high turns the reference on; off current is specified at EN = VSS, and EN must stay below about 0.3 VDD for off (at 0.3 VDD the EN buffer draws 0.5 to 4.2 uA) |
+| EN | input | high turns the reference on; off current is specified at EN = VSS, and EN must stay below about 0.3 VDD for off (at 0.3 VDD the reference is off but the EN buffer draws 0.27 to 3.5 uA) |
 | VREF | output | about 1.166 V for a capacitive load; its source resistance is near R2, about 80 kOhm, so the load must draw no DC current |
 
 ## Results
