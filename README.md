@@ -45,7 +45,7 @@ and the amplifier's offset and noise reach VREF multiplied by about five rather 
 
 ## Results
 
-Every figure below comes from the schematic (first-cut transistors with estimated wire loads), not from an extracted layout or the model, neither of which exists yet. They were made by the sign-off run `signoff run signoff/gamlow.toml` on this commit's circuit on 2026-12-25 (verdict SIGNOFF OPEN), which ran 204 ngspice runs: 111 for the locked rows, 90 for the project's settle_enable_mismatch row and 3 for the planted fault. The whole CI run, tests included, took 1 minute 54 seconds on 8 cores from a clean clone. Mismatch rows use 30 fixed-seed samples at each corner. The corners are tt (3.3 V, 27 C), slow (ss, wcs passives and bipolars, 2.7 V, -40 C) and fast (ff, bcs, 3.6 V, 85 C).
+Every figure below comes from the schematic (first-cut transistors with estimated wire loads), not from an extracted layout or the model, neither of which exists yet. They were made by the sign-off run `signoff run signoff/gamlow.toml` on this commit's circuit on 2026-12-25 (verdict SIGNOFF OPEN), which ran 204 ngspice runs: 111 for the locked rows, 90 for the project's settle_enable_mismatch row and 3 for the planted fault. The whole CI run, tests included, took 2 minutes 14 seconds on 8 cores from a clean clone. Mismatch rows use 30 fixed-seed samples at each corner. The corners are tt (3.3 V, 27 C), slow (ss, wcs passives and bipolars, 2.7 V, -40 C) and fast (ff, bcs, 3.6 V, 85 C).
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
