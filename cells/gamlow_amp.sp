@@ -54,13 +54,15 @@ XS3 out pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 XS4 out pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XS5 out pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* Miller compensation, 5 pF. The 80 kOhm nulling resistor puts a left-half-plane
-* zero near 400 kHz, which buys about 10 degrees at crossover.
+* Miller compensation, 5 pF, small enough to slew the first EN rise within
+* 14 us at slow. The 80 kOhm nulling resistor, well above 1/gm of the second
+* stage, puts a left-half-plane zero above crossover for phase margin.
 XCC out cz cap_cmim w=57.7u l=57.7u
 XRZ cz o1 vss rppd w=1u l=307u
 
-* Clamps while disabled, minimum switches as they carry no DC current. The Miller capacitor would otherwise lift o1 when
-* the mirror gates are parked at vdd, and leave the second stage on.
+* Clamps while disabled, small as they carry no DC current. The Miller
+* capacitor would otherwise lift o1 when the mirror gates are parked at vdd,
+* and leave the second stage on.
 XCL1 o1 en_b vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCL2 n1 en_b vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
