@@ -42,8 +42,8 @@ dc temp -40 85 2.5
 wrdata tempco.dat v(vref)
 let vbe3 = v(xcore.n3)
 let offset = (v(na) - v(nb))*1e3
-meas dc vbe3_27c find vbe3 at=27.5
-meas dc vref_27c find v(vref) at=27.5
-meas dc na_nb_27c_mv find offset at=27.5
+meas dc vbe3_27c find vbe3 at=27
+meas dc vref_27c find v(vref) at=27
+meas dc na_nb_27c_mv find offset at=27
 .endc
 .end

@@ -2,7 +2,7 @@ Gamlow enable sequence on a steady supply
 .include $ROOT/cells/gamlow.sp
 
 * Power up with EN low, then EN high at 30 us, low at 100 us, high at 200 us,
-* and from 270 us at 0.3 VDD, a low level the EN buffer only just rejects
+* and from 270 us at 0.3 VDD, a low level that must still turn the reference off
 .csparam vsupply={vdd}
 Vsup sup 0 pwl(0 0 10u {vdd})
 Rsup sup vdd 10

@@ -39,8 +39,7 @@ if vref_op > 0.5 and loop_error_mv < 1
   alter @inb[acmag] = 0
   alter @ivref[acmag] = 1
   ac lin 1 10 10
-  let leg2_to_leg3_gain = mag(v(vref))/ac2.from_nb
-  let leg2_to_leg3_gain = 1/leg2_to_leg3_gain
+  let leg2_to_leg3_gain = ac2.from_nb/mag(v(vref))
   echo "leg2_to_leg3_gain = $&leg2_to_leg3_gain"
 else
   echo "operating point has VREF at $&vref_op V and na - nb at $&loop_error_mv mV: the reference is not running, nothing measured"

@@ -32,9 +32,9 @@ end
 * Q2 and Q3 instances against the model card's fitted VBE range
 let vbe_q2 = v(xdut.xcore.n2)
 let vbe_q3 = v(xdut.xcore.b3)
-meas dc vbe_q2_27c find vbe_q2 at=27.5
+meas dc vbe_q2_27c find vbe_q2 at=27
 meas dc vbe_q2_85c find vbe_q2 at=85
-meas dc vbe_q3_27c find vbe_q3 at=27.5
+meas dc vbe_q3_27c find vbe_q3 at=27
 meas dc vbe_q3_85c find vbe_q3 at=85
 .endc
 .end

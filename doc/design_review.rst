@@ -103,7 +103,7 @@ Findings on the plan
      - Iu is 5 uA. Where the model is used outside its fitted range is stated
        in the datasheet.
      - The tempco bench prints VBE of Q2 and Q3 at 27 and 85 C.
-     - At fast: Q2 0.613 V at 27 C and 0.525 V at 85 C, Q3 0.664 and 0.588 V.
+     - At fast: Q2 0.614 V at 27 C and 0.525 V at 85 C, Q3 0.664 and 0.588 V.
        Q2 stays below the fitted range, which the README states.
    * - R8
      - With EN low allowed up to 0.3 VDD, the EN inverter conducts microamps

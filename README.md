@@ -67,7 +67,7 @@ Every figure below comes from the schematic (first-cut transistors with estimate
 | model_noise_agreement (%) | at most 15, tt | | | | pending: no model yet |
 | settle_enable_mismatch, 30 samples (us), project row | at most 20 | 8.6 to 8.7 | 12.7 to 14.4 | 7.7 to 8.6 | met |
 
-The slow and fast supply currents are printed by the startup bench and are no row. Q2's instances run at 0.16 uA, where their VBE (0.613 V at 27 C and 0.525 V at 85 C, fast corner) lies below the npn13G2 card's fitted range of 0.65 to 0.96 V. Figures that depend on Q2 are taken from the model card outside its fit.
+The slow and fast supply currents are printed by the startup bench and are no row. Q2's instances run at 0.16 uA, where their VBE (0.614 V at 27 C and 0.525 V at 85 C, fast corner) lies below the npn13G2 card's fitted range of 0.65 to 0.96 V. Figures that depend on Q2 are taken from the model card outside its fit.
 
 Everything not yet built or met is listed in signoff/pending, which CI prints. The design review is in doc/design_review.rst and the design failures we met in doc/design_notes.rst.
 
