@@ -2,9 +2,12 @@
 
 PYTHON ?= python3
 CONFIG := signoff/gamlow.toml
+LAYOUT_CONFIG := signoff/gamlow_layout.toml
 CORNERS := tt slow fast
+BLOCKS := gamlow_core gamlow_mirror gamlow_amp gamlow_startup gamlow_enable
 
-.PHONY: all cells signoff test pytest pending core-sweep device-noise bipolar-share clean
+.PHONY: all cells gds rules signoff test pytest pending plots crossings noise-breakdown \
+	core-sweep device-noise bipolar-share clean
 
 all: signoff
 
@@ -13,8 +16,18 @@ cells: cells/gamlow_core.sp
 cells/gamlow_core.sp: cells/gamlow_core.py
 	$(PYTHON) cells/gamlow_core.py $@
 
-signoff: cells
+# Every script runs each time: a planted fault patches a script in a copy of
+# the project, where file times say nothing about which GDS is stale.
+gds: cells
+	for block in $(BLOCKS); do $(PYTHON) layout/$$block.py || exit 1; done
+	$(PYTHON) layout/gamlow.py
+
+rules: gds
+	$(PYTHON) layout/rules.py build/gds/gamlow.gds
+
+signoff: gds
 	signoff run $(CONFIG)
+	signoff run $(LAYOUT_CONFIG)
 
 pytest: cells
 	$(PYTHON) -m pytest -q tests
@@ -23,17 +36,31 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: pytest pending signoff
+test: pytest pending rules signoff
 
-# Design runs outside CI; their results are recorded in doc/design_notes.rst
+# Design runs outside CI; their results are recorded in doc/
+plots: gds
+	$(PYTHON) scripts/plot_layout.py build/gds/gamlow.gds doc/gamlow_layout.png
+
+crossings: gds
+	$(PYTHON) scripts/crossings.py doc/crossings.rst
+
+noise-breakdown: cells
+	for corner in $(CORNERS); do \
+		signoff sim $(CONFIG) noise_breakdown --corner $$corner --samples 0 --schematic \
+			--out build/noise_breakdown_$$corner || exit 1; \
+	done
+
 core-sweep: cells
 	for corner in $(CORNERS); do \
-		signoff sim $(CONFIG) core_sweep --corner $$corner --samples 0 --out build/core_sweep_$$corner || exit 1; \
+		signoff sim $(CONFIG) core_sweep --corner $$corner --samples 0 --schematic \
+			--out build/core_sweep_$$corner || exit 1; \
 	done
 
 device-noise: cells
 	for corner in $(CORNERS); do \
-		signoff sim $(CONFIG) device_noise --corner $$corner --samples 0 --out build/device_noise_$$corner || exit 1; \
+		signoff sim $(CONFIG) device_noise --corner $$corner --samples 0 \
+			--out build/device_noise_$$corner || exit 1; \
 	done
 
 bipolar-share: cells

@@ -1,7 +1,8 @@
 Gamlow loop gain, broken at the mirror gates
 * A subcircuit cannot be cut from outside, so the blocks of gamlow are placed
 * here as in cells/gamlow.sp, with the amplifier output on its own net aout.
-* tests/test_benches.py checks that the two stay alike.
+* tests/test_netlists.py checks that the two stay alike. The blocks are their
+* own extractions, without the top level's wiring.
 .include $ROOT/cells/gamlow.sp
 
 Vsup sup 0 {vdd}
@@ -16,14 +17,6 @@ Xamp vdd 0 nb na aout casc nbias on off gamlow_amp
 Xstart vdd 0 gate na on nbias gamlow_startup
 Xenable vdd 0 en on off gate vref gamlow_enable
 
-Cw_gate gate 0 40f
-Cw_casc casc 0 30f
-Cw_na na 0 20f
-Cw_nb nb 0 20f
-Cw_vref vref 0 30f
-Cw_on on 0 20f
-Cw_off off 0 20f
-Cw_nbias nbias 0 20f
 
 * Starting guess for the enable buffer and the mirror gates. Without it gmin
 * stepping stalls in the inverters and the loop at the slow corner.

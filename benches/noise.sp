@@ -27,24 +27,6 @@ if vref_op > 0.5 and loop_error_mv < 1
   noise v(vref) vsup dec 20 0.1 10k
   setplot noise1
   wrdata noise.dat onoise_spectrum
-
-  * Contributions at 100 Hz, uV/rtHz at VREF
-  noise v(vref) vsup dec 1 100 100 1
-  setplot noise3
-  let leg1_uv = 1e6*sqrt(onoise_n.xdut.xmirror.xm1a.nsg13_hv_pmos^2 + onoise_n.xdut.xmirror.xm1b.nsg13_hv_pmos^2 + onoise_n.xdut.xmirror.xm1c.nsg13_hv_pmos^2 + onoise_n.xdut.xmirror.xm1d.nsg13_hv_pmos^2)
-  let leg2_uv = 1e6*onoise_n.xdut.xmirror.xm2.nsg13_hv_pmos
-  let leg3_uv = 1e6*onoise_n.xdut.xmirror.xm3.nsg13_hv_pmos
-  let pair_uv = 1e6*sqrt(onoise_n.xdut.xamp.xp1.nsg13_hv_pmos^2 + onoise_n.xdut.xamp.xp2.nsg13_hv_pmos^2)
-  let load_uv = 1e6*sqrt(onoise_n.xdut.xamp.xl1.nsg13_hv_nmos^2 + onoise_n.xdut.xamp.xl2.nsg13_hv_nmos^2)
-  let r1_uv = 1e6*sqrt(onoise_n.xdut.xcore.xr1_0.nr1^2 + onoise_n.xdut.xcore.xr1_1.nr1^2 + onoise_n.xdut.xcore.xr1_2.nr1^2 + onoise_n.xdut.xcore.xr1_3.nr1^2)
-  let leg2_to_leg3_power = (leg2_uv/leg3_uv)^2
-  echo "noise_leg1_uv = $&leg1_uv"
-  echo "noise_leg2_uv = $&leg2_uv"
-  echo "noise_leg3_uv = $&leg3_uv"
-  echo "noise_pair_uv = $&pair_uv"
-  echo "noise_load_uv = $&load_uv"
-  echo "noise_r1_uv = $&r1_uv"
-  echo "leg2_to_leg3_power = $&leg2_to_leg3_power"
 else
   echo "operating point has VREF at $&vref_op V and na - nb at $&loop_error_mv mV: the reference is not running, nothing measured"
 end

@@ -30,6 +30,7 @@ if vref_op > 0.5 and loop_error_mv < 1
   ac dec 10 1 10meg
   let rejection = -vdb(vref)
   meas ac psrr_100hz find rejection at=100
+  meas ac psrr_1khz find rejection at=1k
   meas ac psrr_10khz find rejection at=10k
 
   alter @vsup[acmag] = 0

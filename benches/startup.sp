@@ -1,8 +1,12 @@
-Gamlow power-up on a 10 us supply ramp
+Gamlow power-up on a supply ramp
 .include $ROOT/cells/gamlow.sp
 
+* t_ramp is 10 us for the locked rows; the ramp-rate row sweeps it to 1 ms
 .param t_start=1u t_ramp=10u
 .csparam vsupply={vdd}
+.csparam t_ref={t_start + t_ramp*2.7/vdd}
+.csparam t_stop={t_start + t_ramp + 50u}
+.csparam t_max={max(50n, t_ramp/2000)}
 
 * Supply ramp behind 10 Ohm, EN tied to VDD through 10 kOhm
 Vsup sup 0 pwl(0 0 {t_start} 0 {t_start+t_ramp} {vdd})
@@ -17,17 +21,18 @@ Xload vref 0 cap_cmim w=57.7u l=57.7u
 set wr_singlescale
 set wr_vecnames
 save v(vref) i(vsup)
-tran 20n 60u 0 50n
+tran 20n $&t_stop 0 $&t_max
 
-meas tran vref_final avg v(vref) from=50u to=60u
-meas tran isup avg i(vsup) from=50u to=60u
+* Settled figures from the last 10 us, 40 us after the ramp ends
+let t_settled = t_stop - 10u
+meas tran vref_final avg v(vref) from=$&t_settled to=$&t_stop
+meas tran isup avg i(vsup) from=$&t_settled to=$&t_stop
 let supply_current = -isup*1e6
 echo "vref = $&vref_final"
 echo "supply_current = $&supply_current"
 
 * Reference instant from the stimulus: the source side passes 2.7 V
-let t_ref = 1u + 10u*2.7/vsupply
 wrdata vref.dat v(vref)
-echo "event = $&t_ref 60e-6 60e-6" > events.txt
+echo "event = $&t_ref $&t_stop $&t_stop" > events.txt
 .endc
 .end

@@ -31,34 +31,51 @@ XBCL nbias en_b vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u
 XCB1 casc casc vdd vdd sg13_hv_pmos w=2u l=20u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCB2 casc nbias vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* Tail, 4 uA from four bias units
+* Tail, 6 uA from six bias units, for the slew of the first EN rise at slow
 XT0 tail pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XT1 tail pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XT2 tail pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XT3 tail pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XT4 tail pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XT5 tail pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * Input pair, bulk on the tail to drop the body effect at 0.7 V common mode
-* W=40u L=5u: weak inversion for gm, 200 um2 each for flicker noise
-XP1 n1 inn tail tail sg13_hv_pmos w=40u l=5u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
-XP2 o1 inp tail tail sg13_hv_pmos w=40u l=5u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+* W=80u L=7u: weak inversion for gm, 560 um2 each, because its flicker noise
+* reaches VREF about five times larger
+XP1 n1 inn tail tail sg13_hv_pmos w=80u l=7u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u
+XP2 o1 inp tail tail sg13_hv_pmos w=80u l=7u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u
 
-* Load mirror, L=20u for low gm and low flicker noise
-XL1 n1 n1 vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XL2 o1 n1 vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Load mirror, L=40u: its drain-current noise falls as 1/L, and W=12u keeps
+* its gate drive low enough for the pair's drains at fast
+XL1 n1 n1 vss vss sg13_hv_nmos w=12u l=40u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XL2 o1 n1 vss vss sg13_hv_nmos w=12u l=40u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
-* Second stage, 4 uA from four bias units
-* W/L twice the load's at twice its current, so no systematic offset
-XS1 out o1 vss vss sg13_hv_nmos w=8u l=20u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* Second stage, 8 uA from eight bias units, so it lifts the mirror gates fast
+* enough after start-up. W/L is 8/3 of the load's at 8/3 of its current, so no
+* systematic offset.
+XS1 out o1 vss vss sg13_hv_nmos w=16u l=20u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XS2 out pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XS3 out pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XS4 out pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XS5 out pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XS6 out pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XS7 out pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XS8 out pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XS9 out pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* Miller compensation, 5 pF, small enough to slew the first EN rise within
-* 14 us at slow. The 80 kOhm nulling resistor, well above 1/gm of the second
-* stage, puts a left-half-plane zero above crossover for phase margin.
+* Miller compensation, 5 pF. The 80 kOhm nulling resistor, well above 1/gm of
+* the second stage, puts a left-half-plane zero above crossover.
 XCC out cz cap_cmim w=57.7u l=57.7u
 XRZ cz o1 vss rppd w=1u l=307u
+
+* Supply feedforward. Above the amplifier's first pole the Miller loop holds out to
+* VSS, while the mirror needs its gates to follow VDD. A copy of CC from the
+* buffered enable (VDD while on) into the load diode injects C dVDD/dt, which
+* the load mirror takes out of o1, so out moves with VDD. Its top plate is on
+* en, not vdd, so that it is discharged while off, and RF (100 kOhm) softens
+* the kick into n1 at the EN edge.
+XRF en cft vss rhigh w=0.5u l=40u
+XCF cft n1 cap_cmim w=57.7u l=57.7u
 
 * Clamps while disabled, small as they carry no DC current. The Miller
 * capacitor would otherwise lift o1 when the mirror gates are parked at vdd,

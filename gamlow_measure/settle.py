@@ -1,4 +1,4 @@
-"""Settle time of VREF after each event listed by the deck.
+"""Settle time and overshoot of VREF after each event listed by the deck.
 
 EVENTFILE holds one line per event, ``event = T_REF T_END T_CENTRE`` (seconds);
 blank lines and lines starting with ``*`` or ``#`` are skipped, anything else
@@ -11,7 +11,14 @@ is an error. For each event:
     t_settle = (last entry into the band in [T_REF, T_END]) - T_REF
              = 0 exactly when V stays in the band over the whole of [T_REF, T_END]
 
-Samples before T_REF are ignored. The entry is the linear-interpolated crossing
+    overshoot = max(0, peak - |c|) / |c|, in percent, where the peak is the largest
+                sign(c) V from the window start to T_END
+
+The window of an event starts at the latest T_END of the other events that lies
+at or before its T_REF, or at the start of the waveform, so a peak during a
+supply ramp before T_REF still counts and no peak is counted twice.
+
+Samples before T_REF are ignored by the settle time. The entry is the linear-interpolated crossing
 of the band edge after the last sample outside the band. Event times that fall
 outside the waveform by less than 1e-6 of its largest time (rounding of the
 printed times) are taken as its end; further out is an error.
@@ -138,20 +145,49 @@ def settle_time(time, value, t_ref: float, t_end: float, t_centre: float,
     return float(t_in - t_ref)
 
 
+def overshoot(time, value, t_from: float, t_end: float, t_centre: float) -> float:
+    """Peak of VREF over V(t_centre) between t_from and t_end, as a fraction; 0 if it never rises above."""
+    require_finite("event times", t_from, t_end, t_centre)
+    t, v = waveform(time, value)
+    t_from = _on_waveform(t, t_from, "window start")
+    t_end = _on_waveform(t, t_end, "T_END")
+    t_centre = _on_waveform(t, t_centre, "T_CENTRE")
+    if not t_from < t_end:
+        raise MeasureError(f"window start {t_from:.9g} s is not before T_END {t_end:.9g} s")
+    centre = float(np.interp(t_centre, t, v))
+    if centre == 0.0:
+        raise MeasureError(f"VREF is 0 V at T_CENTRE {t_centre:.9g} s; no overshoot can be read")
+    sign = math.copysign(1.0, centre)
+    inner = (t > t_from) & (t < t_end)
+    window = np.concatenate(([np.interp(t_from, t, v)], v[inner], [np.interp(t_end, t, v)]))
+    peak = float(np.max(sign * window))
+    return max(0.0, peak - abs(centre)) / abs(centre)
+
+
+def window_start(events: Sequence[Event], index: int, t_first: float) -> float:
+    """Start of event index's peak window: the latest other T_END at or before its T_REF."""
+    own = events[index]
+    earlier = [e.t_end for n, e in enumerate(events) if n != index and e.t_end <= own.t_ref]
+    return max(earlier, default=t_first)
+
+
 def measure_files(wave_path: str, event_path: str, column: str | None = None,
-                  band: float = 0.01, alive: tuple[float, float] | None = None) -> list[float]:
-    """Settle time in seconds of each event in event_path, in file order."""
+                  band: float = 0.01, alive: tuple[float, float] | None = None
+                  ) -> list[tuple[float, float]]:
+    """(settle time in seconds, overshoot as a fraction) of each event in event_path, in file order."""
     table = read_wrdata(wave_path)
     name, v = table.column(column)
     events = read_events(event_path)
-    times = []
+    results = []
     for n, event in enumerate(events, start=1):
         try:
-            times.append(settle_time(table.scale, v, event.t_ref, event.t_end, event.t_centre,
-                                     band, alive))
+            settle = settle_time(table.scale, v, event.t_ref, event.t_end, event.t_centre, band, alive)
+            start = window_start(events, n - 1, float(table.scale[0]))
+            peak = overshoot(table.scale, v, start, event.t_end, event.t_centre)
         except MeasureError as exc:
             raise MeasureError(f"{wave_path}: {name}: event {n} ({event.where}): {exc}") from None
-    return times
+        results.append((settle, peak))
+    return results
 
 
 def _parser() -> Parser:
@@ -168,9 +204,13 @@ def _parser() -> Parser:
 
 def _compute(args) -> list[tuple[str, float]]:
     alive = tuple(args.alive) if args.alive is not None else None
-    times = measure_files(args.wavefile, args.eventfile, args.column, args.band, alive)
+    results = measure_files(args.wavefile, args.eventfile, args.column, args.band, alive)
+    times = [settle for settle, _ in results]
+    peaks = [peak for _, peak in results]
     figures = [("settle_time", max(times) * 1e6)]
     figures += [(f"settle_time_{n}", t * 1e6) for n, t in enumerate(times, start=1)]
+    figures += [("overshoot_pct", max(peaks) * 100)]
+    figures += [(f"overshoot_pct_{n}", p * 100) for n, p in enumerate(peaks, start=1)]
     return figures
 
 

@@ -14,7 +14,7 @@ if str(ROOT) not in sys.path:
 
 from gamlow_measure.common import MeasureError  # noqa: E402
 from measure_cli import CASES, assert_fails, figures, in_process, subprocesses  # noqa: E402
-from gamlow_measure.settle import main, measure_files, parse_event_line, settle_time  # noqa: E402
+from gamlow_measure.settle import main, measure_files, overshoot, parse_event_line, settle_time  # noqa: E402
 
 MODULE = "gamlow_measure.settle"
 US = 1e-6
@@ -47,9 +47,10 @@ def procs():
 
 def test_subprocess_cli(procs):
     exp = figures(procs["exp"])
-    assert list(exp) == ["settle_time", "settle_time_1"]
+    assert list(exp) == ["settle_time", "settle_time_1", "overshoot_pct", "overshoot_pct_1"]
     assert exp["settle_time"] == pytest.approx(5.10517019, abs=5e-4)
-    assert figures(procs["two_ba"]) == {"settle_time": 7.0, "settle_time_1": 7.0, "settle_time_2": 3.0}
+    assert figures(procs["two_ba"]) == {"settle_time": 7.0, "settle_time_1": 7.0, "settle_time_2": 3.0,
+                                        "overshoot_pct": 0.0, "overshoot_pct_1": 0.0, "overshoot_pct_2": 0.0}
     assert_fails(procs["dead"], "not at an operating level")
     assert_fails(procs["unsettled"], "did not settle by T_END")
 
@@ -73,8 +74,12 @@ def test_exponential_wider_band():
 def test_settled_before_t_ref_is_exactly_zero():
     # a glitch at 3 us lies before T_REF = 10 us and is ignored
     proc = run(*case("before"))
-    assert proc.stdout == "settle_time = 0\nsettle_time_1 = 0\n"
-    assert measure_files(*map(str, case("before"))) == [0.0]
+    assert proc.stdout.startswith("settle_time = 0\nsettle_time_1 = 0\n")
+    # its overshoot is the largest ripple, 1.2 + 0.001 sin(33), over 1.2 + 0.001 sin(40)
+    centre = 1.2 + 0.001 * math.sin(40)
+    expected = (1.2 + 0.001 * math.sin(33) - centre) / centre * 100
+    assert figures(proc)["overshoot_pct"] == pytest.approx(expected, abs=1e-5)  # 9 printed digits
+    assert measure_files(*map(str, case("before")))[0][0] == 0.0
 
 
 def test_settles_five_us_after_t_ref():
@@ -114,10 +119,53 @@ def test_not_settled_at_t_end_fails():
 def test_two_events_worst_is_reported(events, first, second):
     # power-up: in band at 13 us, T_REF 10 us: 3 us; enable: in band at 47 us, T_REF 40 us: 7 us
     f = figures(run(CASES / "settle_two.txt", CASES / events))
-    assert list(f) == ["settle_time", "settle_time_1", "settle_time_2"]
+    assert list(f)[:3] == ["settle_time", "settle_time_1", "settle_time_2"]
     assert f["settle_time"] == pytest.approx(7.0, abs=1e-9)
     assert f["settle_time_1"] == pytest.approx(first, abs=1e-9)
     assert f["settle_time_2"] == pytest.approx(second, abs=1e-9)
+
+
+def test_monotonic_approach_has_no_overshoot():
+    # the exponential never passes its final value: exactly 0, never negative
+    f = figures(run(*case("exp")))
+    assert f["overshoot_pct"] == 0.0
+    assert f["overshoot_pct_1"] == 0.0
+
+
+def test_ringing_overshoot():
+    # peak 1.236 V over a centre of 1.2 V
+    f = figures(run(*case("ring")))
+    assert f["overshoot_pct"] == pytest.approx(3.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("events, first, second", [
+    ("settle_peaks_ab.events", 5.0, 10.0),
+    ("settle_peaks_ba.events", 10.0, 5.0),
+])
+def test_two_overshoots_worst_is_reported(events, first, second):
+    # 1.26 V at 8 us lies before T_REF = 10 us but inside the power-up window, so it
+    # counts (5%); the enable peak of 1.32 V gives 10%; neither is counted twice
+    f = figures(run(CASES / "settle_peaks.txt", CASES / events))
+    assert f["overshoot_pct"] == pytest.approx(10.0, abs=1e-9)
+    assert f["overshoot_pct_1"] == pytest.approx(first, abs=1e-9)
+    assert f["overshoot_pct_2"] == pytest.approx(second, abs=1e-9)
+    # power-up already in band at T_REF; enable leaves 1.212 V at 42 + 3 * 0.108 / 0.12 us
+    settle = sorted([f["settle_time_1"], f["settle_time_2"]])
+    assert settle == pytest.approx([0.0, 4.7], abs=1e-9)
+
+
+def test_overshoot_api():
+    t = np.linspace(0, 10 * US, 101)
+    dip = 1.2 - 0.1 * np.exp(-((t - 5 * US) / US) ** 2)  # only below the centre
+    assert overshoot(t, dip, 0.0, t[-1], t[-1]) == 0.0
+    bump = 1.2 + 0.12 * np.exp(-((t - 5 * US) / US) ** 2)  # 1.32 V at 5 us: 10%
+    assert overshoot(t, bump, 0.0, t[-1], t[-1]) == pytest.approx(0.1, abs=1e-9)
+    assert overshoot(t, -bump, 0.0, t[-1], t[-1]) == pytest.approx(0.1, abs=1e-9)
+    assert overshoot(t, bump, 6 * US, t[-1], t[-1]) == pytest.approx(0.1 * math.exp(-1), abs=1e-9)
+    with pytest.raises(MeasureError, match="0 V"):
+        overshoot(t, np.zeros(101), 0.0, t[-1], t[-1])
+    with pytest.raises(MeasureError, match="not before"):
+        overshoot(t, bump, 6 * US, 6 * US, t[-1])
 
 
 def test_from_above_and_negative_reference():

@@ -1,0 +1,48 @@
+Gamlow output noise by device group at 100 Hz, on the schematic
+* Device names exist only in the schematic, so this design bench runs with
+* --schematic (make noise-breakdown) and no row uses it.
+.include $ROOT/cells/gamlow.sp
+
+Vsup sup 0 {vdd} ac 1
+Rsup sup vdd 10
+Ren vdd en 10k
+
+Xdut vdd 0 en vref gamlow
+* Starting guess for the enable buffer and the mirror gates. Without it gmin
+* stepping stalls in the inverters and the loop at the slow corner.
+.nodeset v(xdut.on)={vdd} v(xdut.off)=0 v(xdut.gate)={vdd-1.3}
+* ADC reference input, 5 pF
+Xload vref 0 cap_cmim w=57.7u l=57.7u
+
+.control
+* A failed operating point falls back to a transient one, which can leave the
+* reference off or its loop unsettled. Measure only a running reference whose
+* amplifier inputs agree within 1 mV.
+op
+let vref_op = v(vref)
+let loop_error_mv = 1e3*abs(v(xdut.na) - v(xdut.nb))
+echo "vref_op = $&vref_op"
+echo "loop_error_mv = $&loop_error_mv"
+if vref_op > 0.5 and loop_error_mv < 1
+  noise v(vref) vsup dec 1 100 100 1
+  setplot noise1
+  * Contributions in uV/rtHz at VREF
+  let leg1_uv = 1e6*sqrt(onoise_n.xdut.xmirror.xm1a.nsg13_hv_pmos^2 + onoise_n.xdut.xmirror.xm1b.nsg13_hv_pmos^2 + onoise_n.xdut.xmirror.xm1c.nsg13_hv_pmos^2 + onoise_n.xdut.xmirror.xm1d.nsg13_hv_pmos^2)
+  let leg2_uv = 1e6*onoise_n.xdut.xmirror.xm2.nsg13_hv_pmos
+  let leg3_uv = 1e6*onoise_n.xdut.xmirror.xm3.nsg13_hv_pmos
+  let pair_uv = 1e6*sqrt(onoise_n.xdut.xamp.xp1.nsg13_hv_pmos^2 + onoise_n.xdut.xamp.xp2.nsg13_hv_pmos^2)
+  let load_uv = 1e6*sqrt(onoise_n.xdut.xamp.xl1.nsg13_hv_nmos^2 + onoise_n.xdut.xamp.xl2.nsg13_hv_nmos^2)
+  let r1_uv = 1e6*sqrt(onoise_n.xdut.xcore.xr1_0.nr1^2 + onoise_n.xdut.xcore.xr1_1.nr1^2 + onoise_n.xdut.xcore.xr1_2.nr1^2 + onoise_n.xdut.xcore.xr1_3.nr1^2)
+  let leg2_to_leg3_power = (leg2_uv/leg3_uv)^2
+  echo "noise_leg1_uv = $&leg1_uv"
+  echo "noise_leg2_uv = $&leg2_uv"
+  echo "noise_leg3_uv = $&leg3_uv"
+  echo "noise_pair_uv = $&pair_uv"
+  echo "noise_load_uv = $&load_uv"
+  echo "noise_r1_uv = $&r1_uv"
+  echo "leg2_to_leg3_power = $&leg2_to_leg3_power"
+else
+  echo "operating point has VREF at $&vref_op V and na - nb at $&loop_error_mv mV: the reference is not running, nothing measured"
+end
+.endc
+.end
