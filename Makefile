@@ -6,7 +6,9 @@ LAYOUT_CONFIG := signoff/gamlow_layout.toml
 CORNERS := tt slow fast
 BLOCKS := gamlow_core gamlow_mirror gamlow_amp gamlow_startup gamlow_enable
 
-.PHONY: all cells gds rules signoff test pytest pending plots crossings noise-breakdown \
+EXTRACTED := build/extracted
+
+.PHONY: all cells gds extracted rules signoff test pytest pending plots crossings noise-breakdown \
 	core-sweep device-noise bipolar-share clean
 
 all: signoff
@@ -22,10 +24,19 @@ gds: cells
 	for block in $(BLOCKS); do $(PYTHON) layout/$$block.py || exit 1; done
 	$(PYTHON) layout/gamlow.py
 
+# The kit's self-heating makes the operating point fail at the slow corner
+# (NaN in the thermal limiter), so the core and the top are simulated from
+# their extractions with selft=0 put back, as in the schematic.
+extracted: gds
+	signoff extract layout/extract.toml gamlow_core gamlow
+	for cell in gamlow_core gamlow; do \
+		$(PYTHON) scripts/no_self_heating.py $(EXTRACTED)/$$cell.spice $(EXTRACTED)/$${cell}_selft0.spice || exit 1; \
+	done
+
 rules: gds
 	$(PYTHON) layout/rules.py build/gds/gamlow.gds
 
-signoff: gds
+signoff: extracted
 	signoff run $(CONFIG)
 	signoff run $(LAYOUT_CONFIG)
 

@@ -115,3 +115,200 @@ Bench device_noise (``make device-noise``) checks two kit traps. A fully-on
 sg13_hv NMOS switch gives 1.006 times 4kT/gds, so it is not negative as on
 other kits, and rppd gives 1.000 times 4kTR at 100 kHz and 3.6 to 5.8 times it
 at 1 Hz with 1 uA flowing, so it carries flicker noise.
+
+Start-up overshoot and the supply ramp rate
+-------------------------------------------
+
+On the 10 us ramp VREF rose to 1.755 V at tt (50.6% over its settled value),
+1.566 V at slow and 1.653 V at fast, then fell to 0.85 V before it settled.
+Supply rejection was 20 to 27 dB at 10 kHz. A run of the power-up bench that
+saved the amplifier's nodes showed the cause of both. The start-up kick drives
+the amplifier's output, the mirror gates, down to about 1 V while VDD is still
+at 1.3 V. The gates then have to follow VDD up at 0.33 V/us, but between the
+amplifier's first pole and crossover the Miller loop holds the output to VSS
+through the second-stage NMOS. So VSG grew with VDD (1.6 V at 9 us against
+1.29 V settled) and the mirror ran far above its current until the loop caught
+up. The same mechanism sets the ramp-rate error of finding R11 and the weak
+rejection at kHz: VREF moves by 4.5 Cc/gm1 times dVDD/dt.
+
+The fix is a copy of the Miller capacitor, CF, from the buffered enable into
+the load-mirror diode n1. While the reference is on, the enable sits at VDD,
+CF injects C dVDD/dt into n1, the load mirror takes the same current out of
+o1, and the Miller integrator turns it into exactly dVDD at the output. Because
+CF equals CC, the cancellation does not depend on process. Its top plate is on
+the enable rather than VDD so that CF is discharged while the reference is
+off. A 100 kOhm rhigh (RF) in series softens the kick into n1 at the EN edge.
+The second stage went from 4 to 8 uA, which lifts the gates faster and gave
+phase margin back, and the tail from 4 to 6 uA for the first EN rise at slow.
+
+We ran these variants on the schematic (power-up overshoot, enable settle,
+phase margin and supply rejection at 10 kHz, each at tt, slow and fast).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 18 16 16
+
+   * - Variant
+     - Overshoot (%)
+     - Enable (us)
+     - PM (deg)
+     - 10 kHz (dB)
+   * - first circuit
+     - 51 / 34 / 43
+     - 8.6 / 14.0 / 8.6
+     - 56 / 55 / 56
+     - 24 / 20 / 27
+   * - second stage 8 uA
+     - 39 / 28 / 33
+     - not run
+     - 77 / 75 / 76
+     - 24 / 20 / 27
+   * - Cc 2.5 pF, tail 6 to 8 uA
+     - 24 to 42
+     - not run
+     - 31 to 41, none at fast
+     - 28 to 34
+   * - CF 5 pF from VDD into n1
+     - 1.0 / 6.5 / 7.4
+     - not run
+     - 46 / 44 / 45
+     - 52 / 43 / 59
+   * - CF from VDD, second stage 8 uA
+     - 0.2 / 2.8 / 1.8
+     - 11.7 / 21.0 / 6.7
+     - 65 / 63 / 6
+     - 4  54 / 46 / 71
+   * - as above, larger pair and load (R10)
+     - 0.4 / 4.1 / 4.3
+     - 12.4 / 22.1 / 6.9
+     - 60 / 59 / 5
+     - 8  52 / 44 / 55
+   * - CF from the enable
+     - 0.4 / 3.2 / 4.1
+     - 8.2 / 16.0 / 6.7
+     - 60 / 59 / 59
+     - 52 / 44 / 55
+   * - CF from the enable through 300 kOhm
+     - 0.0 / 0.0 / 4.1
+     - 9.5 / 19.1 / 7.3
+     - 70 / 69 / 67
+     - 41 / 33 / 48
+   * - CF through 100 kOhm
+     - 0.1 / 0.6 / 3.9
+     - 11.1 / 18.7 / 7.4
+     - 67 / 66 / 6
+     - 4  46 / 39 / 53
+   * - CF through 100 kOhm, tail 6 uA
+     - 1.1 / 0.1 / 9.3
+     - 9.0 / 14.8 / 5.1
+     - 65 / 64 / no
+     - ne  49 / 42 / none
+   * - as above, load 12/40 um (kept)
+     - 0.5 / 0.1 / 5.5
+     - 8.9 / 14.5 / 6.5
+     - 64 / 63 / 60
+     - 49 / 42 / 54
+
+Three of these were failures worth keeping. A smaller Miller capacitor raises
+the amplifier's gain at 10 kHz, but it took phase margin to 31 to 41 degrees
+and the fast corner found no operating point with the loop closed. CF straight
+from VDD sits at VDD across while the reference is off, so at the EN rise n1
+has to climb 1 V through 5 pF; meanwhile o1 ran high and the first EN rise
+overshot by 31% at tt and settled in 21 to 22 us at slow. From the enable
+without a resistor, the EN edge pushed n1 to 1.9 V, forward-biased the input
+pair's drain junction into its well and dragged na and nb to -0.44 V, which
+left 8% of overshoot. And with a 6 uA tail the second-stage NMOS was no longer
+ratioed to the load (8/3 of the load's W/L is needed at 8/3 of its current),
+so at fast the pair's drains ran out of headroom, na and nb stood 2 mV apart
+and VREF read 1.202 V. The load went to 12/40 um with the second stage at
+16/20 um, four pieces of the load's W/L.
+
+The first sign-off on the extracted layout then missed the ramp-rate row by
+0.09 us: 20.09 us at tt with a 100 us ramp (19.98 us on the schematic). VREF
+held within 0.1% while the supply ramped, then dipped by about 1.1% for a
+microsecond where the ramp stops. RF (then 100 kOhm of rhigh) delayed the
+feedforward by RF CF = 0.52 us, while the Miller path has its own RZ CC =
+0.40 us, and their difference times the step in dVDD/dt is the dip. With CF
+equal to CC, out follows VDD as (1 + s RZ CC)/(1 + s RF CF), so RF is now a
+copy of RZ (rppd, 1/307 um, drawn beside it). Every ramp from 31.6 us to 1 ms
+then settles within 10 us on the schematic at tt, slow and fast, and the
+100 us ramp in 0 us.
+
+At slower ramps the peak moves below the operating range. At fast with a
+100 us ramp VREF reaches 1.27 V (9.6% over) while VDD passes 1.7 V, and is
+inside its band before VDD reaches 2.7 V. The overshoot rows hold the 10 us
+ramp and both EN rises; the ramp-rate row holds settling from 10 us to 1 ms.
+
+Noise margin
+------------
+
+The main figure was 1.32 uV/rtHz at fast, with the amplifier's input pair
+(1.00) and its 4/20 um load (0.73) dominant. The pair's flicker noise scales
+as 1/WL, and the load's drain-current noise in strong inversion as 1/L, so the
+pair went from 40/5 to 80/7 um and the load from 4/20 to 12/40 um. Each step
+was run at every corner on the schematic (100 Hz density, uV/rtHz).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Attempt
+     - 100 Hz (tt/slow/fast)
+     - pair and load at fast
+   * - first circuit
+     - 1.17 / 1.00 / 1.32
+     - 1.00 and 0.73
+   * - pair 80/7, load 8/40
+     - 0.73 / 0.62 / 0.81
+     - 0.58 and 0.33
+   * - pair 80/7, load 12/40 (kept)
+     - 0.73 / 0.62 / 0.83
+     - 0.61 and 0.32
+
+The mirror legs (leg 2 0.35, leg 3 0.27 at fast) now take a share close to
+the pair's. The integrated figure from 0.5 to 150 Hz came down from 31.7, 26.8
+and 36.0 uVrms to 19.9, 16.7 and 22.9 on the schematic, so the stretch row is
+met at tt and slow and missed at fast.
+
+Self-heating in the extracted core
+----------------------------------
+
+Magic writes every npn13G2 as ``npn13g2 nx=1`` without the schematic's
+selft=0, so the kit's thermal node is back in the extracted core and top. The
+power-up transient at slow on that extraction ran normally (settled in 5.65 us,
+VREF 1.1683 V against 1.1685 V on the schematic). The loop bench's operating
+point at slow did not: the thermal limiter received NaN, gmin stepping failed,
+and ngspice fell back to a transient operating point, so phase_margin had no
+value in the first sign-off on the layout. ``make extracted`` now takes
+``signoff extract``'s netlists of gamlow_core and gamlow (from a configuration
+of its own, layout/extract.toml, because the sign-off configurations name the
+mended files) and puts selft=0 back on all 70 instances, and both sign-off
+configurations simulate those. The loop at slow then converged with 61.6
+degrees of phase margin.
+
+Layout
+------
+
+The top cell copies each block's GDS and deletes the blocks' labels and Metal3
+pins, so that only its four ports are labelled in the flat reference. Our
+first version deleted every pin-purpose shape and failed the kit's DRC with 70
+errors of nSDB.e, one at each npn13G2. The deck recognises the device by its
+emitter pin shape (Metal2 pin purpose), so without it the emitter window was
+checked as ordinary contact in an nSD block. Only the labels and the Metal3
+pins are deleted now.
+
+The blocks met three rules that their first drafts broke, each fixed in the
+script: Metal2 and Metal1 minimum area (M2.d, M1.d) at lone via landings and
+gate contacts, where small pads were added; and the 0.2 um pSD enclosure of a
+substrate tie that joins an npn13G2's ring (npnG2.c), where the ptap1 PCell
+draws only 0.03 um.
+
+The top-level routing is a channel above the blocks, one Metal4 track a net,
+with a Metal3 riser from each port. From the flat extraction against the
+blocks' own, the routing adds 38 fF on gate (of 358 fF of wiring, beside
+8.07 pF of mirror gates and the 5 pF Miller capacitor), 45 fF on na (of
+162 fF) and 26 fF on nb (of 115 fF), beside 0.73 pF at each amplifier input.
+So the loop bench, which places the five extracted blocks without the top's
+wiring, misses about 0.5% of the capacitance on gate and about 5% on na and nb.
+The device figures are from an AC run of the mirror and the amplifier alone at
+tt (build/scratch, not committed).

@@ -3,7 +3,8 @@
 
 Copies the project to build/bipolar_share, sets mm_ok=0 on every MOS and
 resistor instance there, and runs the startup bench's 30 mismatch samples at
-tt with signoff sim. The copy is a measurement, never a product netlist.
+tt with signoff sim on the schematic. The copy is a measurement, never a
+product netlist.
 """
 
 import re
@@ -33,7 +34,8 @@ def main():
         sys.exit("no MOS or resistor instance found to take out of mismatch")
 
     result = subprocess.run(
-        ["signoff", "sim", "signoff/gamlow.toml", "startup", "--corner", "tt", "--samples", "30"],
+        ["signoff", "sim", "signoff/gamlow.toml", "startup", "--corner", "tt", "--samples", "30",
+         "--schematic"],
         cwd=COPY, capture_output=True, text=True)
     sys.stdout.write(result.stdout)
     sys.stderr.write(result.stderr)

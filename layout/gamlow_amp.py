@@ -1,0 +1,295 @@
+"""Layout of gamlow_amp, the two-stage Miller error amplifier."""
+
+from collections import defaultdict
+
+import kit
+
+# Common-centroid rows, left to right: A and B the two halves, D a dummy on one net
+PAIR_ROW = "DABBABAABD"
+PAIR_PIECE = (20.0, 7.0)  # W, L: four pieces each of XP1 and XP2
+PAIR_NETS = {"A": ("tail", "inn", "n1"), "B": ("tail", "inp", "o1"), "D": ("tail", "tail", "tail")}
+
+LOAD_ROW = "DABBAD"
+LOAD_PIECE = (6.0, 40.0)  # two pieces each of XL1 and XL2
+LOAD_NETS = {"A": ("vss", "n1", "n1"), "B": ("vss", "n1", "o1"), "D": ("vss", "vss", "vss")}
+
+# name, W, L, source, gate, drain
+NMOS_ROW = [
+    ("XS1", 16, 20, "vss", "o1", "out"),
+    ("XB3", 4, 20, "vss", "nbias", "nbias"),
+    ("XCB2", 4, 20, "vss", "nbias", "casc"),
+    ("XBEN", 2, 0.5, "vss", "en", "rbx"),
+    ("XBCL", 1, 0.5, "vss", "en_b", "nbias"),
+    ("XCL1", 1, 0.5, "vss", "en_b", "o1"),
+    ("XCL2", 1, 0.5, "vss", "en_b", "n1"),
+]
+PMOS_ROW = [
+    ("XB1", 4, 10, "vdd", "pbias", "pbias"),
+    ("XBOFF", 1, 0.5, "vdd", "en", "pbias"),
+    ("XB2", 4, 10, "vdd", "pbias", "nbias"),
+    ("XCB1", 2, 20, "vdd", "casc", "casc"),
+] + [(f"XT{index}", 4, 10, "vdd", "pbias", "tail") for index in range(6)] \
+  + [(f"XS{index}", 4, 10, "vdd", "pbias", "out") for index in range(2, 10)]
+
+# Resistors: XRB0 to XRB9, then XRF and XRZ, each drawn as four rppd segments of
+# 76.75 um side by side, because their time constants must match
+BIAS_SEGMENTS = 10
+BIAS_LENGTH = 80.0
+ZERO_SEGMENTS = 4
+ZERO_LENGTH = 76.75
+HIGH_WIDTH, HIGH_PITCH = 0.5, 1.4
+POLY_WIDTH, POLY_PITCH = 1.0, 2.0
+HEAD = 0.28  # head contact centre beyond each end of a body
+
+# Capacitors: MIM side, and the tab centres along the top edge of each
+CAP_SIDE = 57.7
+CAP_PITCH = 60.0
+TOP_TAB = 6.0
+BOTTOM_TAB = 46.0
+TAB_RISE = 2.55  # MIM top edge to the via stack of each tab
+TAB_HALF = 1.25  # half side of the Metal5 island and tongue
+STRAP_HALF = 1.05  # half width of the TopMetal1 strap to the island
+CAP_NETS = [("out", "cz"), ("cft", "n1")]  # XCC, XCF: top plate, bottom plate
+
+# Rows
+RAIL = 1.0
+ROW_OFFSET = 2.3  # rail bottom to Activ bottom
+DEVICE_GAP = 1.0
+SIDE = 0.34   # Activ beyond the gate on each side
+STRIP = 0.15  # contact column centre inside the Activ edge
+
+# Floorplan
+CAP_X, CAP_Y = 4.0, 2.6
+BANK_X, BANK_Y = 126.0, 2.6
+ROW_X = 4.0
+BAND_GAP = 0.8
+LOAD_PITCH = LOAD_PIECE[1] + 2 * SIDE + DEVICE_GAP
+PAIR_PITCH = PAIR_PIECE[1] + 2 * SIDE + DEVICE_GAP
+
+
+def load_gap(index):
+    """Centre of the gap left of load piece index."""
+    return ROW_X + index * LOAD_PITCH - DEVICE_GAP / 2
+
+
+# The pair sits over the middle of the load row, so that the n1 and o1 spines,
+# which pass between load pieces, cross the pair over its dummies only.
+PAIR_X = load_gap(3) - (len(PAIR_ROW) * PAIR_PITCH - DEVICE_GAP) / 2
+
+# Vertical Metal3 spine of each net; no spine crosses a matched piece
+SPINES = {
+    "vss": 2.5, "out": CAP_X + TOP_TAB, "en": 16.0, "en_b": 22.0, "nbias": 28.0, "casc": 34.0,
+    "inn": 40.0, "inp": 46.0, "cz": CAP_X + BOTTOM_TAB, "vdd": 54.0,
+    "o1": load_gap(2), "pbias": load_gap(3), "n1": load_gap(4), "rbx": load_gap(5), "tail": 175.0,
+}
+SUPPLIES = ["vss", "vdd"]
+PORTS = ["vdd", "vss", "inp", "inn", "out", "casc", "nbias", "en", "en_b"]
+
+# Wiring
+WIRE = 0.16
+TRACK_WIDTH = 0.3
+TRACK_PITCH = 0.7
+SPINE_WIDTH = 0.3
+SUPPLY_WIDTH = 2.0
+PIN = 2.0
+SUPPLY_PIN = 4.0
+
+block = kit.Block("gamlow_amp")
+cells = {}
+points = defaultdict(list)  # (net, x) of a spine -> y of every landing
+
+
+def size(value):
+    return f"{value:g}".replace(".", "p")
+
+
+def mos(kind, width, length):
+    key = (kind, width, length)
+    if key not in cells:
+        cells[key] = block.pcell(kind, f"{kind}_w{size(width)}_l{size(length)}",
+                                 w=f"{width}u", l=f"{length}u", ng=1)
+    return cells[key]
+
+
+def wire(layer, x1, y1, x2, y2, width=WIRE):
+    """A horizontal or vertical wire between two centre points."""
+    half = width / 2
+    block.rect(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
+def to_spine(net, x, y, columns=1, rows=1, bottom="Metal1"):
+    block.via(bottom, "Metal3", x, y, columns, rows)
+    if bottom == "Metal1":
+        block.rect("Metal2", x - 0.35, y - 0.35, x + 0.35, y + 0.35)  # M2.d area of the landing
+    points[(net, x)].append(y)
+
+
+def channel(first_y, terminals, joins=()):
+    """One Metal2 track per net from first_y up, Metal1 from each terminal to its
+    track and a Via2 onto the net's spine. joins lists further (net, x) spines
+    that end in this channel. Returns the last track's y."""
+    nets = list(dict.fromkeys([net for _, _, net in terminals] + [net for net, _ in joins]))
+    for index, net in enumerate(nets):
+        y = first_y + index * TRACK_PITCH
+        xs = []
+        for x, start, other in terminals:
+            if other == net:
+                block.rect("Metal1", x - WIRE / 2, min(start, y), x + WIRE / 2, max(start, y))
+                block.via("Metal1", "Metal2", x, y)
+                xs.append(x)
+        spines = [SPINES[net]] if net in SPINES else []
+        for x in spines + [x for other, x in joins if other == net]:
+            to_spine(net, x, y, bottom="Metal2")
+            xs.append(x)
+        left, right = min(xs) - 0.2, max(xs) + 0.2
+        if right - left < 1.0:
+            left, right = (left + right) / 2 - 0.5, (left + right) / 2 + 0.5
+        block.rect("Metal2", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
+    return first_y + (len(nets) - 1) * TRACK_PITCH
+
+
+def rail(net, y, left, right, tap_left, tap_right):
+    """A Metal1 rail on a tap strip, joined to the net's spine."""
+    xs = [SPINES[net], left, right]
+    block.rect("Metal1", min(xs) - 0.5, y, max(xs) + 0.5, y + RAIL)
+    kind = "ptap1" if net == "vss" else "ntap1"
+    length = round(tap_right - tap_left, 3)
+    if (kind, length) not in cells:
+        cells[(kind, length)] = block.pcell(kind, f"{kind}_{size(length)}", w=f"{length}u", l=f"{RAIL}u")
+    block.place(cells[(kind, length)], tap_left, y)
+    columns = 4 if net in SUPPLIES else 1
+    to_spine(net, SPINES[net], y + RAIL / 2, columns, 2)
+
+
+def band(y0, kind, rail_net, devices, x0, top_tap=False):
+    """One row of HV devices over its rail, with its channel of tracks above.
+    Terminals on the rail net drop to the rail. Returns the band's top."""
+    row_y = y0 + ROW_OFFSET
+    tallest = max(width for _, width, *_ in devices)
+    terminals = []
+    x = x0
+    for _, width, length, source, gate, drain in devices:
+        block.place(mos(kind, width, length), x, row_y)
+        right = x + length + 2 * SIDE
+        middle = x + SIDE + length / 2
+        neck = min(length, 0.5) / 2
+        poly_y = row_y + width + 0.55
+        block.rect("GatPoly", middle - neck, row_y + width, middle + neck, poly_y + 0.15)
+        block.via("GatPoly", "Metal1", middle, poly_y)
+        for terminal_x, terminal_y, net in ((x + STRIP, row_y + width, source),
+                                            (middle, poly_y, gate),
+                                            (right - STRIP, row_y + width, drain)):
+            if net == rail_net:
+                block.rect("Metal1", terminal_x - WIRE / 2, y0 + RAIL - 0.1, terminal_x + WIRE / 2, terminal_y)
+            else:
+                terminals.append((terminal_x, terminal_y, net))
+        x = right + DEVICE_GAP
+    left, right = x0, x - DEVICE_GAP
+
+    rail(rail_net, y0, left, right, left - 0.3, right + 0.3)
+    last = channel(row_y + tallest + 1.2, terminals)
+    top = last + 1.0
+    well_top = row_y + tallest + 1.1
+
+    # second tie strip above the channel, for LU.a over tall devices
+    if top_tap:
+        rail(rail_net, last + 0.9, left, right, left - 0.3, right + 0.3)
+        top = last + 0.9 + RAIL
+        well_top = top + 0.5
+
+    margin = (0.62, 0.62) if kind == "pmosHV" else (0.27, 0.52)
+    block.rect("ThickGateOx", left - margin[0], row_y - margin[1], right + margin[0], row_y + tallest + 1.1)
+    if kind == "pmosHV":
+        block.rect("NWell", left - 1.0, y0 - 0.5, right + 1.0, well_top)
+    return top
+
+
+def pattern_row(pattern, piece, nets):
+    width, length = piece
+    return [(letter, width, length, *nets[letter]) for letter in pattern]
+
+
+# Capacitors. The top plate leaves on a TopMetal1 strap to a Metal5 island beyond
+# the bottom plate, and the bottom plate on a Metal5 tongue; a via stack takes each
+# down to Metal3 right there, so Metal4 stays at the capacitor.
+cap = block.pcell("cmim", "cmim_w57p7", w=f"{CAP_SIDE}u", l=f"{CAP_SIDE}u")
+cap_top = CAP_Y + CAP_SIDE
+tab_y = cap_top + TAB_RISE
+for index, (top_net, bottom_net) in enumerate(CAP_NETS):
+    x = CAP_X + index * CAP_PITCH
+    block.place(cap, x, CAP_Y)
+    top_x, bottom_x = x + TOP_TAB, x + BOTTOM_TAB
+    block.rect("TopMetal1", top_x - STRAP_HALF, cap_top - 1.2, top_x + STRAP_HALF, tab_y + STRAP_HALF)
+    block.rect("Metal5", top_x - TAB_HALF, tab_y - TAB_HALF, top_x + TAB_HALF, tab_y + TAB_HALF)
+    block.via("Metal3", "TopMetal1", top_x, tab_y, 2, 2)
+    points[(top_net, top_x)].append(tab_y)
+    block.rect("Metal5", bottom_x - TAB_HALF, cap_top + 0.3, bottom_x + TAB_HALF, tab_y + TAB_HALF)
+    block.via("Metal3", "Metal5", bottom_x, tab_y, 2, 2)
+    points[(bottom_net, bottom_x)].append(tab_y)
+
+# Resistor bank, bodies from BANK_Y up, every top head at one height
+high = block.pcell("rhigh", "rhigh_w0p5_l80", w=f"{HIGH_WIDTH}u", l=f"{BIAS_LENGTH}u", b=0)
+zero = block.pcell("rppd", "rppd_w1_l76p75", w=f"{POLY_WIDTH}u", l=f"{ZERO_LENGTH}u", b=0)
+head_top = BANK_Y + BIAS_LENGTH + HEAD
+
+
+def series(xs, bottom_y):
+    """Join segments head to head, first at the bottom, so both ends are top heads."""
+    for index, (first, second) in enumerate(zip(xs, xs[1:])):
+        y = bottom_y if index % 2 == 0 else head_top
+        wire("Metal1", first, y, second, y, 0.3)
+
+
+bias_xs = []
+for index in range(BIAS_SEGMENTS):
+    x = BANK_X + index * HIGH_PITCH
+    block.place(high, x, BANK_Y)
+    bias_xs.append(x + HIGH_WIDTH / 2)
+series(bias_xs, BANK_Y - HEAD)
+
+def poly_group(x0):
+    xs = []
+    for index in range(ZERO_SEGMENTS):
+        x = x0 + index * POLY_PITCH
+        block.place(zero, x, BANK_Y + BIAS_LENGTH - ZERO_LENGTH)
+        xs.append(x + POLY_WIDTH / 2)
+    series(xs, BANK_Y + BIAS_LENGTH - ZERO_LENGTH - HEAD)
+    return xs
+
+
+feed_xs = poly_group(BANK_X + (BIAS_SEGMENTS + 1) * HIGH_PITCH)
+zero_xs = poly_group(feed_xs[-1] + 1.6 + POLY_PITCH)
+
+# Substrate ties below the whole band and up the right side of the bank
+bank_right = zero_xs[-1] + 2.0
+rail("vss", 0.3, 0.5, bank_right + 1.0, 0.5, bank_right + 1.0)
+side_length = BIAS_LENGTH - 4.0
+side = block.pcell("ptap1", "ptap1_side", w=f"{RAIL}u", l=f"{side_length}u")
+block.place(side, bank_right, 0.3 + RAIL)
+block.rect("Metal1", bank_right, 0.3 + RAIL, bank_right + RAIL, 0.3 + RAIL + side_length)
+
+bank_terminals = [(bias_xs[0], head_top, "pbias"), (bias_xs[-1], head_top, "rbx"),
+                  (feed_xs[0], head_top, "en"), (feed_xs[-1], head_top, "cft"),
+                  (zero_xs[0], head_top, "cz"),
+                  (zero_xs[-1], head_top, "o1")]
+tab_spines = [("cft", CAP_X + CAP_PITCH + TOP_TAB), ("n1", CAP_X + CAP_PITCH + BOTTOM_TAB)]
+top = channel(head_top + 1.3, bank_terminals, joins=tab_spines) + 1.0
+
+# Device bands, bottom up
+top = band(top + BAND_GAP, "nmosHV", "vss", pattern_row(LOAD_ROW, LOAD_PIECE, LOAD_NETS), ROW_X)
+top = band(top + BAND_GAP, "nmosHV", "vss", NMOS_ROW, ROW_X)
+top = band(top + BAND_GAP + 0.5, "pmosHV", "vdd", PMOS_ROW, ROW_X)
+top = band(top + 4.0, "pmosHV", "tail", pattern_row(PAIR_ROW, PAIR_PIECE, PAIR_NETS), PAIR_X, top_tap=True)
+
+# Spines and ports along the top edge
+top_edge = top + 1.5 + SUPPLY_PIN
+for (net, x), ys in points.items():
+    width = SUPPLY_WIDTH if net in SUPPLIES else SPINE_WIDTH
+    pin = SUPPLY_PIN if net in SUPPLIES else PIN
+    upper = top_edge - pin if net in PORTS else max(ys) + 0.15
+    block.rect("Metal3", x - width / 2, min(ys) - 0.15, x + width / 2, upper)
+    if net in PORTS:
+        block.pin("Metal3", net, x - pin / 2, top_edge - pin, x + pin / 2, top_edge)
+
+if __name__ == "__main__":
+    print(block.write(), "bbox", block.bbox(block.top))
