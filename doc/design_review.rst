@@ -5,9 +5,11 @@ Before any design work the plan was reviewed by readers who had no part in it.
 They worked concrete cases through the plan by hand and reported the faults
 they could show. A second set of cases came later from reading the plan and the
 specification. This table keeps every finding, the fix we made, and the run
-that covers it. Every result below is from the schematic (first-cut
-transistors with estimated wire loads), in the sign-off run named in the
-README unless the row names another run.
+that covers it. The results of R1 to R8 and of the second reading are from the
+schematic of the first circuit (first-cut transistors with estimated wire
+loads, sign-off run of commit aafcda7). The results of R9 to R12 and L1 to L4
+are from the extracted layout, in the sign-off run named in the README, unless
+the row names another run.
 
 Findings on the plan
 --------------------
@@ -149,3 +151,121 @@ Cases from the second reading
      - enable at every corner, and the settle_enable_mismatch row.
      - Fixed. The first EN rise found a real fault (see the design notes).
        Worst settle 14.4 us, slow sample 23.
+
+Findings on the first circuit
+-----------------------------
+
+The first transistor-level circuit was read as at a design review: its
+netlists, the waveforms of its sign-off run, its noise breakdown, and runs of
+its own benches at further conditions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 20 22 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R9
+     - On the 10 us ramp VREF rises to 1.75 V at tt and 1.57 V at slow, then
+       falls to 0.85 V before it settles. The second stage lifts the mirror
+       gates with 4 uA while VDD still rises.
+     - serious
+     - The cause is that the Miller loop holds the amplifier's output to VSS
+       above its first pole, while the mirror gates must follow VDD. A copy of
+       the Miller capacitor and nulling resistor from the buffered enable into
+       the load diode feeds dVDD/dt forward, the second stage runs at 8 uA and
+       the tail at 6 uA.
+     - startup and enable print overshoot_pct, the peak of VREF over its
+       settled value, and the project rows overshoot_startup and
+       overshoot_enable hold it to 10% at every corner.
+     - Power-up 0.2, 1.3 and 6.1%, enable 5.1, 5.9 and 1.5% at tt, slow and
+       fast. Met.
+   * - R10
+     - The main figure was 1.32 uV/rtHz at fast against 1.5, with the input
+       pair and its NMOS load dominant.
+     - moderate
+     - Input pair 40/5 to 80/7 um and load 4/20 to 12/40 um, each
+       common-centroid in the layout. The design target is 1.0 uV/rtHz at
+       every corner on the extracted layout.
+     - noise at every corner on the extraction, in both configurations; the
+       attempts are in the design notes.
+     - 0.730, 0.618 and 0.827 uV/rtHz at tt, slow and fast, the same on the
+       whole drawn reference. Target met. The integral from 0.5 to 150 Hz is
+       19.9, 16.6 and 22.8 uVrms, so the stretch row is missed at fast only.
+   * - R11
+     - While VDD still rises VREF is pulled off its final value in proportion
+       to the ramp rate, 2.4% high at fast 20 us after a ramp passes 2.7 V.
+       Supply rejection was 20 to 27 dB at 10 kHz.
+     - serious
+     - The same supply feedforward as R9. Its resistor equals the nulling
+       resistor, so that the end of a ramp leaves no dip.
+     - The project row settle_ramp_sweep runs the power-up bench with ramps of
+       10, 31.6, 100 and 316 us and 1 ms at every corner; psrr prints 1 kHz
+       and 10 kHz.
+     - Worst settle 10.0 us (fast, 31.6 us ramp). Supply rejection 50.4, 44.5
+       and 53.4 dB at 10 kHz. Met. The first layout run with a 100 kOhm rhigh
+       resistor missed the row by 0.09 us (design notes).
+   * - R12
+     - A layout of the whole reference as one cell would leave the loop
+       bench's phase margin on the schematic.
+     - moderate
+     - Each block is its own drawn cell, and the loop bench simulates their
+       extractions.
+     - loop at every corner on the extracted blocks.
+     - 60.9, 58.9 and 58.6 degrees. Met.
+
+Findings on the layout plan
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 20 22 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - L1
+     - The noise bench named devices for its breakdown, and extraction
+       renames devices, so the run would be voided and noise_100hz would have
+       no value.
+     - serious
+     - noise prints the spectrum alone. The breakdown is the design bench
+       noise_breakdown, run on the schematic by ``make noise-breakdown``.
+     - noise at tt, slow and fast on the extraction, in both configurations.
+     - Values at every corner in both (R10). Met.
+   * - L2
+     - Extraction drops selft=0 from every npn13G2, and the kit's thermal
+       node can stall a cold start at zero current.
+     - serious
+     - The power-up transient at slow on the extraction as written ran
+       normally, but the loop bench's operating point at slow failed (NaN in
+       the thermal limiter). The core and the top are simulated from
+       ``make extracted``'s netlists with selft=0 restored.
+     - startup and enable at slow on the extraction, the 30-sample rows, and
+       loop at slow.
+     - Power-up at slow settled in 5.65 us on the unmended extraction, and in
+       6.6 us in the sign-off. Loop at slow 58.9 degrees. Met.
+   * - L3
+     - A circuit fault that patches only the schematic changes nothing once
+       the cell is simulated from its layout.
+     - serious
+     - The leg-1 fault patches layout/gamlow_mirror.py as well and rebuilds
+       the GDS and the extraction (``build = "make extracted"``).
+     - The faults check of signoff/gamlow.toml.
+     - Caught: vref_low fails with the fault, and passes without it.
+   * - L4
+     - The loop bench cannot read the top's routing out of the flat
+       extraction.
+     - moderate
+     - The loop bench runs the five extracted blocks without the top's
+       wiring. tests/test_netlists.py compares its wiring with the top's.
+     - loop at every corner, and the routing share in the design notes.
+     - The top's routing adds 38 fF on gate (0.5% with the mirror gates and
+       Miller capacitor), 45 fF on na and 26 fF on nb (about 5%).

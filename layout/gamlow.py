@@ -86,7 +86,6 @@ def main():
             risers.append((net, centre, pin.top / 1000 + dy))
             taps[net].append(centre)
         x += box.width() / 1000 + BLOCK_GAP
-    right = x - BLOCK_GAP
 
     # Channel tracks
     track_y = {}
@@ -116,7 +115,7 @@ def main():
         top.rect("Metal4", min(taps[net]) - 1.0, track_y[net] - half, max(taps[net]) + 1.0,
                  track_y[net] + half)
 
-    print(top.write(), f"width {right:.1f} um")
+    print(top.write(), "bbox", top.bbox(top.top))
 
 
 if __name__ == "__main__":

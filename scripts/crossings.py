@@ -58,7 +58,10 @@ def main(target):
         "specification's ranges cross, outside CI, by ``make crossings``"
         f" on commit {commit}{' with uncommitted cells or layout' if dirty else ''} on {date}.",
         "Figures are from the extracted layout, as in the sign-off, and the row",
-        "verdicts are signoff's own.",
+        "verdicts are signoff's own. ``signoff sim`` judges every row of a bench at",
+        "the corner it runs, so vref_typical and supply_current, which the",
+        "specification sets at the typical corner alone, are judged here too, and",
+        "a miss of theirs is no miss of the specification.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -68,6 +71,11 @@ def main(target):
     ]
     for corner, words in CORNERS.items():
         lines += [f"   * - {corner}", f"     - {words}"]
+    lines.append("")
+
+    misses = [row for result in results for row in result[4] if ", missed:" in row]
+    lines += ["Misses at these corners, as signoff printed them:", ""]
+    lines += [f"- {row}" for row in misses] or ["- none"]
     lines.append("")
 
     failed = 0
@@ -80,9 +88,11 @@ def main(target):
             lines.append(f"   * - {corner}")
             lines += [f"     - {figures.get(name, 'none')}" for name in FIGURES[bench]]
             verdicts = "; ".join(rows) if rows else "no row uses this bench"
-            if code != 0 or not figures:
+            if not figures:
                 failed += 1
                 verdicts = f"run failed (exit {code}): {error.splitlines()[-1] if error else 'no figure'}"
+            elif code != 0:
+                verdicts += f" (signoff sim exited {code})"
             lines.append(f"     - {verdicts}")
         lines.append("")
 
