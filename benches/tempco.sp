@@ -16,7 +16,9 @@ Xload vref 0 cap_cmim w=57.7u l=57.7u
 set wr_singlescale
 set wr_vecnames
 save v(vref) v(xdut.na) v(xdut.nb) v(xdut.xcore.n2) v(xdut.xcore.b3)
-dc temp -40 85 2.5
+* Swept down from the hot end. At slow, the operating point at -40 C on the
+* extraction once needed ngspice's transient fallback, which left the loop open.
+dc temp 85 -40 -2.5
 
 * Every point must be a running reference with its loop closed, or no
 * sweep is written and the post fails

@@ -69,13 +69,13 @@ XCC out cz cap_cmim w=57.7u l=57.7u
 XRZ cz o1 vss rppd w=1u l=307u
 
 * Supply feedforward. Above the amplifier's first pole the Miller loop holds out to
-* VSS, while the mirror needs its gates to follow VDD. A copy of CC and RZ from
-* the buffered enable (VDD while on) into the load diode injects the current
-* that moves out with VDD, through the load mirror and the Miller path. RF
-* equals RZ, so the two time constants match and the end of a supply ramp
-* leaves no dip. The top plate is on en, not vdd, so that CF is discharged
-* while off, and RF also softens the kick into n1 at the EN edge.
-XRF en cft vss rppd w=1u l=307u
+* VSS, while the mirror needs its gates to follow VDD. A copy of CC from the
+* buffered enable (VDD while on) into the load diode injects CC dVDD/dt, which
+* the load mirror takes out of o1, so out moves with VDD. The top plate is on
+* en, not vdd, so that CF is discharged while off. RF (20 kOhm) softens the kick
+* into n1 at the EN edge; a longer one lets the feedforward run on after a
+* supply ramp stops, and VREF dips.
+XRF en cft vss rppd w=1u l=76.75u
 XCF cft n1 cap_cmim w=57.7u l=57.7u
 
 * Clamps while disabled, small as they carry no DC current. The Miller

@@ -2,7 +2,7 @@ Gamlow at the crossing corners
 ==============================
 
 Each block's shortest bench was run once at the corners where the
-specification's ranges cross, outside CI, by ``make crossings`` on commit ed23c44 with uncommitted cells or layout on 2026-12-25.
+specification's ranges cross, outside CI, by ``make crossings`` on commit e0b5f2c on 2026-12-25.
 Figures are from the extracted layout, as in the sign-off, and the row
 verdicts are signoff's own. ``signoff sim`` judges every row of a bench at
 the corner it runs, so vref_typical and supply_current, which the
@@ -22,6 +22,15 @@ a miss of theirs is no miss of the specification.
      - ss MOS, bcs passives and bipolars, 27 C, 3.3 V
    * - ff_slow_passives
      - ff MOS, wcs passives and bipolars, 27 C, 3.3 V
+
+Misses at these corners, as signoff printed them:
+
+- row settle_ramp_sweep, missed: 27.14789 us (at most 20) at cold_high t_ramp=100u; 5 values from 0 to 27.148, 1 outside
+- row supply_current, missed: 58.1675 uA (at most 50) at hot_low
+- row supply_current, missed: 53.2036 uA (at most 50) at ss_fast_passives
+- row settle_ramp_sweep, missed: 20.37081 us (at most 20) at ff_slow_passives t_ramp=100u; 5 values from 0 to 20.371, 1 outside
+- row noise_integrated, missed: 22.09155 uVrms (at most 20) at hot_low
+- row noise_integrated, missed: 20.66744 uVrms (at most 20) at ss_fast_passives
 
 startup
 -------

@@ -88,6 +88,15 @@ supply rejection read from it were meaningless. Each such bench now gives a
 starting guess for the enable nets and the mirror gates, and measures nothing
 unless VREF is above 0.5 V and na and nb agree within 1 mV.
 
+On the extracted layout the same failure came back twice at slow, and each
+time the 1 mV check stopped the bench from reporting a figure. The loop bench
+found no DC solution and fell back to a transient one with na and nb 6 mV apart
+(VREF 1.204 V), so the starting guess now also sets na, nb and VREF near their
+operating values, in every bench that starts from an operating point. Later,
+after RF changed, the temperature sweep's first point at -40 C failed the same
+way (2.3 mV). The sweep now runs down from 85 C, where the solution is found
+directly at every corner.
+
 EN at 0.3 VDD turned the reference on
 -------------------------------------
 
@@ -226,13 +235,44 @@ and VREF read 1.202 V. The load went to 12/40 um with the second stage at
 The first sign-off on the extracted layout then missed the ramp-rate row by
 0.09 us: 20.09 us at tt with a 100 us ramp (19.98 us on the schematic). VREF
 held within 0.1% while the supply ramped, then dipped by about 1.1% for a
-microsecond where the ramp stops. RF (then 100 kOhm of rhigh) delayed the
-feedforward by RF CF = 0.52 us, while the Miller path has its own RZ CC =
-0.40 us, and their difference times the step in dVDD/dt is the dip. With CF
-equal to CC, out follows VDD as (1 + s RZ CC)/(1 + s RF CF), so RF is now a
-copy of RZ (rppd, 1/307 um, drawn beside it). Every ramp from 31.6 us to 1 ms
-then settles within 10 us on the schematic at tt, slow and fast, and the
-100 us ramp in 0 us.
+microsecond where the ramp stops. With RF then 100 kOhm of rhigh, the
+feedforward is delayed by RF CF = 0.52 us against RZ CC = 0.40 us in the
+Miller path, and a first-order model of the two paths says that out follows
+VDD as (1 + s RZ CC)/(1 + s RF CF). So RF became a copy of RZ (rppd, 80 kOhm).
+That passed the sign-off at tt, slow and fast, but the crossing runs found
+27.1 us at cold_high and 20.4 us at ff_slow_passives, again with a 100 us
+ramp. A run that saved the amplifier's nodes at cold_high showed the mirror
+gates still rising by 11 mV for a microsecond after VDD stops, which takes
+11 mV off VSG and 1.06% off VREF.
+
+We measured that dip on the schematic at cold_high with a 100 us ramp, where
+the first-order model would have RF = RZ best.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20
+
+   * - Variant
+     - Dip after the ramp
+   * - RF = RZ = 80 kOhm, CF = CC (the first mend)
+     - -1.06%
+   * - RF 60 kOhm, 40 kOhm, 7.8 kOhm
+     - -0.99%, -0.90%, -0.72%
+   * - CF 6.0, 5.5 and 4.5 pF with RF = RZ
+     - -1.51%, -1.29%, -0.87%
+   * - RZ = RF raised to 100 and 120 kOhm
+     - -0.96%, -0.85% (phase margin 66 to 72 degrees)
+
+So the dip follows how long and how strongly the feedforward runs on after
+the ramp stops, and matching the two time constants does not remove it. The
+load diode node n1, with about 4 pF of load gates, adds a lag that the model
+leaves out. RF is now 20 kOhm with CF kept equal to CC, which keeps the
+cancellation exact for a steady ramp. Every ramp of the sweep (10 us to 1 ms)
+then settles within 10.7 us at tt, slow, fast and the four crossings on the
+schematic (worst cold_high with a 31.6 us ramp). Supply rejection at 10 kHz
+rose to 53, 47 and 55 dB, and the EN-edge kick that RF softens gave 6.8% and
+6.3% of enable overshoot at tt and slow. A weaker feedforward (CF 4 pF with
+RF 20 kOhm) gave still smaller dips but only 36 to 42 dB at 10 kHz.
 
 At slower ramps the peak moves below the operating range. At fast with a
 100 us ramp VREF reaches 1.27 V (9.6% over) while VDD passes 1.7 V, and is

@@ -31,12 +31,14 @@ PMOS_ROW = [
 ] + [(f"XT{index}", 4, 10, "vdd", "pbias", "tail") for index in range(6)] \
   + [(f"XS{index}", 4, 10, "vdd", "pbias", "out") for index in range(2, 10)]
 
-# Resistors: XRB0 to XRB9, then XRF and XRZ, each drawn as four rppd segments of
-# 76.75 um side by side, because their time constants must match
+# Resistors: XRB0 to XRB9, then XRF as two rppd segments of 38.375 um and XRZ as
+# four of 76.75 um, so that every chain ends on top heads
 BIAS_SEGMENTS = 10
 BIAS_LENGTH = 80.0
 ZERO_SEGMENTS = 4
 ZERO_LENGTH = 76.75
+FEED_SEGMENTS = 2
+FEED_LENGTH = 38.375
 HIGH_WIDTH, HIGH_PITCH = 0.5, 1.4
 POLY_WIDTH, POLY_PITCH = 1.0, 2.0
 HEAD = 0.28  # head contact centre beyond each end of a body
@@ -230,6 +232,7 @@ for index, (top_net, bottom_net) in enumerate(CAP_NETS):
 # Resistor bank, bodies from BANK_Y up, every top head at one height
 high = block.pcell("rhigh", "rhigh_w0p5_l80", w=f"{HIGH_WIDTH}u", l=f"{BIAS_LENGTH}u", b=0)
 zero = block.pcell("rppd", "rppd_w1_l76p75", w=f"{POLY_WIDTH}u", l=f"{ZERO_LENGTH}u", b=0)
+feed = block.pcell("rppd", "rppd_w1_l38p375", w=f"{POLY_WIDTH}u", l=f"{FEED_LENGTH}u", b=0)
 head_top = BANK_Y + BIAS_LENGTH + HEAD
 
 
@@ -247,18 +250,18 @@ for index in range(BIAS_SEGMENTS):
     bias_xs.append(x + HIGH_WIDTH / 2)
 series(bias_xs, BANK_Y - HEAD)
 
-def poly_group(x0):
+def poly_group(x0, cell, count, length):
     xs = []
-    for index in range(ZERO_SEGMENTS):
+    for index in range(count):
         x = x0 + index * POLY_PITCH
-        block.place(zero, x, BANK_Y + BIAS_LENGTH - ZERO_LENGTH)
+        block.place(cell, x, BANK_Y + BIAS_LENGTH - length)
         xs.append(x + POLY_WIDTH / 2)
-    series(xs, BANK_Y + BIAS_LENGTH - ZERO_LENGTH - HEAD)
+    series(xs, BANK_Y + BIAS_LENGTH - length - HEAD)
     return xs
 
 
-feed_xs = poly_group(BANK_X + (BIAS_SEGMENTS + 1) * HIGH_PITCH)
-zero_xs = poly_group(feed_xs[-1] + 1.6 + POLY_PITCH)
+feed_xs = poly_group(BANK_X + (BIAS_SEGMENTS + 1) * HIGH_PITCH, feed, FEED_SEGMENTS, FEED_LENGTH)
+zero_xs = poly_group(feed_xs[-1] + 1.6 + POLY_PITCH, zero, ZERO_SEGMENTS, ZERO_LENGTH)
 
 # Substrate ties below the whole band and up the right side of the bank
 bank_right = zero_xs[-1] + 2.0

@@ -58,7 +58,7 @@ class Block:
         return static
 
     def fixed(self, kind):
-        """A cell of the kit's fixed library (for npn13G2), flattened into this layout."""
+        """A cell of the kit's fixed library (for npn13G2), copied into this layout."""
         if self._fixed is None:
             self._fixed = pya.Layout()
             self._fixed.read(str(FIXED_CELLS))
