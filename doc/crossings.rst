@@ -2,12 +2,13 @@ Gamlow at the crossing corners
 ==============================
 
 Each block's shortest bench was run once at the corners where the
-specification's ranges cross, outside CI, by ``make crossings`` on commit e0b5f2c on 2026-12-25.
+specification's ranges cross, outside CI, by ``make crossings`` on commit 962846c on 2026-12-25.
 Figures are from the extracted layout, as in the sign-off, and the row
 verdicts are signoff's own. ``signoff sim`` judges every row of a bench at
 the corner it runs, so vref_typical and supply_current, which the
 specification sets at the typical corner alone, are judged here too, and
-a miss of theirs is no miss of the specification.
+a miss of theirs is no miss of the specification. noise_integrated is a
+stretch row, and its misses here stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -25,10 +26,8 @@ a miss of theirs is no miss of the specification.
 
 Misses at these corners, as signoff printed them:
 
-- row settle_ramp_sweep, missed: 27.14789 us (at most 20) at cold_high t_ramp=100u; 5 values from 0 to 27.148, 1 outside
 - row supply_current, missed: 58.1675 uA (at most 50) at hot_low
 - row supply_current, missed: 53.2036 uA (at most 50) at ss_fast_passives
-- row settle_ramp_sweep, missed: 20.37081 us (at most 20) at ff_slow_passives t_ramp=100u; 5 values from 0 to 20.371, 1 outside
 - row noise_integrated, missed: 22.09155 uVrms (at most 20) at hot_low
 - row noise_integrated, missed: 20.66744 uVrms (at most 20) at ss_fast_passives
 
@@ -46,28 +45,28 @@ startup
      - Rows
    * - cold_high
      - 1.1686
-     - 6.6587
-     - 0.091153
+     - 5.9921
+     - 0.14863
      - 33.307
-     - row vref_typical, met: 1.16857 V (at least 1.1, at most 1.25) at cold_high; row vref_high, met: 1.16857 V (at most 1.2875) at cold_high; row vref_low, met: 1.16857 V (at least 1.067) at cold_high; row settle_ramp_10us, met: 6.658695 us (at most 20) at cold_high; row supply_current, met: 33.3068 uA (at most 50) at cold_high; row overshoot_startup, met: 0.09115325 % (at most 10) at cold_high; row settle_ramp_sweep, missed: 27.14789 us (at most 20) at cold_high t_ramp=100u; 5 values from 0 to 27.148, 1 outside (signoff sim exited 1)
+     - row vref_typical, met: 1.16857 V (at least 1.1, at most 1.25) at cold_high; row vref_high, met: 1.16857 V (at most 1.2875) at cold_high; row vref_low, met: 1.16857 V (at least 1.067) at cold_high; row settle_ramp_10us, met: 5.992122 us (at most 20) at cold_high; row supply_current, met: 33.3068 uA (at most 50) at cold_high; row overshoot_startup, met: 0.1486257 % (at most 10) at cold_high; row settle_ramp_sweep, met: 10.74148 us (at most 20) at cold_high t_ramp=31.6u; 5 values from 0 to 10.741
    * - hot_low
      - 1.1601
-     - 3.0919
-     - 7.7144
+     - 2.8915
+     - 8.0919
      - 58.167
-     - row vref_typical, met: 1.16011 V (at least 1.1, at most 1.25) at hot_low; row vref_high, met: 1.16011 V (at most 1.2875) at hot_low; row vref_low, met: 1.16011 V (at least 1.067) at hot_low; row settle_ramp_10us, met: 3.09195 us (at most 20) at hot_low; row supply_current, missed: 58.1675 uA (at most 50) at hot_low; row overshoot_startup, met: 7.714387 % (at most 10) at hot_low; row settle_ramp_sweep, met: 3.09195 us (at most 20) at hot_low t_ramp=10u; 5 values from 0 to 3.0919 (signoff sim exited 1)
+     - row vref_typical, met: 1.16011 V (at least 1.1, at most 1.25) at hot_low; row vref_high, met: 1.16011 V (at most 1.2875) at hot_low; row vref_low, met: 1.16011 V (at least 1.067) at hot_low; row settle_ramp_10us, met: 2.891532 us (at most 20) at hot_low; row supply_current, missed: 58.1675 uA (at most 50) at hot_low; row overshoot_startup, met: 8.09189 % (at most 10) at hot_low; row settle_ramp_sweep, met: 2.891532 us (at most 20) at hot_low t_ramp=10u; 5 values from 0 to 2.8915 (signoff sim exited 1)
    * - ss_fast_passives
      - 1.1613
-     - 4.601
-     - 4.8322
+     - 4.2637
+     - 5.2266
      - 53.204
-     - row vref_typical, met: 1.16126 V (at least 1.1, at most 1.25) at ss_fast_passives; row vref_high, met: 1.16126 V (at most 1.2875) at ss_fast_passives; row vref_low, met: 1.16126 V (at least 1.067) at ss_fast_passives; row settle_ramp_10us, met: 4.600971 us (at most 20) at ss_fast_passives; row supply_current, missed: 53.2036 uA (at most 50) at ss_fast_passives; row overshoot_startup, met: 4.832152 % (at most 10) at ss_fast_passives; row settle_ramp_sweep, met: 7.986294 us (at most 20) at ss_fast_passives t_ramp=31.6u; 5 values from 0 to 7.9863 (signoff sim exited 1)
+     - row vref_typical, met: 1.16126 V (at least 1.1, at most 1.25) at ss_fast_passives; row vref_high, met: 1.16126 V (at most 1.2875) at ss_fast_passives; row vref_low, met: 1.16126 V (at least 1.067) at ss_fast_passives; row settle_ramp_10us, met: 4.263744 us (at most 20) at ss_fast_passives; row supply_current, missed: 53.2036 uA (at most 50) at ss_fast_passives; row overshoot_startup, met: 5.226599 % (at most 10) at ss_fast_passives; row settle_ramp_sweep, met: 7.647508 us (at most 20) at ss_fast_passives t_ramp=31.6u; 5 values from 0 to 7.6475 (signoff sim exited 1)
    * - ff_slow_passives
      - 1.1721
-     - 6.0015
-     - 0.13545
+     - 5.2343
+     - 0.24452
      - 40.641
-     - row vref_typical, met: 1.17214 V (at least 1.1, at most 1.25) at ff_slow_passives; row vref_high, met: 1.17214 V (at most 1.2875) at ff_slow_passives; row vref_low, met: 1.17214 V (at least 1.067) at ff_slow_passives; row settle_ramp_10us, met: 6.001457 us (at most 20) at ff_slow_passives; row supply_current, met: 40.6408 uA (at most 50) at ff_slow_passives; row overshoot_startup, met: 0.1354481 % (at most 10) at ff_slow_passives; row settle_ramp_sweep, missed: 20.37081 us (at most 20) at ff_slow_passives t_ramp=100u; 5 values from 0 to 20.371, 1 outside (signoff sim exited 1)
+     - row vref_typical, met: 1.17214 V (at least 1.1, at most 1.25) at ff_slow_passives; row vref_high, met: 1.17214 V (at most 1.2875) at ff_slow_passives; row vref_low, met: 1.17214 V (at least 1.067) at ff_slow_passives; row settle_ramp_10us, met: 5.234293 us (at most 20) at ff_slow_passives; row supply_current, met: 40.6408 uA (at most 50) at ff_slow_passives; row overshoot_startup, met: 0.2445198 % (at most 10) at ff_slow_passives; row settle_ramp_sweep, met: 8.656418 us (at most 20) at ff_slow_passives t_ramp=31.6u; 5 values from 0 to 8.6564
 
 enable
 ------
@@ -81,25 +80,25 @@ enable
      - off_current
      - Rows
    * - cold_high
-     - 10.723
-     - 2.1712
-     - 0.0093059
-     - row settle_enable, met: 10.72346 us (at most 20) at cold_high; row off_current, met: 0.0093059 nA (at most 200) at cold_high; row overshoot_enable, met: 2.171173 % (at most 10) at cold_high
+     - 10.066
+     - 2.6607
+     - 0.0093459
+     - row settle_enable, met: 10.0662 us (at most 20) at cold_high; row off_current, met: 0.00934587 nA (at most 200) at cold_high; row overshoot_enable, met: 2.660727 % (at most 10) at cold_high
    * - hot_low
-     - 8.0955
-     - 5.0831
+     - 7.3435
+     - 5.5893
      - 0.17716
-     - row settle_enable, met: 8.095537 us (at most 20) at hot_low; row off_current, met: 0.177165 nA (at most 200) at hot_low; row overshoot_enable, met: 5.08311 % (at most 10) at hot_low
+     - row settle_enable, met: 7.343528 us (at most 20) at hot_low; row off_current, met: 0.17716 nA (at most 200) at hot_low; row overshoot_enable, met: 5.589331 % (at most 10) at hot_low
    * - ss_fast_passives
-     - 7.2955
-     - 4.9304
-     - 0.013037
-     - row settle_enable, met: 7.295546 us (at most 20) at ss_fast_passives; row off_current, met: 0.0130371 nA (at most 200) at ss_fast_passives; row overshoot_enable, met: 4.930427 % (at most 10) at ss_fast_passives
+     - 6.6895
+     - 6.1591
+     - 0.01304
+     - row settle_enable, met: 6.689529 us (at most 20) at ss_fast_passives; row off_current, met: 0.0130401 nA (at most 200) at ss_fast_passives; row overshoot_enable, met: 6.159132 % (at most 10) at ss_fast_passives
    * - ff_slow_passives
-     - 10.294
-     - 4.1553
+     - 8.5004
+     - 6.4449
      - 0.11726
-     - row settle_enable, met: 10.2943 us (at most 20) at ff_slow_passives; row off_current, met: 0.117261 nA (at most 200) at ff_slow_passives; row overshoot_enable, met: 4.155324 % (at most 10) at ff_slow_passives
+     - row settle_enable, met: 8.5004 us (at most 20) at ff_slow_passives; row off_current, met: 0.117256 nA (at most 200) at ff_slow_passives; row overshoot_enable, met: 6.44487 % (at most 10) at ff_slow_passives
 
 noise
 -----
@@ -140,25 +139,25 @@ psrr
      - psrr_10khz
      - Rows
    * - cold_high
-     - 96.393
-     - 76.776
-     - 49.015
-     - row psrr_100hz, met: 96.39304 dB (at least 50) at cold_high
+     - 96.44
+     - 76.96
+     - 52.035
+     - row psrr_100hz, met: 96.43989 dB (at least 50) at cold_high
    * - hot_low
-     - 79.649
-     - 70.78
-     - 49.45
-     - row psrr_100hz, met: 79.64943 dB (at least 50) at hot_low
+     - 79.645
+     - 70.739
+     - 50.313
+     - row psrr_100hz, met: 79.64542 dB (at least 50) at hot_low
    * - ss_fast_passives
-     - 91.447
-     - 75.339
-     - 52.693
-     - row psrr_100hz, met: 91.44678 dB (at least 50) at ss_fast_passives
+     - 91.44
+     - 75.345
+     - 54.031
+     - row psrr_100hz, met: 91.44041 dB (at least 50) at ss_fast_passives
    * - ff_slow_passives
-     - 89.481
-     - 74.619
-     - 48.032
-     - row psrr_100hz, met: 89.48052 dB (at least 50) at ff_slow_passives
+     - 89.46
+     - 74.644
+     - 50.756
+     - row psrr_100hz, met: 89.45988 dB (at least 50) at ff_slow_passives
 
 loop
 ----
@@ -170,17 +169,17 @@ loop
      - phase_margin
      - Rows
    * - cold_high
-     - 65.151
-     - row phase_margin, met: 65.1512 deg (at least 45) at cold_high
+     - 61.312
+     - row phase_margin, met: 61.3119 deg (at least 45) at cold_high
    * - hot_low
-     - 54.371
-     - row phase_margin, met: 54.371 deg (at least 45) at hot_low
+     - 51.475
+     - row phase_margin, met: 51.4748 deg (at least 45) at hot_low
    * - ss_fast_passives
-     - 58.569
-     - row phase_margin, met: 58.5692 deg (at least 45) at ss_fast_passives
+     - 55.351
+     - row phase_margin, met: 55.3513 deg (at least 45) at ss_fast_passives
    * - ff_slow_passives
-     - 63.338
-     - row phase_margin, met: 63.3383 deg (at least 45) at ff_slow_passives
+     - 59.608
+     - row phase_margin, met: 59.6084 deg (at least 45) at ff_slow_passives
 
 tempco
 ------
@@ -192,14 +191,14 @@ tempco
      - box_ppm_per_c
      - Rows
    * - cold_high
-     - 34.144
-     - row tempco, met: 34.1437 ppm/C (at most 50) at cold_high
+     - 34.195
+     - row tempco, met: 34.19467 ppm/C (at most 50) at cold_high
    * - hot_low
-     - 8.1001
-     - row tempco, met: 8.100107 ppm/C (at most 50) at hot_low
+     - 8.084
+     - row tempco, met: 8.084009 ppm/C (at most 50) at hot_low
    * - ss_fast_passives
-     - 7.8175
-     - row tempco, met: 7.817529 ppm/C (at most 50) at ss_fast_passives
+     - 7.8014
+     - row tempco, met: 7.801428 ppm/C (at most 50) at ss_fast_passives
    * - ff_slow_passives
-     - 34.073
-     - row tempco, met: 34.07264 ppm/C (at most 50) at ff_slow_passives
+     - 34.124
+     - row tempco, met: 34.12361 ppm/C (at most 50) at ff_slow_passives

@@ -182,7 +182,7 @@ its own benches at further conditions.
      - startup and enable print overshoot_pct, the peak of VREF over its
        settled value, and the project rows overshoot_startup and
        overshoot_enable hold it to 10% at every corner.
-     - Power-up 0.2, 1.3 and 6.1%, enable 5.1, 5.9 and 1.5% at tt, slow and
+     - Power-up 0.4, 2.5 and 6.5%, enable 7.2, 6.9 and 1.6% at tt, slow and
        fast. Met.
    * - R10
      - The main figure was 1.32 uV/rtHz at fast against 1.5, with the input
@@ -201,14 +201,15 @@ its own benches at further conditions.
        to the ramp rate, 2.4% high at fast 20 us after a ramp passes 2.7 V.
        Supply rejection was 20 to 27 dB at 10 kHz.
      - serious
-     - The same supply feedforward as R9. Its resistor equals the nulling
-       resistor, so that the end of a ramp leaves no dip.
+     - The same supply feedforward as R9, with a 20 kOhm series resistor
+       short enough that the end of a ramp leaves no dip beyond 1%.
      - The project row settle_ramp_sweep runs the power-up bench with ramps of
        10, 31.6, 100 and 316 us and 1 ms at every corner; psrr prints 1 kHz
        and 10 kHz.
-     - Worst settle 10.0 us (fast, 31.6 us ramp). Supply rejection 50.4, 44.5
-       and 53.4 dB at 10 kHz. Met. The first layout run with a 100 kOhm rhigh
-       resistor missed the row by 0.09 us (design notes).
+     - Worst settle 9.6 us (fast, 31.6 us ramp), and within 10.7 us at the four
+       crossings on the schematic. Supply rejection 52.5, 46.6 and 54.3 dB at
+       10 kHz. Met. Two earlier resistors missed the row, on the layout at tt
+       and at two crossings (design notes).
    * - R12
      - A layout of the whole reference as one cell would leave the loop
        bench's phase margin on the schematic.
@@ -216,7 +217,7 @@ its own benches at further conditions.
      - Each block is its own drawn cell, and the loop bench simulates their
        extractions.
      - loop at every corner on the extracted blocks.
-     - 60.9, 58.9 and 58.6 degrees. Met.
+     - 57.4, 55.8 and 55.2 degrees. Met.
 
 Findings on the layout plan
 ---------------------------
@@ -251,7 +252,7 @@ Findings on the layout plan
      - startup and enable at slow on the extraction, the 30-sample rows, and
        loop at slow.
      - Power-up at slow settled in 5.65 us on the unmended extraction, and in
-       6.6 us in the sign-off. Loop at slow 58.9 degrees. Met.
+       6.7 us in the sign-off. Loop at slow 55.8 degrees. Met.
    * - L3
      - A circuit fault that patches only the schematic changes nothing once
        the cell is simulated from its layout.
