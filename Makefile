@@ -70,7 +70,7 @@ core-sweep: cells
 
 device-noise: cells
 	for corner in $(CORNERS); do \
-		signoff sim $(CONFIG) device_noise --corner $$corner --samples 0 \
+		signoff sim $(CONFIG) device_noise --corner $$corner --samples 0 --schematic \
 			--out build/device_noise_$$corner || exit 1; \
 	done
 

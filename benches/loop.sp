@@ -17,9 +17,8 @@ Xamp vdd 0 nb na aout casc nbias on off gamlow_amp
 Xstart vdd 0 gate na on nbias gamlow_startup
 Xenable vdd 0 en on off gate vref gamlow_enable
 
-
-* Starting guess for the enable buffer, the mirror gates and the core. Without it gmin
-* stepping stalls in the inverters and the loop at the slow corner.
+* Starting guess for the enable buffer, the mirror gates and the core.
+* Without it gmin stepping stalls in the inverters and the loop at slow.
 .nodeset v(on)={vdd} v(off)=0 v(gate)={vdd-1.3} v(na)=0.75 v(nb)=0.75 v(vref)=1.17
 
 * Probe: zero volts and zero amps at DC. One run injects a voltage in

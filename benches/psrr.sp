@@ -6,8 +6,8 @@ Rsup sup vdd 10
 Ren vdd en 10k
 
 Xdut vdd 0 en vref gamlow
-* Starting guess for the enable buffer, the mirror gates and the core. Without it gmin
-* stepping stalls in the inverters and the loop at the slow corner.
+* Starting guess for the enable buffer, the mirror gates and the core.
+* Without it gmin stepping stalls in the inverters and the loop at slow.
 .nodeset v(xdut.on)={vdd} v(xdut.off)=0 v(xdut.gate)={vdd-1.3} v(xdut.na)=0.75 v(xdut.nb)=0.75 v(vref)=1.17
 
 * Small-signal current injection into leg 2 (nb) and leg 3 (VREF), for the

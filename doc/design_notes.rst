@@ -146,7 +146,9 @@ CF injects C dVDD/dt into n1, the load mirror takes the same current out of
 o1, and the Miller integrator turns it into exactly dVDD at the output. Because
 CF equals CC, the cancellation does not depend on process. Its top plate is on
 the enable rather than VDD so that CF is discharged while the reference is
-off. A 100 kOhm rhigh (RF) in series softens the kick into n1 at the EN edge.
+off. A series resistor (RF) softens the kick into n1 at the EN edge; it was
+100 kOhm of rhigh on the schematic and is 20 kOhm of rppd since the layout
+(see below).
 The second stage went from 4 to 8 uA, which lifts the gates faster and gave
 phase margin back, and the tail from 4 to 6 uA for the first EN rise at slow.
 
@@ -212,7 +214,7 @@ phase margin and supply rejection at 10 kHz, each at tt, slow and fast).
      - 9.0 / 14.8 / 5.1
      - 65 / 64 / no
      - ne  49 / 42 / none
-   * - as above, load 12/40 um (kept)
+   * - as above, load 12/40 um (kept for the layout)
      - 0.5 / 0.1 / 5.5
      - 8.9 / 14.5 / 6.5
      - 64 / 63 / 60
@@ -342,6 +344,10 @@ script: Metal2 and Metal1 minimum area (M2.d, M1.d) at lone via landings and
 gate contacts, where small pads were added; and the 0.2 um pSD enclosure of a
 substrate tie that joins an npn13G2's ring (npnG2.c), where the ptap1 PCell
 draws only 0.03 um.
+
+A ``signoff sim`` of the noise bench on signoff/gamlow.toml simulated one
+netlist, the flat extraction of gamlow, and one of the loop bench the five
+block extractions, as the plan intends.
 
 The top-level routing is a channel above the blocks, one Metal4 track a net,
 with a Metal3 riser from each port. From the flat extraction against the

@@ -49,30 +49,30 @@ Every block is its own drawn cell, and the top cell `gamlow` places the five in 
 
 ## Results
 
-Every figure below comes from the extracted layout: each drawn cell's C-only extraction from Magic, with selft=0 put back on the npn13G2 instances of the core and the top (see doc/design_notes.rst). They were made by `make signoff` on commit f021917 on 2026-12-25, which ran `signoff run signoff/gamlow.toml` (verdict SIGNOFF OPEN, 216 ngspice runs for the rows and 3 for the planted circuit fault) and `signoff run signoff/gamlow_layout.toml` (verdict SIGNOFF PASS: DRC, LVS and the noise row on the whole drawn reference, and the planted layout fault). Both took 7 minutes 32 seconds on 8 cores. Benches that place `gamlow` simulate its flat extraction; the loop bench places the five extracted blocks itself. Mismatch rows use 30 fixed-seed samples at each corner. The corners are tt (3.3 V, 27 C), slow (ss, wcs passives and bipolars, 2.7 V, -40 C) and fast (ff, bcs, 3.6 V, 85 C). The column "first circuit" gives the schematic figure at the worst corner of the first transistor-level circuit (sign-off run of commit aafcda7), before the repairs of doc/design_notes.rst.
+Every figure below comes from the extracted layout: each drawn cell's C-only extraction from Magic, with selft=0 put back on the npn13G2 instances of the core and the top (see doc/design_notes.rst). They were made by `make signoff` on commit f021917 on 2026-12-25, which ran `signoff run signoff/gamlow.toml` (verdict SIGNOFF OPEN, 216 ngspice runs for the rows and 3 for the planted circuit fault) and `signoff run signoff/gamlow_layout.toml` (verdict SIGNOFF PASS: DRC, LVS and the noise row on the whole drawn reference, and the planted layout fault). Both took 7 minutes 32 seconds on 8 cores. Benches that place `gamlow` simulate its flat extraction; the loop bench places the five extracted blocks itself. Mismatch rows use 30 fixed-seed samples at each corner. The corners are tt (3.3 V, 27 C), slow (ss, wcs passives and bipolars, 2.7 V, -40 C) and fast (ff, bcs, 3.6 V, 85 C). The column "first circuit" gives the schematic figure at the worst corner of the first transistor-level circuit (sign-off run of commit aafcda7), before the repairs of doc/design_notes.rst. The whole CI run (.ci/run on a clean clone with an empty HOME: installs, tests, GDS, rule script and both sign-offs) took 7 minutes 34 seconds on 8 cores.
 
-| Row | Limit | tt | slow | fast | First circuit | Status |
-|---|---|---|---|---|---|---|
-| noise_100hz (uV/rtHz) | at most 1.5 | 0.730 | 0.618 | 0.827 | 1.32 | met, the same on the whole drawn reference (gamlow_layout) |
-| noise_integrated, 0.5 to 150 Hz (uVrms) | at most 20, stretch | 19.9 | 16.6 | 22.8 | 36.0 | unmet at fast, pending |
-| vref_typical (V) | 1.10 to 1.25, tt | 1.1654 | | | 1.1655 | met |
-| vref_high, vref_low (V) | 1.067 to 1.2875 | 1.1654 | 1.1685 | 1.1602 | 1.1603 | met |
-| vref_mismatch_high, _low, 30 samples (V) | 1.067 to 1.2875 | 1.1488 to 1.1786 | 1.1565 to 1.1795 | 1.1397 to 1.1759 | 1.1432 | met |
-| vref_sigma, 30 samples (mV) | at most 4, stretch | 7.7 | | | 7.2 | unmet, pending |
-| VREF above and below typical (%) | within 3 | +1.21 | | -2.21 | -1.91 | met (goals) |
-| tempco, box -40 to 85 C (ppm/C) | at most 50 | 13.6 | 33.5 | 7.6 | 33.5 | met |
-| psrr_100hz (dB) | at least 50 | 91.1 | 78.4 | 72.4 | 60.1 | met |
-| settle_ramp_10us (us) | at most 20 | 4.9 | 6.7 | 4.6 | 12.4 | met |
-| settle_ramp_1ms (us) | at most 20 | 0 | 0 | 0 | 0 | met |
-| settle_enable (us) | at most 20 | 7.5 | 14.9 | 6.0 | 14.0 | met |
-| supply_current (uA) | at most 50, tt | 45.9 | | | 40.7 | met (row at tt only) |
-| off_current (nA) | at most 200 | 0.018 | 0.010 | 0.51 | 1.1 | met |
-| phase_margin (deg) | at least 45 | 57.4 | 55.8 | 55.2 | 54.8 | met |
-| model_noise_agreement (%) | at most 15, tt | | | | | pending: no model yet |
-| overshoot_startup, 10 us ramp (%), project row | at most 10 | 0.4 | 2.5 | 6.5 | 50.6 | met |
-| overshoot_enable, worse EN rise (%), project row | at most 10 | 7.2 | 6.9 | 1.6 | | met |
-| settle_ramp_sweep, ramps of 10, 31.6, 100, 316 us and 1 ms (us), project row | at most 20 | 0 to 8.2 | 0 to 6.7 | 0 to 9.6 | | met |
-| settle_enable_mismatch, 30 samples (us), project row | at most 20 | 7.5 to 7.6 | 13.6 to 15.5 | 6.0 | 14.4 | met |
+| Row | Limit | tt | slow | fast | Source | First circuit | Status |
+|---|---|---|---|---|---|---|---|
+| noise_100hz (uV/rtHz) | at most 1.5 | 0.730 | 0.618 | 0.827 | extracted layout (blocks and whole reference), run of f021917 | 1.32 | met in both configurations |
+| noise_integrated, 0.5 to 150 Hz (uVrms) | at most 20, stretch | 19.9 | 16.6 | 22.8 | extracted layout, run of f021917 | 36.0 | unmet at fast, pending |
+| vref_typical (V) | 1.10 to 1.25, tt | 1.1654 | | | extracted layout, run of f021917 | 1.1655 | met |
+| vref_high, vref_low (V) | 1.067 to 1.2875 | 1.1654 | 1.1685 | 1.1602 | extracted layout, run of f021917 | 1.1603 | met |
+| vref_mismatch_high, _low, 30 samples (V) | 1.067 to 1.2875 | 1.1488 to 1.1786 | 1.1565 to 1.1795 | 1.1397 to 1.1759 | extracted layout, run of f021917 | 1.1432 | met |
+| vref_sigma, 30 samples (mV) | at most 4, stretch | 7.7 | | | extracted layout, run of f021917 | 7.2 | unmet, pending |
+| VREF above and below typical (%) | within 3 | +1.21 | | -2.21 | extracted layout, run of f021917 | -1.91 | met (goals) |
+| tempco, box -40 to 85 C (ppm/C) | at most 50 | 13.6 | 33.5 | 7.6 | extracted layout, run of f021917 | 33.5 | met |
+| psrr_100hz (dB) | at least 50 | 91.1 | 78.4 | 72.4 | extracted layout, run of f021917 | 60.1 | met |
+| settle_ramp_10us (us) | at most 20 | 4.9 | 6.7 | 4.6 | extracted layout, run of f021917 | 12.4 | met |
+| settle_ramp_1ms (us) | at most 20 | 0 | 0 | 0 | extracted layout, run of f021917 | 0 | met |
+| settle_enable (us) | at most 20 | 7.5 | 14.9 | 6.0 | extracted layout, run of f021917 | 14.0 | met |
+| supply_current (uA) | at most 50, tt | 45.9 | | | extracted layout, run of f021917 | 40.7 | met (row at tt only) |
+| off_current (nA) | at most 200 | 0.018 | 0.010 | 0.51 | extracted layout, run of f021917 | 1.1 | met |
+| phase_margin (deg) | at least 45 | 57.4 | 55.8 | 55.2 | extracted layout, run of f021917 | 54.8 | met |
+| model_noise_agreement (%) | at most 15, tt | | | | none yet | | pending: no model yet |
+| overshoot_startup, 10 us ramp (%), project row | at most 10 | 0.4 | 2.5 | 6.5 | extracted layout, run of f021917 | 50.6 | met |
+| overshoot_enable, worse EN rise (%), project row | at most 10 | 7.2 | 6.9 | 1.6 | extracted layout, run of f021917 | | met |
+| settle_ramp_sweep, ramps of 10, 31.6, 100, 316 us and 1 ms (us), project row | at most 20 | 0 to 8.2 | 0 to 6.7 | 0 to 9.6 | extracted layout, run of f021917 | | met |
+| settle_enable_mismatch, 30 samples (us), project row | at most 20 | 7.5 to 7.6 | 13.6 to 15.5 | 6.0 | extracted layout, run of f021917 | 14.4 | met |
 
 Supply rejection is 75.0, 70.6 and 70.6 dB at 1 kHz and 52.5, 46.6 and 54.3 dB at 10 kHz (tt, slow, fast), against 20 to 27 dB at 10 kHz in the first circuit, and no row binds it. The 30 mismatch samples give a different VREF sigma on each netlist, because each maps the fixed seeds onto its devices in its own way: over 100 samples at tt (an earlier variant of the amplifier with the same DC circuit, `signoff sim --samples 100`) it was 8.0 mV on the extraction and 7.1 mV on the schematic. With EN held at 0.3 VDD the reference stays off and the EN buffer draws 1.9, 0.27 and 3.5 uA (tt, slow, fast). Q2's instances run at 0.16 uA, where their VBE (0.614 V at 27 C and 0.525 V at 85 C, fast corner) lies below the npn13G2 card's fitted range of 0.65 to 0.96 V, so figures that depend on Q2 are taken from the model card outside its fit.
 
