@@ -101,21 +101,30 @@ def _on_waveform(t: np.ndarray, instant: float, what: str) -> float:
     return min(max(instant, float(t[0])), float(t[-1]))
 
 
+def _window(time, value, t_start: float, t_end: float, t_centre: float, start_name: str):
+    """The checked waveform from t_start to t_end, ends interpolated, and V(t_centre)."""
+    require_finite("event times", t_start, t_end, t_centre)
+    t, v = waveform(time, value)
+    t_start = _on_waveform(t, t_start, start_name)
+    t_end = _on_waveform(t, t_end, "T_END")
+    t_centre = _on_waveform(t, t_centre, "T_CENTRE")
+    if not t_start < t_end:
+        raise MeasureError(f"{start_name} {t_start:.9g} s is not before T_END {t_end:.9g} s")
+    inner = (t > t_start) & (t < t_end)
+    seg_t = np.concatenate(([t_start], t[inner], [t_end]))
+    seg_v = np.concatenate(([np.interp(t_start, t, v)], v[inner], [np.interp(t_end, t, v)]))
+    return seg_t, seg_v, float(np.interp(t_centre, t, v))
+
+
 def settle_time(time, value, t_ref: float, t_end: float, t_centre: float,
                 band: float = 0.01, alive: tuple[float, float] | None = None) -> float:
     """Seconds from t_ref to VREF's last entry into the band |V - V(t_centre)| <= band |V(t_centre)|."""
-    require_finite("event times", t_ref, t_end, t_centre)
     require_finite("band", band)
     if not 0 < band < 1:
         raise MeasureError(f"band {band:g} must lie between 0 and 1")
-    t, v = waveform(time, value)
-    t_ref = _on_waveform(t, t_ref, "T_REF")
-    t_end = _on_waveform(t, t_end, "T_END")
-    t_centre = _on_waveform(t, t_centre, "T_CENTRE")
-    if not t_ref < t_end:
-        raise MeasureError(f"T_REF {t_ref:.9g} s is not before T_END {t_end:.9g} s")
+    seg_t, seg_v, centre = _window(time, value, t_ref, t_end, t_centre, "T_REF")
+    t_ref, t_end = float(seg_t[0]), float(seg_t[-1])
 
-    centre = float(np.interp(t_centre, t, v))
     if alive is not None:
         lo, hi = alive
         require_finite("alive window", lo, hi)
@@ -128,9 +137,6 @@ def settle_time(time, value, t_ref: float, t_end: float, t_centre: float,
     if half_width == 0.0:
         raise MeasureError(f"VREF is 0 V at T_CENTRE {t_centre:.9g} s; the band is empty")
 
-    inner = (t > t_ref) & (t < t_end)
-    seg_t = np.concatenate(([t_ref], t[inner], [t_end]))
-    seg_v = np.concatenate(([np.interp(t_ref, t, v)], v[inner], [np.interp(t_end, t, v)]))
     outside = np.abs(seg_v - centre) > half_width
     if outside[-1]:
         raise MeasureError(f"VREF did not settle by T_END {t_end:.9g} s: {seg_v[-1]:.6g} V, "
@@ -147,19 +153,10 @@ def settle_time(time, value, t_ref: float, t_end: float, t_centre: float,
 
 def overshoot(time, value, t_from: float, t_end: float, t_centre: float) -> float:
     """Peak of VREF over V(t_centre) between t_from and t_end, as a fraction; 0 if it never rises above."""
-    require_finite("event times", t_from, t_end, t_centre)
-    t, v = waveform(time, value)
-    t_from = _on_waveform(t, t_from, "window start")
-    t_end = _on_waveform(t, t_end, "T_END")
-    t_centre = _on_waveform(t, t_centre, "T_CENTRE")
-    if not t_from < t_end:
-        raise MeasureError(f"window start {t_from:.9g} s is not before T_END {t_end:.9g} s")
-    centre = float(np.interp(t_centre, t, v))
+    _, window, centre = _window(time, value, t_from, t_end, t_centre, "window start")
     if centre == 0.0:
         raise MeasureError(f"VREF is 0 V at T_CENTRE {t_centre:.9g} s; no overshoot can be read")
     sign = math.copysign(1.0, centre)
-    inner = (t > t_from) & (t < t_end)
-    window = np.concatenate(([np.interp(t_from, t, v)], v[inner], [np.interp(t_end, t, v)]))
     peak = float(np.max(sign * window))
     return max(0.0, peak - abs(centre)) / abs(centre)
 
