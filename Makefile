@@ -56,23 +56,20 @@ plots: gds
 crossings: gds
 	$(PYTHON) scripts/crossings.py doc/crossings.rst
 
-noise-breakdown: cells
-	for corner in $(CORNERS); do \
-		signoff sim $(CONFIG) noise_breakdown --corner $$corner --samples 0 --schematic \
-			--out build/noise_breakdown_$$corner || exit 1; \
+# One design bench at every corner on the schematic, into build/BENCH_CORNER
+design_bench = for corner in $(CORNERS); do \
+		signoff sim $(CONFIG) $(1) --corner $$corner --samples 0 --schematic \
+			--out build/$(1)_$$corner || exit 1; \
 	done
+
+noise-breakdown: cells
+	$(call design_bench,noise_breakdown)
 
 core-sweep: cells
-	for corner in $(CORNERS); do \
-		signoff sim $(CONFIG) core_sweep --corner $$corner --samples 0 --schematic \
-			--out build/core_sweep_$$corner || exit 1; \
-	done
+	$(call design_bench,core_sweep)
 
 device-noise: cells
-	for corner in $(CORNERS); do \
-		signoff sim $(CONFIG) device_noise --corner $$corner --samples 0 --schematic \
-			--out build/device_noise_$$corner || exit 1; \
-	done
+	$(call design_bench,device_noise)
 
 bipolar-share: cells
 	$(PYTHON) scripts/bipolar_share.py
