@@ -49,8 +49,27 @@ pending:
 
 test: pytest pending rules signoff
 
-# Design runs outside CI; their results are recorded in doc/
-plots: gds
+# Design runs outside CI; their results are recorded in doc/. The datasheet
+# plots come from the extracted reference, one run folder a bench and corner.
+PLOT_RUNS := build/plots
+
+plots: extracted
+	for bench in tempco noise psrr; do \
+		for corner in $(CORNERS); do \
+			signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 -j 3 \
+				--out $(PLOT_RUNS)/$${bench}_$$corner || exit 1; \
+		done; \
+	done
+	signoff sim $(CONFIG) startup --corner tt --samples 0 --at t_ramp=10u -j 3 \
+		--out $(PLOT_RUNS)/startup_tt
+	signoff sim $(CONFIG) enable --corner tt --samples 0 -j 3 --out $(PLOT_RUNS)/enable_tt
+	signoff sim $(CONFIG) startup --corner tt --samples 30 -j 3 \
+		--out $(PLOT_RUNS)/startup_mismatch_tt
+	for corner in $(CORNERS); do \
+		signoff sim $(CONFIG) model --corner $$corner --samples 0 -j 3 \
+			--out $(PLOT_RUNS)/model_$$corner || exit 1; \
+	done
+	$(PYTHON) scripts/plots.py $(PLOT_RUNS) doc
 	$(PYTHON) scripts/plot_layout.py build/gds/gamlow.gds doc/gamlow_layout.png
 
 crossings: gds

@@ -16,7 +16,7 @@ Xload vref 0 cap_cmim w=57.7u l=57.7u
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vref) i(vsup)
+save v(vref) v(vdd) v(en) i(vsup)
 tran 20n 360u 0 50n
 
 * Off current from 50 us after EN falls, with EN at VSS
@@ -31,5 +31,8 @@ echo "off_current_en_0p3vdd = $&off_current_en_0p3vdd"
 wrdata vref.dat v(vref)
 echo "event = 30e-6 100e-6 99.9e-6" > events.txt
 echo "event = 200e-6 260e-6 99.9e-6" >> events.txt
+
+* Waveforms for the datasheet plot
+wrdata waves.dat v(vref) v(vdd) v(en)
 .endc
 .end

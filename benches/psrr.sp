@@ -18,6 +18,8 @@ Ivref 0 vref dc 0 ac 0
 Xload vref 0 cap_cmim w=57.7u l=57.7u
 
 .control
+set wr_singlescale
+set wr_vecnames
 * A failed operating point falls back to a transient one, which can leave the
 * reference off or its loop unsettled. Measure only a running reference whose
 * amplifier inputs agree within 1 mV.
@@ -32,6 +34,7 @@ if vref_op > 0.5 and loop_error_mv < 1
   meas ac psrr_100hz find rejection at=100
   meas ac psrr_1khz find rejection at=1k
   meas ac psrr_10khz find rejection at=10k
+  wrdata psrr.dat rejection
 
   alter @vsup[acmag] = 0
   alter @inb[acmag] = 1

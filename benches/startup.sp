@@ -20,7 +20,7 @@ Xload vref 0 cap_cmim w=57.7u l=57.7u
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vref) i(vsup)
+save v(vref) v(vdd) i(vsup)
 tran 20n $&t_stop 0 $&t_max
 
 * Settled figures from the last 10 us, 40 us after the ramp ends
@@ -34,5 +34,8 @@ echo "supply_current = $&supply_current"
 * Reference instant from the stimulus: the source side passes 2.7 V
 wrdata vref.dat v(vref)
 echo "event = $&t_ref $&t_stop $&t_stop" > events.txt
+
+* Waveforms for the datasheet plot
+wrdata waves.dat v(vref) v(vdd)
 .endc
 .end

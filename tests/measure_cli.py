@@ -1,6 +1,7 @@
 """Running a gamlow_measure command line in tests, in this process or as subprocesses."""
 
 import contextlib
+import importlib.util
 import io
 import re
 import subprocess
@@ -58,3 +59,12 @@ def assert_fails(proc, *words):
     assert len(lines) == 1, proc.stderr
     for word in words:
         assert word in lines[0], lines[0]
+
+
+def stale_cases(group):
+    """Generated cases of one group in make_cases.py that differ from the files on disk."""
+    spec = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
+    make_cases = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(make_cases)
+    return [name for name, text in getattr(make_cases, group)().items()
+            if not (CASES / name).is_file() or (CASES / name).read_text() != text]

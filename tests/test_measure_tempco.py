@@ -1,6 +1,5 @@
 """Known-answer tests of gamlow_measure.tempco (box-method temperature coefficient)."""
 
-import importlib.util
 import sys
 from pathlib import Path
 
@@ -12,7 +11,8 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from gamlow_measure.common import MeasureError  # noqa: E402
-from measure_cli import CASES, assert_fails, figures, in_process, subprocesses  # noqa: E402
+from measure_cli import (CASES, assert_fails, figures, in_process, stale_cases,  # noqa: E402
+                         subprocesses)
 from gamlow_measure.tempco import box_tempco, main, measure_file  # noqa: E402
 
 MODULE = "gamlow_measure.tempco"
@@ -151,8 +151,4 @@ def test_api_failures():
 
 
 def test_cases_match_generator():
-    spec = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
-    make_cases = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(make_cases)
-    for name, text in make_cases.tempco_cases().items():
-        assert (CASES / name).read_text() == text, f"{name} is stale: run tests/cases/make_cases.py"
+    assert stale_cases("tempco_cases") == [], "run tests/cases/make_cases.py"

@@ -1,7 +1,7 @@
 """Generate the measurement test inputs in tests/cases/.
 
-This script generated every tempco_*.txt, noise_*.txt, settle_*.txt and
-settle_*.events file beside it. They mimic ngspice `wrdata` output with
+This script generated every tempco_*.txt, noise_*.txt, settle_*.txt,
+settle_*.events and model_* file beside it. They mimic ngspice `wrdata` output with
 `set wr_singlescale` and `set wr_vecnames`. Regenerate with
 
     python3 tests/cases/make_cases.py
@@ -144,8 +144,35 @@ def settle_cases() -> dict[str, str]:
     return out
 
 
+CORE_NAMES = ["temp-sweep", "v(xloop.iu)", "v(na)", "v(nb)", "v(vref)", "v(xloop.xcore.n2)",
+              "v(xloop.xcore.n3)", "v(xloop.xcore.b3)", "v(xprobe.n3)", "v(xprobe.b3)"]
+LOOP_NAMES = ["temp-sweep"] + [f"v(xblocks.{n})" for n in ("offset", "leg1", "leg2", "leg3", "gate", "casc")]
+
+
+def model_cases() -> dict[str, str]:
+    out = {}
+    # Core at 27 C: Iu 5 uA, R1 18k, R2 81k, Ra 100k, Rb 800k, beta 100, VBE3 0.66 V.
+    # IC3 = (5u - 0.66/800k)/1.01; n3 = 0.66 + 100k (0.66/800k + IC3/100); VREF = n3 + 81k Iu
+    ic3 = (5e-6 - 0.66 / 800e3) / 1.01
+    n3 = 0.66 + 100e3 * (0.66 / 800e3 + ic3 / 100)
+    core = [27.0, 5.0, 0.7, 0.7, n3 + 81e3 * 5e-6, 0.61, n3, 0.66, 0.09, 0.08]
+    out["model_core.txt"] = wrdata(CORE_NAMES, [core])
+    out["model_core_open.txt"] = wrdata(CORE_NAMES, [core[:3] + [0.705] + core[4:]])
+    out["model_core_missing_column.txt"] = wrdata(CORE_NAMES[:-1], [core[:-1]])
+    text = out["model_core.txt"].splitlines(keepends=True)
+    out["model_core_garbled.txt"] = text[0] + text[1].replace("e-01", "e-0l", 1)
+
+    # Amplifier and mirror: 100 uV offset, legs 1% and 2% over 4:1:1 of 5 uA
+    loop = [27.0, 1e-4, 20.2, 5.0, 5.1, 2.0, 1.8]
+    out["model_loop.txt"] = wrdata(LOOP_NAMES, [loop])
+    out["model_loop_stuck.txt"] = wrdata(LOOP_NAMES, [[27.0, 0.5] + loop[2:]])
+    out["model_loop_leg2_off.txt"] = wrdata(LOOP_NAMES, [loop[:3] + [5.5] + loop[4:]])
+    out["model_loop_other_temp.txt"] = wrdata(LOOP_NAMES, [[85.0] + loop[1:]])
+    return out
+
+
 def build() -> dict[str, str]:
-    return {**tempco_cases(), **noise_cases(), **settle_cases()}
+    return {**tempco_cases(), **noise_cases(), **settle_cases(), **model_cases()}
 
 
 def main(argv=None) -> int:

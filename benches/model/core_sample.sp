@@ -1,0 +1,17 @@
+Gamlow model: one mismatch sample of the bipolar core
+.include ${header}
+.include ${netlist}
+
+* Legs 4:1:1 of the unit current that the ideal loop found at this corner
+Xcore na nb vref 0 gamlow_core
+I1 0 na ${leg1}
+I2 0 nb ${leg2}
+I3 0 vref ${leg3}
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc temp ${temp} ${temp} 1
+wrdata core_sample.dat v(na) v(nb) v(vref) v(xcore.n2) v(xcore.n3) v(xcore.b3)
+.endc
+.end

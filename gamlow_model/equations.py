@@ -1,0 +1,169 @@
+"""Gamlow's output voltage and noise from its parts.
+
+The loop holds the amplifier's inputs apart by its offset, nb - na = Vos, so
+R1 carries
+
+    I2 = (eta VT ln(32 (1 + e1)/(1 + e2)) + Vos) / R1
+
+where e1, e2 and e3 are the relative errors of legs 1, 2 and 3 against 4, 1
+and 1 units, and eta VT ln 32 is Q1's VBE less Q2's at the nominal ratio.
+Leg 3 carries I3 = I2 (1 + e3)/(1 + e2) into R2 and the VBE multiplier
+(Q3 with Ra from collector to base and Rb from base to ground):
+
+    IC3 (1 + 1/beta) = I3 - VBE3/Rb
+    VBE3 = VBE3_0 + eta VT ln(IC3/IC3_0)
+    VREF = k VBE3 + Ra IC3/beta + R2 I3,     k = 1 + Ra/Rb
+
+Each noise source adds in power with its gain to VREF squared:
+
+    S_vref = S_core + G_os^2 (S_amp + S_pair) + sum over legs G_k^2 S_ik / I_k^2
+"""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23   # J/K
+CHARGE = 1.602176634e-19   # C
+LN32 = math.log(32.0)
+STEP = 1e-4                # relative error or volts for the gains by central difference
+VBE_ITERATIONS = 50        # fixed-point steps for Q3's collector current
+VBE_TOLERANCE = 1e-13      # A
+
+
+class ModelError(Exception):
+    """The model cannot be evaluated from the parts it was given."""
+
+
+def thermal_voltage(temp_c: float) -> float:
+    return BOLTZMANN * (temp_c + 273.15) / CHARGE
+
+
+@dataclass(frozen=True)
+class Core:
+    """The bipolar core at one temperature, from the core bench (SI units)."""
+
+    temp_c: float
+    iu: float      # unit current, leg 2 = leg 3
+    vbe3: float    # Q3 at IC3_0
+    eta: float     # (VBE1 - VBE2) / (VT ln 32)
+    r1: float
+    r2: float
+    ra: float
+    rb: float
+    beta: float    # Q3's IC/IB
+
+    @property
+    def vt(self) -> float:
+        return thermal_voltage(self.temp_c)
+
+    @property
+    def k(self) -> float:
+        return 1.0 + self.ra / self.rb
+
+    @property
+    def ic3(self) -> float:
+        """Q3's collector current with no errors."""
+        return (self.iu - self.vbe3 / self.rb) / (1.0 + 1.0 / self.beta)
+
+
+@dataclass(frozen=True)
+class Errors:
+    """Mirror ratio errors and the amplifier's offset (inp - inn, V)."""
+
+    e1: float = 0.0
+    e2: float = 0.0
+    e3: float = 0.0
+    offset: float = 0.0
+
+
+def leg_currents(core: Core, errors: Errors) -> tuple[float, float]:
+    """I2 and I3 that the loop sets."""
+    ratio = 32.0 * (1.0 + errors.e1) / (1.0 + errors.e2)
+    if ratio <= 0:
+        raise ModelError(f"leg 1 to leg 2 ratio {ratio:g} is not positive")
+    i2 = (core.eta * core.vt * math.log(ratio) + errors.offset) / core.r1
+    i3 = i2 * (1.0 + errors.e3) / (1.0 + errors.e2)
+    return i2, i3
+
+
+def q3_bias(core: Core, i3: float) -> tuple[float, float]:
+    """VBE3 and IC3 of the VBE multiplier carrying I3."""
+    ic3_0 = core.ic3
+    ic3 = ic3_0 * i3 / core.iu
+    for _ in range(VBE_ITERATIONS):
+        if ic3 <= 0:
+            raise ModelError(f"Q3 collector current {ic3:g} A is not positive")
+        vbe3 = core.vbe3 + core.eta * core.vt * math.log(ic3 / ic3_0)
+        ic3_next = (i3 - vbe3 / core.rb) / (1.0 + 1.0 / core.beta)
+        if abs(ic3_next - ic3) < VBE_TOLERANCE:
+            return vbe3, ic3_next
+        ic3 = ic3_next
+    raise ModelError(f"Q3 bias did not converge in {VBE_ITERATIONS} steps")
+
+
+def vref(core: Core, errors: Errors = Errors()) -> float:
+    _, i3 = leg_currents(core, errors)
+    vbe3, ic3 = q3_bias(core, i3)
+    return core.k * vbe3 + core.ra * ic3 / core.beta + core.r2 * i3
+
+
+@dataclass(frozen=True)
+class Gains:
+    """dVREF/dx at an operating point: V per volt of offset, V per unit error."""
+
+    offset: float
+    e1: float
+    e2: float
+    e3: float
+
+
+def gains(core: Core, errors: Errors = Errors()) -> Gains:
+    def slope(name: str) -> float:
+        up = Errors(**{**errors.__dict__, name: getattr(errors, name) + STEP})
+        down = Errors(**{**errors.__dict__, name: getattr(errors, name) - STEP})
+        return (vref(core, up) - vref(core, down)) / (2 * STEP)
+
+    return Gains(offset=slope("offset"), e1=slope("e1"), e2=slope("e2"), e3=slope("e3"))
+
+
+@dataclass(frozen=True)
+class NoiseSources:
+    """Spectral densities on one frequency grid: V/rtHz, or A/rtHz for the legs."""
+
+    freq: np.ndarray
+    core_vref: np.ndarray   # R2, Ra, Rb and Q3 at VREF, leg currents held
+    core_pair: np.ndarray   # R1, Q1 and Q2 as nb - na, leg currents held
+    amp: np.ndarray         # amplifier, referred to its input
+    legs: tuple[np.ndarray, np.ndarray, np.ndarray]
+    leg_currents: tuple[float, float, float]
+
+
+def noise_terms(sources: NoiseSources, gain: Gains) -> dict[str, np.ndarray]:
+    """Each source's share of the VREF noise power density, V^2/Hz."""
+    terms = {
+        "core_vref": sources.core_vref ** 2,
+        "core_pair": (gain.offset * sources.core_pair) ** 2,
+        "amp": (gain.offset * sources.amp) ** 2,
+    }
+    leg_gains = (gain.e1, gain.e2, gain.e3)
+    for index, (density, current, leg_gain) in enumerate(
+            zip(sources.legs, sources.leg_currents, leg_gains), start=1):
+        terms[f"leg{index}"] = (leg_gain * density / current) ** 2
+    return terms
+
+
+def vref_noise(sources: NoiseSources, gain: Gains) -> np.ndarray:
+    """VREF noise density, V/rtHz."""
+    return np.sqrt(sum(noise_terms(sources, gain).values()))
+
+
+def spread(values: np.ndarray) -> float:
+    """Sample standard deviation."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise ModelError(f"need at least two finite samples, got {values.size}")
+    return float(np.std(values, ddof=1))
