@@ -358,3 +358,41 @@ So the loop bench, which places the five extracted blocks without the top's
 wiring, misses about 0.5% of the capacitance on gate and about 5% on na and nb.
 The device figures are from an AC run of the mirror and the amplifier alone at
 tt (build/scratch, not committed).
+
+Model bench
+-----------
+
+The model's block runs first put 30 copies of the core, each with its ideal
+loop, in one deck so that each copy drew its own mismatch. The operating point
+needed gmin stepping and took 2 minutes at tt; with node sets on every inner
+net it took 4 minutes, and 30 copies without the loop still took 25 seconds
+against 0.4 seconds for one. The time grows faster than the number of copies,
+so the bench now runs one deck a sample with its own seed in the header. Each
+core sample is fed fixed 4:1:1 leg currents, which needs no loop at all, and
+the model closes the loop on paper from that sample's VBE1 - VBE2, R1, R2 and
+VBE multiplier voltage. The 60 sample runs take about 30 seconds a corner.
+
+A first bench of the amplifier and the mirror closed the real loop, with the
+amplifier's output on the mirror gate, and found no operating point. The
+amplifier now drives its output through 1 kOhm into a gate held by an ideal
+loop that sets leg 2 to the core's unit current, and a servo finds the input
+difference that leaves no current in that resistor. That difference is the
+offset in the loop, and the held gate lets .noise see each leg's own current
+noise and the amplifier's input-referred noise.
+
+The per-sample amplifier runs print a singular-matrix warning at a resistor
+body node of the extracted bias resistor before gmin stepping converges. The
+bench does not take that warning as a failure. It checks the operating point
+itself instead (servo offset, leg 2 on its target, the core's loop closed).
+
+With the sources added in amplitude on purpose, to see the tests catch it,
+the test of two white sources still passed, because numpy's allclose has an
+absolute tolerance of 1e-8 that swallows nanovolt densities. The model's tests
+now compare with an absolute tolerance of 0, and that change fails.
+
+The second planted circuit fault, the input pair drawn 8 um wide in place of
+80 um, was run on a patched copy (``signoff sim``, build/scratch, not
+committed) before it was entered: the whole reference's
+noise at 100 Hz rose to 2.57, 1.99 and 3.20 uV/rtHz at tt, slow and fast, and
+the model bench at tt moved with it (2.56 uV/rtHz from the model, 0.18% from
+the transistors, the amplifier's share at VREF from 0.61 to 2.53 uV/rtHz).

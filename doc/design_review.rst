@@ -87,7 +87,11 @@ Findings on the plan
        injects current at nb and at VREF.
      - Leg 2 over leg 3 in power is 1.66 and the injected gain ratio is 1.29,
        as predicted. The amplifier pair and load, not the mirror, dominate
-       (at fast: pair 1.00, load 0.73, leg 2 0.35, leg 3 0.27 uV/rtHz).
+       (at fast: pair 1.00, load 0.73, leg 2 0.35, leg 3 0.27 uV/rtHz). On
+       the extracted blocks the model's gains are 0.579 and 0.450 V per unit
+       error of legs 2 and 3 at tt (ratio 1.29), and its shares at 100 Hz
+       are amplifier 0.61, leg 2 0.30, leg 3 0.23 uV/rtHz (model bench in
+       the sign-off run of commit 7302290).
    * - R6
      - The hv PMOS flicker slope is f^-1.15, so the 0.5 to 150 Hz integral is
        about 850 times the 100 Hz power density. 1.1 uV/rtHz gives about
@@ -106,7 +110,10 @@ Findings on the plan
        in the datasheet.
      - The tempco bench prints VBE of Q2 and Q3 at 27 and 85 C.
      - At fast: Q2 0.614 V at 27 C and 0.525 V at 85 C, Q3 0.664 and 0.588 V.
-       Q2 stays below the fitted range, which the README states.
+       Q2 stays below the fitted range. The datasheet's application notes
+       state where each device leaves the range, from the model bench's
+       core runs on the extracted core (Q2 0.617 V at tt; Q1 0.636, Q2 0.525
+       and Q3 0.588 V at fast; every device inside at slow).
    * - R8
      - With EN low allowed up to 0.3 VDD, the EN inverter conducts microamps
        and switches driven from EN itself stay partly on.
@@ -270,3 +277,55 @@ Findings on the layout plan
      - loop at every corner, and the routing share in the design notes.
      - The top's routing adds 38 fF on gate (0.5% with the mirror gates and
        Miller capacitor), 45 fF on na and 26 fF on nb (about 5%).
+
+Findings on the model
+---------------------
+
+The model and its bench were read against the whole reference's runs once
+they first ran. Results are from the model bench in the sign-off run of
+commit 7302290 unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 20 22 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - M1
+     - The gains to VREF are taken at DC, so a model spectrum would part from
+       the transistors' where the loop gain falls, and a mismatch of the
+       block benches' operating points would show at every frequency.
+     - moderate
+     - The amplifier and the mirror are simulated at the core's own node
+       voltages and unit current over temperature, with the gate held by an
+       ideal loop, and the bench checks that leg 2 sits on its target.
+     - model at tt, slow and fast, writing both spectra to model_noise.dat;
+       the project row model_noise_agreement_corners.
+     - Within 0.2% from 0.1 Hz to 10 kHz at tt and fast. At slow the model is
+       1 to 3% high at every frequency (2.8% at 100 Hz), a flat offset whose
+       cause we have not isolated. Met against 15% at every corner.
+   * - M2
+     - Thirty copies of a block in one deck for the mismatch spread made the
+       operating point take minutes, which would push CI past its aim.
+     - moderate
+     - One deck a sample with its own seed. Core samples run at fixed leg
+       currents and the model closes the loop on paper.
+     - model at each corner in the sign-off.
+     - About 50 s a corner. Sigma 7.44, 5.83 and 8.87 mV from the model
+       against 7.75, 6.12 and 9.17 mV over the startup bench's 30 samples,
+       within the 13% spread of a 30-sample estimate.
+   * - M3
+     - A fault that moves a figure of the model must reach the extracted
+       blocks, which the model bench simulates.
+     - moderate
+     - The input-pair fault patches cells/gamlow_amp.sp and
+       layout/gamlow_amp.py and rebuilds the extraction.
+     - The faults check of signoff/gamlow.toml, and the model bench at tt on
+       a patched copy (signoff sim, build/scratch, not committed).
+     - Caught: noise_100hz fails with the fault (2.57 uV/rtHz at tt) and
+       passes without it. The model gave 2.56 uV/rtHz on the patched copy,
+       with the amplifier's share up from 0.61 to 2.53 uV/rtHz.
