@@ -390,6 +390,16 @@ the test of two white sources still passed, because numpy's allclose has an
 absolute tolerance of 1e-8 that swallows nanovolt densities. The model's tests
 now compare with an absolute tolerance of 0, and that change fails.
 
+The first CI run with both circuit faults failed on a clean clone: signoff
+builds the two faults' copies at once, and the leg-1 fault's layout script
+died on import of the kit's PCell library with FileNotFoundError on
+/tmp/via_stack_code_pre.py. The library writes each preprocessed module under
+a fixed name in the temp folder and deletes it after import, so two scripts
+that start together delete each other's file. Six imports started at once
+failed once without a fix and never with it. layout/kit.py now imports the
+library with Python's temp folder pointed at a folder of its own, removed
+afterwards.
+
 The second planted circuit fault, the input pair drawn 8 um wide in place of
 80 um, was run on a patched copy (``signoff sim``, build/scratch, not
 committed) before it was entered: the whole reference's

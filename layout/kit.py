@@ -1,7 +1,9 @@
 """Shared helpers for the Gamlow layout scripts: the kit's PCells, layers, wires and pins."""
 
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 _PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -9,7 +11,16 @@ _PYCELLS = _PDK / "libs.tech" / "klayout" / "python"
 sys.path[:0] = [str(_PYCELLS), str(_PYCELLS / "pycell4klayout-api" / "source" / "python")]
 
 import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers library SG13_dev
+
+# The kit's PCell library writes and deletes preprocessed modules under fixed
+# names in the temp folder, so two layout scripts at once (the planted faults'
+# builds) race for them. Each process imports it from its own temp folder.
+tempfile.tempdir = tempfile.mkdtemp(prefix="gamlow_pycells_")
+try:
+    import sg13g2_pycell_lib  # noqa: E402,F401  registers library SG13_dev
+finally:
+    shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+    tempfile.tempdir = None
 
 FIXED_CELLS = _PDK / "libs.ref" / "sg13g2_pr" / "gds" / "sg13g2_pr.gds"
 GDS_DIR = Path(__file__).resolve().parents[1] / "build" / "gds"
