@@ -27,7 +27,7 @@ Every block is its own drawn cell, made by a KLayout Python script in layout/ fr
 
 ## Results
 
-Every transistor figure below comes from the extracted layout, and the model row from the Python model fed by simulations of the extracted blocks. They were made by `make signoff` on commit 7302290 on 2026-12-25, which ran `signoff run signoff/gamlow.toml` and `signoff run signoff/gamlow_layout.toml` (both SIGNOFF PASS, the second with DRC, LVS and the noise row on the whole drawn reference) in 9 minutes 19 seconds on 8 cores. The corners are tt (3.3 V, 27 C), slow (ss, wcs passives and bipolars, 2.7 V, -40 C) and fast (ff, bcs, 3.6 V, 85 C). Mismatch rows use 30 fixed-seed samples at each corner. The column "first circuit" gives the schematic figure at the worst corner of the first transistor-level circuit (sign-off run of commit aafcda7), before the repairs of doc/design_notes.rst.
+Every transistor figure below comes from the extracted layout, and the model row from the Python model fed by simulations of the extracted blocks. They were made by `make signoff` on commit 7302290 on 2026-12-25, which ran `signoff run signoff/gamlow.toml` and `signoff run signoff/gamlow_layout.toml` (both SIGNOFF PASS, the second with DRC, LVS and the noise row on the whole drawn reference) in 9 minutes 19 seconds on 8 cores. The corners are tt (3.3 V, 27 C), slow (ss, wcs passives and bipolars, 2.7 V, -40 C) and fast (ff, bcs, 3.6 V, 85 C). Mismatch rows use 30 fixed-seed samples at each corner. The column "first circuit" gives the schematic figure at the worst corner of the first transistor-level circuit (sign-off run of commit aafcda7), before the repairs of doc/design_notes.rst. The whole CI run (.ci/run on a clean clone of commit dcb2735 with an empty HOME: installs, 163 tests, GDS, rule script and both sign-offs with the three planted faults) took 9 minutes 34 seconds on 8 cores.
 
 | Row | Limit | tt | slow | fast | First circuit | Status |
 |---|---|---|---|---|---|---|
