@@ -187,13 +187,13 @@ phase margin and supply rejection at 10 kHz, each at tt, slow and fast).
    * - CF from VDD, second stage 8 uA
      - 0.2 / 2.8 / 1.8
      - 11.7 / 21.0 / 6.7
-     - 65 / 63 / 6
-     - 4  54 / 46 / 71
+     - 65 / 63 / 64
+     - 54 / 46 / 71
    * - as above, larger pair and load (R10)
      - 0.4 / 4.1 / 4.3
      - 12.4 / 22.1 / 6.9
-     - 60 / 59 / 5
-     - 8  52 / 44 / 55
+     - 60 / 59 / 58
+     - 52 / 44 / 55
    * - CF from the enable
      - 0.4 / 3.2 / 4.1
      - 8.2 / 16.0 / 6.7
@@ -207,13 +207,13 @@ phase margin and supply rejection at 10 kHz, each at tt, slow and fast).
    * - CF through 100 kOhm
      - 0.1 / 0.6 / 3.9
      - 11.1 / 18.7 / 7.4
-     - 67 / 66 / 6
-     - 4  46 / 39 / 53
+     - 67 / 66 / 64
+     - 46 / 39 / 53
    * - CF through 100 kOhm, tail 6 uA
      - 1.1 / 0.1 / 9.3
      - 9.0 / 14.8 / 5.1
-     - 65 / 64 / no
-     - ne  49 / 42 / none
+     - 65 / 64 / none
+     - 49 / 42 / none
    * - as above, load 12/40 um (kept for the layout)
      - 0.5 / 0.1 / 5.5
      - 8.9 / 14.5 / 6.5

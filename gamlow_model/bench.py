@@ -124,7 +124,7 @@ def run(args: argparse.Namespace) -> list[tuple[str, float]]:
     common = {"header": env["header"], "netlist": env["netlist"], "root": ROOT}
 
     # Core with an ideal loop: operating point, drift and its own noise
-    run_deck(folder / "core", "core", render("core.sp", temp=temp, **common))
+    run_deck(folder / "core", "core", render("core.sp", temp=temp, vdd=vdd, **common))
     core = blocks.read_cores(str(folder / "core" / "core_op.dat"))[0]
     cores = blocks.read_cores(str(folder / "core" / "core_temp.dat"))
     freq, core_vref = blocks.read_spectrum(str(folder / "core" / "core_vref_noise.dat"),
@@ -132,12 +132,17 @@ def run(args: argparse.Namespace) -> list[tuple[str, float]]:
     _, core_pair = blocks.read_spectrum(str(folder / "core" / "core_input_noise.dat"),
                                         "onoise_spectrum", freq)
 
-    # Amplifier and mirror at the core's operating point over temperature
-    nodes = blocks.core_nodes(str(folder / "core" / "core_temp.dat"))
-    nodes += blocks.core_nodes(str(folder / "core" / "core_op.dat"))
+    # Amplifier and mirror at the core's operating point over temperature, leg 3
+    # on the trim string's top
+    nodes = []
+    for name in ("core_temp", "core_op"):
+        rows = blocks.core_nodes(str(folder / "core" / f"{name}.dat"))
+        tops, bottoms = blocks.string_ends(str(folder / "core" / f"{name}_top.dat"), len(rows))
+        nodes += [{**row, "top": float(top), "bottom": float(bottom)}
+                  for row, top, bottom in zip(rows, tops, bottoms)]
     nodes = sorted({row["temp_c"]: row for row in nodes}.values(), key=lambda row: row["temp_c"])
     bias = {name: pwl([(row["temp_c"], row[column]) for row in nodes])
-            for name, column in (("na", "na"), ("nb", "nb"), ("vref", "vref"), ("iu", "iu_ua"))}
+            for name, column in (("na", "na"), ("nb", "nb"), ("vref", "top"), ("iu", "iu_ua"))}
     loop_fields = {**common, **bias, "temp": temp, "vdd": vdd, "gate_guess": vdd - GATE_BELOW_VDD}
     run_deck(folder / "loop", "loop", render("loop.sp", **loop_fields))
     loop = blocks.read_loops(str(folder / "loop" / "loop_op.dat"), [core])[0]
@@ -155,10 +160,17 @@ def run(args: argparse.Namespace) -> list[tuple[str, float]]:
         sample = folder / "mismatch" / f"sample_{index}"
         header = mismatch_header(env["header"], sample, seed=index)
         run_deck(sample / "core", "core_sample",
-                 render("core_sample.sp", **{**common, "header": header, "temp": temp, **fixed_legs}))
+                 render("core_sample.sp", **{**common, "header": header, "temp": temp,
+                                             "vdd": vdd, **fixed_legs}))
         core_samples.append(blocks.core_sample(core, str(sample / "core" / "core_sample.dat")))
         run_deck(sample / "loop", "loop", render("loop.sp", **{**loop_fields, "header": header}))
         loop_samples.append(blocks.read_loops(str(sample / "loop" / "loop_op.dat"), [core])[0])
+
+    # Trim string: one code step, with the string's bottom where R2's head sits
+    bottom = min(nodes, key=lambda row: abs(row["temp_c"] - core.temp_c))["bottom"]
+    run_deck(folder / "trim", "trim", render("trim.sp", **common, temp=temp, vdd=vdd,
+                                             bottom=f"{bottom:.9g}", iu=f"{core.iu:.9g}"))
+    rseg = blocks.trim_segment(str(folder / "trim" / "trim.dat"), core.iu)
 
     # Whole reference, from the noise bench's circuit
     text = REFERENCE_DECK.read_text(encoding="utf-8")
@@ -178,6 +190,7 @@ def run(args: argparse.Namespace) -> list[tuple[str, float]]:
                                      legs=legs, leg_currents=loop.legs)
     figures, model = predict(core, loop, cores, loops, core_samples, loop_samples, sources,
                              reference, reference_vref)
+    figures += predict_trim(core, loop, cores, loops, core_samples, loop_samples, rseg)
     write_spectra(folder / "model_noise.dat", freq, model, reference)
     return figures
 
@@ -238,6 +251,39 @@ def predict(core: equations.Core, loop: blocks.Loop, cores: list[equations.Core]
         share = spectrum(sources.freq, np.sqrt(power))
         figures.append((f"noise_{name}_100hz_nv", 1e9 * density_at(*share, F_DENSITY)))
     return figures, model
+
+
+def predict_trim(core: equations.Core, loop: blocks.Loop, cores: list[equations.Core],
+                 loops: list[blocks.Loop], core_samples: list[equations.Core],
+                 loop_samples: list[blocks.Loop], rseg: float) -> list[tuple[str, float]]:
+    """Each sample trimmed at 27 C to VTRIM, then its worst error over temperature.
+
+    The samples are simulated at the corner's temperature alone, so each one's
+    error is split into its PTAT part, its VBE multiplier's ratio and its offset,
+    and carried over temperature by the nominal drift."""
+    nominal = equations.drift(cores, [l.errors for l in loops])
+    gain = equations.gains(core, loop.errors)
+    worst, codes = 0.0, []
+    for core_sample, loop_sample in zip(core_samples, loop_samples):
+        delta = (equations.vref(core_sample, loop_sample.errors)
+                 - equations.vref(core, loop.errors))
+        curve = equations.untrimmed(nominal, core.temp_c, delta, core_sample.k - core.k,
+                                    gain.offset * (loop_sample.offset - loop.errors.offset))
+        code, trimmed = equations.trimmed(nominal, curve, rseg, VTRIM)
+        codes.append(code)
+        worst = max(worst, float(np.max(np.abs(trimmed / VTRIM - 1))))
+    _, _, i3_at_trim = nominal.at(equations.TRIM_TEMP_C)
+    vref_at_trim, _, _ = nominal.at(equations.TRIM_TEMP_C)
+    step = rseg * i3_at_trim
+    return [
+        ("model_trimmed_error_pct", 100 * worst),
+        ("model_step_pct", 100 * step / vref_at_trim),
+        ("model_range_low_pct", 100 * equations.CODE_MIN * step / vref_at_trim),
+        ("model_range_high_pct", 100 * equations.CODE_MAX * step / vref_at_trim),
+        ("model_code_min", float(min(codes))),
+        ("model_code_max", float(max(codes))),
+        ("trim_segment_ohm", rseg),
+    ]
 
 
 def write_spectra(path: Path, freq: np.ndarray, model: np.ndarray, reference: np.ndarray) -> None:

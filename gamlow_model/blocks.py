@@ -20,6 +20,7 @@ LOOP_TOLERANCE = 1e-3       # V between na and nb in the core bench
 LEG_TOLERANCE = 1e-3        # relative, leg 2 against the unit current
 OFFSET_LIMIT = 0.1          # V, anything larger is a stuck servo
 GRID_TOLERANCE = 1e-9       # relative, between two noise runs' frequencies
+TRIM_LINEARITY = 0.05       # relative, code 0's step against the string's mean step
 
 CORE_COLUMNS = ("iu_ua", "na", "nb", "vref", "n2", "n3", "b3", "probe_n3", "probe_b3")
 CORE_VECTORS = ("v(xloop.iu)", "v(na)", "v(nb)", "v(vref)", "v(xloop.xcore.n2)",
@@ -154,9 +155,9 @@ def reference_figures(log_text: str, path: str) -> tuple[float, float]:
 def core_sample(core: Core, path: str) -> Core:
     """One mismatch sample of the core, fed the nominal leg currents.
 
-    Its own VBE1 - VBE2, R1 and R2 replace the nominal ones, and the VBE
-    multiplier's voltage at the unit current (n3) moves VBE3 by its change
-    over k, which takes in any mismatch of Ra against Rb.
+    Its own VBE1 - VBE2, R1 and R2 replace the nominal ones. Q3's base gives
+    its VBE, and the VBE multiplier's voltage (n3) gives its own Ra/Rb, with
+    Rb's current and Q3's base current taken as nominal.
     """
     names = ("na", "nb", "vref", "n2", "n3", "b3")
     _, values = columns(path, ("v(na)", "v(nb)", "v(vref)", "v(xcore.n2)", "v(xcore.n3)",
@@ -164,11 +165,42 @@ def core_sample(core: Core, path: str) -> Core:
     if len(values[0]) != 1:
         raise BlockError(f"{path}: {len(values[0])} rows; expected one operating point")
     node = {name: float(v[0]) for name, v in zip(names, values)}
-    n3_nominal = core.k * core.vbe3 + core.ra * core.ic3 / core.beta
     eta = (node["na"] - node["n2"]) / (core.vt * LN32)
     r1 = (node["nb"] - node["n2"]) / core.iu
     r2 = (node["vref"] - node["n3"]) / core.iu
     if not (eta > 0 and r1 > 0 and r2 > 0):
         raise BlockError(f"{path}: eta {eta:g}, R1 {r1:g}, R2 {r2:g} must be positive")
-    return replace(core, eta=eta, r1=r1, r2=r2,
-                   vbe3=core.vbe3 + (node["n3"] - n3_nominal) / core.k)
+    ratio = (node["n3"] - node["b3"]) / (node["b3"] + core.rb * core.ic3 / core.beta)
+    if not ratio > 0:
+        raise BlockError(f"{path}: n3 {node['n3']:g} V is not above b3 {node['b3']:g} V")
+    return replace(core, eta=eta, r1=r1, r2=r2, ra=ratio * core.rb, vbe3=node["b3"])
+
+
+def string_ends(path: str, rows: int) -> tuple[np.ndarray, np.ndarray]:
+    """The trim string's top (leg 3's drain) and bottom (R2's head) over a core
+    bench's rows."""
+    _, (top, bottom) = columns(path, ("v(top)", "v(xloop.r2)"))
+    if len(top) != rows:
+        raise BlockError(f"{path}: {len(top)} rows against the core's {rows}")
+    if not np.all(top > bottom):
+        raise BlockError(f"{path}: the string's top is not above its bottom")
+    return top, bottom
+
+
+def trim_segment(path: str, iu: float) -> float:
+    """Resistance of one code step, from the string at codes -32, 0 and +31.
+
+    The taps must rise with the code, and code 0 must lie near the middle, or
+    the tree does not select what its code says."""
+    _, values = columns(path, ("v(tap_low)", "v(tap_mid)", "v(tap_high)", "v(bottom)"))
+    if len(values[0]) != 1:
+        raise BlockError(f"{path}: {len(values[0])} rows; expected one operating point")
+    low, mid, high, bottom = (float(v[0]) for v in values)
+    if not bottom <= low < mid < high:
+        raise BlockError(f"{path}: taps {low:g}, {mid:g}, {high:g} V over {bottom:g} V "
+                         "do not rise with the code")
+    rseg = (high - low) / (63 * iu)
+    middle = (mid - low) / (32 * iu)
+    if abs(middle / rseg - 1) > TRIM_LINEARITY:
+        raise BlockError(f"{path}: code 0 lies {middle / rseg:.4f} steps a code from code -32")
+    return rseg

@@ -17,12 +17,20 @@ Leg 3 carries I3 = I2 (1 + e3)/(1 + e2) into R2 and the VBE multiplier
 Each noise source adds in power with its gain to VREF squared:
 
     S_vref = S_core + G_os^2 (S_amp + S_pair) + sum over legs G_k^2 S_ik / I_k^2
+
+The trim moves VREF's tap along a string of equal segments above R2, so a code
+adds code Rseg to R2 and code Rseg I3 to VREF. A one-time trim at 27 C removes
+every error that scales with I3 (the PTAT ones). What stays over temperature
+is the nominal curvature, the VBE multiplier's ratio error dk VBE3(T), the
+offset's constant share G_os dVos, and the quantisation:
+
+    VREF(T) = VREF0(T) + A I3(T) + dk VBE3(T) + G_os dVos + code Rseg I3(T)
 """
 
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -167,3 +175,73 @@ def spread(values: np.ndarray) -> float:
     if values.size < 2 or not np.all(np.isfinite(values)):
         raise ModelError(f"need at least two finite samples, got {values.size}")
     return float(np.std(values, ddof=1))
+
+
+# Trim
+
+CODE_MIN, CODE_MAX = -32, 31
+TRIM_TEMP_C = 27.0
+
+
+def vref_at_code(core: Core, errors: Errors, code: int, rseg: float) -> float:
+    """VREF with the tap moved by code segments of rseg above R2's code-0 point."""
+    return vref(replace(core, r2=core.r2 + code * rseg), errors)
+
+
+@dataclass(frozen=True)
+class Drift:
+    """The nominal reference over temperature (ascending temperatures)."""
+
+    temps: np.ndarray
+    vref: np.ndarray
+    vbe3: np.ndarray
+    i3: np.ndarray
+
+    def at(self, temp_c: float) -> tuple[float, float, float]:
+        """VREF, VBE3 and I3 at one temperature, by linear interpolation."""
+        if not self.temps[0] <= temp_c <= self.temps[-1]:
+            raise ModelError(f"{temp_c:g} C lies outside the drift's "
+                             f"{self.temps[0]:g} to {self.temps[-1]:g} C")
+        return tuple(float(np.interp(temp_c, self.temps, values))
+                     for values in (self.vref, self.vbe3, self.i3))
+
+
+def drift(cores: list[Core], errors: list[Errors]) -> Drift:
+    temps = np.array([core.temp_c for core in cores])
+    if len(cores) < 2 or len(cores) != len(errors) or np.any(np.diff(temps) <= 0):
+        raise ModelError("the drift needs two or more cores in rising temperature, "
+                         "each with its errors")
+    i3 = [leg_currents(core, error)[1] for core, error in zip(cores, errors)]
+    return Drift(temps=temps,
+                 vref=np.array([vref(core, error) for core, error in zip(cores, errors)]),
+                 vbe3=np.array([q3_bias(core, current)[0]
+                                for core, current in zip(cores, i3)]),
+                 i3=np.array(i3))
+
+
+def untrimmed(nominal: Drift, temp_c: float, delta: float, delta_k: float,
+              delta_offset: float) -> np.ndarray:
+    """A mismatch sample's VREF over the drift's temperatures.
+
+    delta is the sample's VREF less the nominal at temp_c, delta_k its VBE
+    multiplier's k less the nominal, and delta_offset the offset's change
+    times its gain to VREF. Whatever else delta holds is PTAT."""
+    _, vbe3, i3 = nominal.at(temp_c)
+    ptat = (delta - delta_k * vbe3 - delta_offset) / i3
+    return nominal.vref + ptat * nominal.i3 + delta_k * nominal.vbe3 + delta_offset
+
+
+def trim_code(vref_at_trim: float, i3_at_trim: float, rseg: float, target: float) -> int:
+    """The code whose VREF lies nearest the target, within the code range."""
+    if not (rseg > 0 and i3_at_trim > 0):
+        raise ModelError(f"segment {rseg:g} Ohm and I3 {i3_at_trim:g} A must be positive")
+    code = round((target - vref_at_trim) / (rseg * i3_at_trim))
+    return int(min(max(code, CODE_MIN), CODE_MAX))
+
+
+def trimmed(nominal: Drift, curve: np.ndarray, rseg: float, target: float) -> tuple[int, np.ndarray]:
+    """The code chosen at the trim temperature, and the curve with it."""
+    vref_at_trim = float(np.interp(TRIM_TEMP_C, nominal.temps, curve))
+    _, _, i3_at_trim = nominal.at(TRIM_TEMP_C)
+    code = trim_code(vref_at_trim, i3_at_trim, rseg, target)
+    return code, curve + code * rseg * nominal.i3

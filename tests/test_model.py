@@ -225,3 +225,100 @@ def test_bench_without_its_inputs_fails(tmp_path, monkeypatch, capsys):
     code = bench.main(["--header", str(tmp_path / "none.spice"), "--netlist", str(tmp_path / "x")])
     assert code == 1
     assert "no such file" in capsys.readouterr().err
+
+
+# Trim: what a one-time trim at 27 C leaves over temperature
+
+TEMPS = np.array([-40.0, 27.0, 85.0])
+I3 = 5e-6 * (TEMPS + 273.15) / 300.15
+VBE3 = 0.7 - 2e-3 * (TEMPS - 27.0)
+TARGET = 1.165
+RSEG = 278.0
+STEP = RSEG * 5e-6
+
+
+def flat_drift():
+    """A nominal reference that is exactly on target at every temperature."""
+    return equations.Drift(temps=TEMPS, vref=np.full(3, TARGET), vbe3=VBE3, i3=I3)
+
+
+def test_code_moves_r2_by_its_segments():
+    core = ideal_core()
+    _, i3 = equations.leg_currents(core, Errors())
+    assert equations.vref_at_code(core, Errors(), 5, RSEG) - equations.vref(core) == pytest.approx(
+        5 * RSEG * i3, rel=1e-9)
+    assert equations.vref_at_code(core, Errors(), -32, RSEG) < equations.vref(core)
+
+
+def test_ptat_error_trims_to_its_quantisation():
+    nominal = flat_drift()
+    # 5.3 steps high at 27 C, all PTAT: code -5, 0.3 of a step left, scaling with I3
+    curve = equations.untrimmed(nominal, 27.0, 5.3 * STEP, 0.0, 0.0)
+    code, trimmed = equations.trimmed(nominal, curve, RSEG, TARGET)
+    assert code == -5
+    assert trimmed - TARGET == pytest.approx(0.3 * STEP * I3 / I3[1], rel=1e-9)
+    # the same sample seen at a cold corner gives the same curve
+    cold = equations.untrimmed(nominal, -40.0, 5.3 * STEP * I3[0] / I3[1], 0.0, 0.0)
+    assert cold == pytest.approx(curve, rel=1e-12)
+
+
+def test_error_below_target_takes_a_positive_code():
+    nominal = flat_drift()
+    curve = equations.untrimmed(nominal, 27.0, -7.0 * STEP, 0.0, 0.0)
+    code, trimmed = equations.trimmed(nominal, curve, RSEG, TARGET)
+    assert code == 7
+    assert np.max(np.abs(trimmed - TARGET)) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_vbe_multiplier_error_leaves_its_non_ptat_part():
+    nominal = flat_drift()
+    # dk VBE3(27 C) is exactly 4 steps, so the code takes all of it at 27 C
+    delta_k = 4 * STEP / 0.7
+    curve = equations.untrimmed(nominal, 27.0, delta_k * 0.7, delta_k, 0.0)
+    code, trimmed = equations.trimmed(nominal, curve, RSEG, TARGET)
+    assert code == -4
+    assert trimmed - TARGET == pytest.approx(delta_k * (VBE3 - 0.7 * I3 / I3[1]), abs=1e-12)
+    assert trimmed[0] > TARGET and trimmed[2] < TARGET
+
+
+def test_offset_leaves_one_less_the_ptat_share():
+    nominal = flat_drift()
+    offset_at_vref = 3 * STEP
+    curve = equations.untrimmed(nominal, 85.0, offset_at_vref, 0.0, offset_at_vref)
+    code, trimmed = equations.trimmed(nominal, curve, RSEG, TARGET)
+    assert code == -3
+    assert trimmed - TARGET == pytest.approx(offset_at_vref * (1 - I3 / I3[1]), abs=1e-12)
+    assert trimmed[0] > TARGET and trimmed[2] < TARGET
+
+
+def test_code_stops_at_the_range_ends():
+    nominal = flat_drift()
+    for delta, end in ((50 * STEP, -32), (-50 * STEP, 31)):
+        code, _ = equations.trimmed(nominal, equations.untrimmed(nominal, 27.0, delta, 0.0, 0.0),
+                                    RSEG, TARGET)
+        assert code == end
+
+
+def test_drift_needs_rising_temperatures_and_covers_the_trim_point():
+    core = ideal_core()
+    cold, hot = replace(core, temp_c=-40.0), replace(core, temp_c=85.0)
+    built = equations.drift([cold, core, hot], [Errors()] * 3)
+    assert built.vref[1] == pytest.approx(equations.vref(core), abs=1e-12)
+    with pytest.raises(equations.ModelError):
+        equations.drift([hot, core, cold], [Errors()] * 3)
+    with pytest.raises(equations.ModelError):
+        equations.drift([core], [Errors()])
+    narrow = equations.Drift(temps=np.array([30.0, 85.0]), vref=np.ones(2), vbe3=np.ones(2),
+                             i3=np.ones(2))
+    with pytest.raises(equations.ModelError):
+        narrow.at(27.0)
+
+
+def test_trim_segment_from_the_string_ends():
+    assert blocks.trim_segment(str(CASES / "model_trim.txt"), 5e-6) == pytest.approx(278.0, rel=1e-6)
+    with pytest.raises(BlockError, match="do not rise"):
+        blocks.trim_segment(str(CASES / "model_trim_reversed.txt"), 5e-6)
+    with pytest.raises(BlockError, match="code 0"):
+        blocks.trim_segment(str(CASES / "model_trim_off_middle.txt"), 5e-6)
+    with pytest.raises(BlockError, match="no such file"):
+        blocks.trim_segment(str(CASES / "model_trim_absent.txt"), 5e-6)

@@ -3,7 +3,8 @@ Gamlow model: bipolar core with an ideal loop
 .include ${netlist}
 .include ${root}/benches/model/core_loop.sp
 
-Xloop na nb vref core_loop
+Vdd vdd 0 ${vdd}
+Xloop na nb vref top vdd core_loop
 .nodeset v(na)=0.75 v(nb)=0.75 v(xloop.iu_set)=5 v(xloop.iu)=5
 
 * Second core with Q3 off: 100 nA into VREF runs through R2, Ra and Rb alone,
@@ -20,8 +21,10 @@ set wr_singlescale
 set wr_vecnames
 dc temp ${temp} ${temp} 1
 wrdata core_op.dat v(xloop.iu) v(na) v(nb) v(vref) v(xloop.xcore.n2) v(xloop.xcore.n3) v(xloop.xcore.b3) v(xprobe.n3) v(xprobe.b3)
+wrdata core_op_top.dat v(top) v(xloop.r2)
 dc temp -40 85 5
 wrdata core_temp.dat v(xloop.iu) v(na) v(nb) v(vref) v(xloop.xcore.n2) v(xloop.xcore.n3) v(xloop.xcore.b3) v(xprobe.n3) v(xprobe.b3)
+wrdata core_temp_top.dat v(top) v(xloop.r2)
 
 * Noise at VREF with the leg currents fixed: R2, Ra, Rb and Q3
 noise v(vref) vac dec 20 0.1 10k

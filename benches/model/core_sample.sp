@@ -3,10 +3,12 @@ Gamlow model: one mismatch sample of the bipolar core
 .include ${netlist}
 
 * Legs 4:1:1 of the unit current that the ideal loop found at this corner
-Xcore na nb vref 0 gamlow_core
+Xcore na nb r2 0 gamlow_core
+Xtrim vdd 0 0 0 0 0 0 0 top r2 vref gamlow_trim
+Vdd vdd 0 ${vdd}
 I1 0 na ${leg1}
 I2 0 nb ${leg2}
-I3 0 vref ${leg3}
+I3 0 top ${leg3}
 
 .control
 set wr_singlescale

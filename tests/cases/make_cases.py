@@ -168,6 +168,15 @@ def model_cases() -> dict[str, str]:
     out["model_loop_stuck.txt"] = wrdata(LOOP_NAMES, [[27.0, 0.5] + loop[2:]])
     out["model_loop_leg2_off.txt"] = wrdata(LOOP_NAMES, [loop[:3] + [5.5] + loop[4:]])
     out["model_loop_other_temp.txt"] = wrdata(LOOP_NAMES, [[85.0] + loop[1:]])
+
+    # Trim string: 278 Ohm a step at 5 uA over a bottom at 1.1 V, taps at codes
+    # -32, 0 and +31 (0, 32 and 63 steps up)
+    names = ["temp-sweep", "v(tap_low)", "v(tap_mid)", "v(tap_high)", "v(bottom)"]
+    step = 278.0 * 5e-6
+    taps = [27.0, 1.1, 1.1 + 32 * step, 1.1 + 63 * step, 1.1]
+    out["model_trim.txt"] = wrdata(names, [taps])
+    out["model_trim_reversed.txt"] = wrdata(names, [[27.0, taps[3], taps[2], taps[1], 1.1]])
+    out["model_trim_off_middle.txt"] = wrdata(names, [taps[:2] + [1.1 + 40 * step] + taps[3:]])
     return out
 
 
