@@ -4,8 +4,11 @@ Gamlow power-up on a supply ramp
 * t_ramp is 10 us for the locked rows; the ramp-rate row sweeps it to 1 ms
 .param t_start=1u t_ramp=10u
 .csparam vsupply={vdd}
+* VREF must be in its band 50 us after the ramp ends, and the band's centre is
+* read 150 us later still, so that a slow drift fails instead of moving the centre
 .csparam t_ref={t_start + t_ramp*2.7/vdd}
-.csparam t_stop={t_start + t_ramp + 50u}
+.csparam t_end={t_start + t_ramp + 50u}
+.csparam t_stop={t_start + t_ramp + 200u}
 .csparam t_max={max(50n, t_ramp/2000)}
 
 * Supply ramp behind 10 Ohm, EN tied to VDD through 10 kOhm
@@ -23,7 +26,7 @@ set wr_vecnames
 save v(vref) v(vdd) i(vsup)
 tran 20n $&t_stop 0 $&t_max
 
-* Settled figures from the last 10 us, 40 us after the ramp ends
+* Settled figures from the last 10 us
 let t_settled = t_stop - 10u
 meas tran vref_final avg v(vref) from=$&t_settled to=$&t_stop
 meas tran isup avg i(vsup) from=$&t_settled to=$&t_stop
@@ -33,7 +36,7 @@ echo "supply_current = $&supply_current"
 
 * Reference instant from the stimulus: the source side passes 2.7 V
 wrdata vref.dat v(vref)
-echo "event = $&t_ref $&t_stop $&t_stop" > events.txt
+echo "event = $&t_ref $&t_end $&t_stop" > events.txt
 
 * Waveforms for the datasheet plot
 wrdata waves.dat v(vref) v(vdd)

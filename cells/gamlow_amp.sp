@@ -3,7 +3,7 @@
 .subckt gamlow_amp vdd vss inp inn out casc nbias en en_b
 
 * Bias, about 1 uA at tt and 3.3 V
-* W=4u L=10u unit: 1 uA at about 1.2 V gate drive, long L for matching
+* W=4u L=10u unit: 1 uA at a VSG of about 1.05 V at tt, long L for matching
 XB1 pbias pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * 10 x 218 kOhm rhigh sets (VDD - VSG) / RB
 XRB0 pbias rb1 vss rhigh w=0.5u l=80u
@@ -27,11 +27,13 @@ XB3 nbias nbias vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u 
 XBCL nbias en_b vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Cascode bias for the mirror, 1 uA
-* W/L=0.1 runs in strong inversion, about 0.4 V above the cascodes' gate drive
-XCB1 casc casc vdd vdd sg13_hv_pmos w=2u l=20u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* W/L=0.05 in strong inversion sets casc low enough that the mirror units keep
+* 140 mV of Vds - Vdsat at slow, where the bias current is least
+XCB1 casc casc vdd vdd sg13_hv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCB2 casc nbias vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* Tail, 6 uA from six bias units, for the slew of the first EN rise at slow
+* Tail from six bias units, for the slew of the first EN rise at slow: 5.2, 2.7
+* and 8.8 uA at tt, slow and fast
 XT0 tail pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XT1 tail pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XT2 tail pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -40,8 +42,8 @@ XT4 tail pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u p
 XT5 tail pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * Input pair, bulk on the tail to drop the body effect at 0.7 V common mode
-* W=80u L=7u: weak inversion for gm, 560 um2 each, because its flicker noise
-* reaches VREF about five times larger
+* W=80u L=7u: moderate inversion (gm/Id near 12 /V at tt), 560 um2 each,
+* because its flicker noise reaches VREF about five times larger
 XP1 n1 inn tail tail sg13_hv_pmos w=80u l=7u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u
 XP2 o1 inp tail tail sg13_hv_pmos w=80u l=7u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u
 
@@ -83,5 +85,10 @@ XCF cft n1 cap_cmim w=57.7u l=57.7u
 * and leave the second stage on.
 XCL1 o1 en_b vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCL2 n1 en_b vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The EN fall pulls the tail down by over a volt, and through the pair's gate and
+* well capacitance it would take na and nb below VSS, where the bipolars'
+* collector junctions conduct. These hold the inputs at VSS instead.
+XCL3 inn en_b vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCL4 inp en_b vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends gamlow_amp

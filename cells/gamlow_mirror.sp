@@ -8,7 +8,8 @@ XM1A s1a gate vdd vdd sg13_hv_pmos w=20u l=20u ng=1 as=6.8p ad=6.8p ps=40.68u pd
 XM1B s1b gate vdd vdd sg13_hv_pmos w=20u l=20u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XM1C s1c gate vdd vdd sg13_hv_pmos w=20u l=20u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XM1D s1d gate vdd vdd sg13_hv_pmos w=20u l=20u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-* cascode: W/L=20 keeps it in weak inversion, so its gate drive stays low
+* cascode: W/L=20 puts it in moderate inversion (gm/Id near 12 /V at tt), so
+* its gate drive stays low
 XC1A na casc s1a vdd sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XC1B na casc s1b vdd sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XC1C na casc s1c vdd sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u

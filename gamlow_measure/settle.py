@@ -2,20 +2,23 @@
 
 EVENTFILE holds one line per event, ``event = T_REF T_END T_CENTRE`` (seconds);
 blank lines and lines starting with ``*`` or ``#`` are skipped, anything else
-is an error. For each event:
+is an error. T_CENTRE, where the settled level is read, lies at or after
+T_END, the time by which VREF must be inside the band. For each event:
 
     c     = V(T_CENTRE)                       (linear interpolation)
     band  : |V - c| <= BAND * |c|
     LO <= c <= HI                             (with --alive; else "not at an operating level")
-    V(T_END) in the band                      (else "did not settle by T_END")
-    t_settle = (last entry into the band in [T_REF, T_END]) - T_REF
-             = 0 exactly when V stays in the band over the whole of [T_REF, T_END]
+    t_settle = (last entry into the band in [T_REF, T_CENTRE]) - T_REF
+             = 0 exactly when V stays in the band over the whole of [T_REF, T_CENTRE]
+    the last entry lies at or before T_END    (else "did not settle by T_END")
 
     overshoot = max(0, peak - |c|) / |c|, in percent, where the peak is the largest
-                sign(c) V from the window start to T_END
+                sign(c) V from the window start to T_CENTRE
 
-The window of an event starts at the latest T_END of the other events that lies
-at or before its T_REF, or at the start of the waveform, so a peak during a
+A level still drifting after T_END therefore fails, or gives the late entry
+into the band, instead of being judged against a centre that drifted with it.
+The window of an event starts at the latest T_CENTRE of the other events that
+lies at or before its T_REF, or at the start of the waveform, so a peak during a
 supply ramp before T_REF still counts and no peak is counted twice.
 
 Samples before T_REF are ignored by the settle time. The entry is the linear-interpolated crossing
@@ -102,7 +105,7 @@ def _on_waveform(t: np.ndarray, instant: float, what: str) -> float:
 
 
 def _window(time, value, t_start: float, t_end: float, t_centre: float, start_name: str):
-    """The checked waveform from t_start to t_end, ends interpolated, and V(t_centre)."""
+    """The checked waveform from t_start to t_centre, ends interpolated, V(t_centre) and t_end."""
     require_finite("event times", t_start, t_end, t_centre)
     t, v = waveform(time, value)
     t_start = _on_waveform(t, t_start, start_name)
@@ -110,10 +113,12 @@ def _window(time, value, t_start: float, t_end: float, t_centre: float, start_na
     t_centre = _on_waveform(t, t_centre, "T_CENTRE")
     if not t_start < t_end:
         raise MeasureError(f"{start_name} {t_start:.9g} s is not before T_END {t_end:.9g} s")
-    inner = (t > t_start) & (t < t_end)
-    seg_t = np.concatenate(([t_start], t[inner], [t_end]))
-    seg_v = np.concatenate(([np.interp(t_start, t, v)], v[inner], [np.interp(t_end, t, v)]))
-    return seg_t, seg_v, float(np.interp(t_centre, t, v))
+    if t_centre < t_end:
+        raise MeasureError(f"T_CENTRE {t_centre:.9g} s is before T_END {t_end:.9g} s")
+    inner = (t > t_start) & (t < t_centre)
+    seg_t = np.concatenate(([t_start], t[inner], [t_centre]))
+    seg_v = np.concatenate(([np.interp(t_start, t, v)], v[inner], [np.interp(t_centre, t, v)]))
+    return seg_t, seg_v, float(seg_v[-1]), t_end
 
 
 def settle_time(time, value, t_ref: float, t_end: float, t_centre: float,
@@ -122,8 +127,8 @@ def settle_time(time, value, t_ref: float, t_end: float, t_centre: float,
     require_finite("band", band)
     if not 0 < band < 1:
         raise MeasureError(f"band {band:g} must lie between 0 and 1")
-    seg_t, seg_v, centre = _window(time, value, t_ref, t_end, t_centre, "T_REF")
-    t_ref, t_end = float(seg_t[0]), float(seg_t[-1])
+    seg_t, seg_v, centre, t_end = _window(time, value, t_ref, t_end, t_centre, "T_REF")
+    t_ref = float(seg_t[0])
 
     if alive is not None:
         lo, hi = alive
@@ -138,22 +143,23 @@ def settle_time(time, value, t_ref: float, t_end: float, t_centre: float,
         raise MeasureError(f"VREF is 0 V at T_CENTRE {t_centre:.9g} s; the band is empty")
 
     outside = np.abs(seg_v - centre) > half_width
-    if outside[-1]:
-        raise MeasureError(f"VREF did not settle by T_END {t_end:.9g} s: {seg_v[-1]:.6g} V, "
-                           f"band {centre:.6g} V +- {band * 100:g}%")
     if not outside.any():
         return 0.0
     i = int(np.flatnonzero(outside)[-1])  # last sample outside; i + 1 is inside
     edge = centre + half_width if seg_v[i] > centre else centre - half_width
     fraction = (edge - seg_v[i]) / (seg_v[i + 1] - seg_v[i])
     fraction = min(max(fraction, 0.0), 1.0)
-    t_in = seg_t[i] + fraction * (seg_t[i + 1] - seg_t[i])
-    return float(t_in - t_ref)
+    t_in = float(seg_t[i] + fraction * (seg_t[i + 1] - seg_t[i]))
+    if t_in > t_end:
+        raise MeasureError(f"VREF did not settle by T_END {t_end:.9g} s: {seg_v[i]:.6g} V at "
+                           f"{seg_t[i]:.9g} s, band {centre:.6g} V +- {band * 100:g}% "
+                           f"from T_CENTRE {seg_t[-1]:.9g} s")
+    return t_in - t_ref
 
 
 def overshoot(time, value, t_from: float, t_end: float, t_centre: float) -> float:
-    """Peak of VREF over V(t_centre) between t_from and t_end, as a fraction; 0 if it never rises above."""
-    _, window, centre = _window(time, value, t_from, t_end, t_centre, "window start")
+    """Peak of VREF over V(t_centre) between t_from and t_centre, as a fraction; 0 if it never rises above."""
+    _, window, centre, _ = _window(time, value, t_from, t_end, t_centre, "window start")
     if centre == 0.0:
         raise MeasureError(f"VREF is 0 V at T_CENTRE {t_centre:.9g} s; no overshoot can be read")
     sign = math.copysign(1.0, centre)
@@ -162,9 +168,9 @@ def overshoot(time, value, t_from: float, t_end: float, t_centre: float) -> floa
 
 
 def window_start(events: Sequence[Event], index: int, t_first: float) -> float:
-    """Start of event index's peak window: the latest other T_END at or before its T_REF."""
+    """Start of event index's peak window: the latest other T_CENTRE at or before its T_REF."""
     own = events[index]
-    earlier = [e.t_end for n, e in enumerate(events) if n != index and e.t_end <= own.t_ref]
+    earlier = [e.t_centre for n, e in enumerate(events) if n != index and e.t_centre <= own.t_ref]
     return max(earlier, default=t_first)
 
 

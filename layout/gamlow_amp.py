@@ -22,12 +22,14 @@ NMOS_ROW = [
     ("XBCL", 1, 0.5, "vss", "en_b", "nbias"),
     ("XCL1", 1, 0.5, "vss", "en_b", "o1"),
     ("XCL2", 1, 0.5, "vss", "en_b", "n1"),
+    ("XCL3", 1, 0.5, "vss", "en_b", "inn"),
+    ("XCL4", 1, 0.5, "vss", "en_b", "inp"),
 ]
 PMOS_ROW = [
     ("XB1", 4, 10, "vdd", "pbias", "pbias"),
     ("XBOFF", 1, 0.5, "vdd", "en", "pbias"),
     ("XB2", 4, 10, "vdd", "pbias", "nbias"),
-    ("XCB1", 2, 20, "vdd", "casc", "casc"),
+    ("XCB1", 1, 20, "vdd", "casc", "casc"),
 ] + [(f"XT{index}", 4, 10, "vdd", "pbias", "tail") for index in range(6)] \
   + [(f"XS{index}", 4, 10, "vdd", "pbias", "out") for index in range(2, 10)]
 

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from gamlow_measure.common import MeasureError  # noqa: E402
+from gamlow_measure.common import MeasureError, read_wrdata  # noqa: E402
 from measure_cli import (CASES, assert_fails, figures, in_process, stale_cases,  # noqa: E402
                          subprocesses)
 from gamlow_measure.settle import main, measure_files, overshoot, parse_event_line, settle_time  # noqa: E402
@@ -110,6 +110,39 @@ def test_dead_reference_fails():
 def test_not_settled_at_t_end_fails():
     # tau = 20 us: 0.472 V at T_END = 10 us, far from the 1.19 V centre sampled at 100 us
     assert_fails(run(*case("unsettled")), "did not settle by T_END", "event 1")
+
+
+# Drift of 0.3 mV/us from 1.2 V at 12 us to 1.26 V at 212 us, where the centre is read.
+# The band's lower edge 0.99 * 1.26 = 1.2474 V is passed at 12 + 47.4/0.3 = 170 us.
+def test_slow_drift_fails_by_an_early_t_end():
+    assert_fails(run(CASES / "settle_drift.txt", CASES / "settle_drift_early.events"),
+                 "did not settle by T_END", "event 1")
+
+
+def test_slow_drift_gives_the_late_entry():
+    f = figures(run(CASES / "settle_drift.txt", CASES / "settle_drift_late.events"))
+    assert f["settle_time"] == pytest.approx(160.0, abs=1e-6)
+    assert f["overshoot_pct"] == 0.0
+
+
+def test_centre_at_t_end_hides_the_drift():
+    # the old decks read the centre at T_END: 1.2084 V at 40 us, entered at 11.99 us
+    table = read_wrdata(str(CASES / "settle_drift.txt"))
+    _, v = table.column()
+    early = settle_time(table.scale, v, 10 * US, 40 * US, 40 * US)
+    assert early / US == pytest.approx(1.2084 * 0.99 / 0.6, abs=1e-6)
+
+
+def test_excursion_after_t_end_fails():
+    # in the band from 14 us, out above 1.212 V from 92.4 us to 115.2 us; T_END = 40 us
+    assert_fails(run(*case("excursion")), "did not settle by T_END")
+
+
+def test_excursion_overshoot():
+    table = read_wrdata(str(CASES / "settle_excursion.txt"))
+    _, v = table.column()
+    peak = overshoot(table.scale, v, 0.0, 40 * US, 200 * US)
+    assert peak == pytest.approx(0.05 / 1.2, abs=1e-12)
 
 
 @pytest.mark.parametrize("events, first, second", [
@@ -213,6 +246,8 @@ def test_api_failures():
         settle_time(t, v, 5 * US, 5 * US, 10 * US)
     with pytest.raises(MeasureError, match="not before"):
         settle_time(t, v, 6 * US, 5 * US, 10 * US)
+    with pytest.raises(MeasureError, match="T_CENTRE .* is before T_END"):
+        settle_time(t, v, 0.0, 8 * US, 6 * US)
     with pytest.raises(MeasureError, match="band is empty"):
         settle_time(t, np.zeros(11), 0.0, 10 * US, 10 * US)
     with pytest.raises(MeasureError, match="strictly increasing"):

@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
 BENCHES = ROOT / "benches"
@@ -35,20 +37,66 @@ def test_core_unit_counts():
     assert len(re.findall(r"^XQ3_\d+ n3 b3 vss vss npn13G2 Nx=1\b", text, re.M)) == 4
 
 
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumk])?", text.lower())
+    assert match, f"cannot read {text!r} as a number"
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def mos_cards(name):
+    """(instance, drain, gate, source, bulk, parameters) of every MOS in a cell."""
+    devices = []
+    for line in cards(CELLS / f"{name}.sp"):
+        words = line.split()
+        if len(words) > 5 and words[5].startswith("sg13_hv_"):
+            params = dict(word.lower().split("=", 1) for word in words[6:])
+            devices.append((words[0], *words[1:5], params))
+    return devices
+
+
+def subckt_ports(name):
+    line = next(line for line in cards(CELLS / f"{name}.sp") if line.lower().startswith(".subckt"))
+    return line.split()[2:]
+
+
 def test_mirror_ratio_is_four_to_one_to_one():
-    lines = cards(CELLS / "gamlow_mirror.sp")
-    cascode_drains = [line.split()[1] for line in lines if re.match(r"XC\d", line)]
-    assert cascode_drains.count("na") == 4
-    assert cascode_drains.count("nb") == 1
-    assert cascode_drains.count("vref") == 1
+    # every unit with its gate on the mirror gate and its source on vdd, traced
+    # through the one cascode whose source is its drain to a leg output
+    vdd, gate, casc, leg1, leg2, leg3 = subckt_ports("gamlow_mirror")[:6]
+    devices = mos_cards("gamlow_mirror")
+    units = [d for d in devices if d[2] == gate and d[3] == vdd]
+    outputs = []
+    for unit in units:
+        cascodes = [d for d in devices if d[3] == unit[1] and d[2] == casc]
+        assert len(cascodes) == 1, f"{unit[0]} feeds {len(cascodes)} cascodes"
+        assert all(d[3] != unit[1] for d in devices if d not in cascodes and d is not unit)
+        outputs.append(cascodes[0][1])
+    assert [outputs.count(net) for net in (leg1, leg2, leg3)] == [4, 1, 1]
+    assert len(outputs) == 6
+    assert len({(d[5]["w"], d[5]["l"]) for d in units}) == 1
+    # dummies are the only other devices, with every terminal on vdd
+    traced = {d[0] for d in units} | {d[0] for d in devices if d[2] == casc}
+    others = [d for d in devices if d[0] not in traced]
+    assert others and all(set(d[1:5]) == {vdd} for d in others)
 
 
 def test_every_mos_has_junction_areas():
+    # single-finger devices as drawn: as = ad = W x 0.34 um, ps = pd = 2 (W + 0.34 um)
+    count = 0
     for name in OWN_CELLS:
-        for line in cards(CELLS / f"{name}.sp"):
-            if "sg13_hv_" in line:
-                for key in ("as=", "ad=", "ps=", "pd="):
-                    assert key in line, f"{name}: {line}"
+        for instance, *_, params in mos_cards(name):
+            where = f"{name} {instance}"
+            assert params.get("ng") == "1", f"{where}: ng={params.get('ng')}"
+            width = number(params["w"])
+            for key in ("as", "ad"):
+                assert number(params[key]) == pytest.approx(width * 0.34e-6, rel=1e-9, abs=0), where
+            for key in ("ps", "pd"):
+                assert number(params[key]) == pytest.approx(2 * (width + 0.34e-6), rel=1e-9, abs=0), where
+            count += 1
+    assert count > 50
 
 
 def test_no_multiplier_on_own_subcircuits():

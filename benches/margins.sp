@@ -1,0 +1,126 @@
+Gamlow saturation margins at the operating point, on the schematic
+* Device names exist only in the schematic, so this design bench runs with
+* --schematic (make margins) and no row uses it.
+.include $ROOT/cells/gamlow.sp
+
+Vsup sup 0 {vdd}
+Rsup sup vdd 10
+Ren vdd en 10k
+
+Xdut vdd 0 en vref gamlow
+* Starting guess for the enable buffer, the mirror gates and the core.
+* Without it gmin stepping stalls in the inverters and the loop at slow.
+.nodeset v(xdut.on)={vdd} v(xdut.off)=0 v(xdut.gate)={vdd-1.3} v(xdut.na)=0.75 v(xdut.nb)=0.75 v(vref)=1.17
+* ADC reference input, 5 pF
+Xload vref 0 cap_cmim w=57.7u l=57.7u
+
+.control
+* Margins mean nothing on a fallback operating point, so check the loop first
+op
+let vref_op = v(vref)
+let loop_error_mv = 1e3*abs(v(xdut.na) - v(xdut.nb))
+echo "vref_op = $&vref_op"
+echo "loop_error_mv = $&loop_error_mv"
+if vref_op > 0.5 and loop_error_mv < 1
+  * Vds - Vdsat in mV, both from the model's operating point
+  * Mirror units
+  let margin = 1e3*(@n.xdut.xmirror.xm1a.nsg13_hv_pmos[vds] - @n.xdut.xmirror.xm1a.nsg13_hv_pmos[vdss])
+  echo "margin_xm1a_mv = $&margin"
+  let margin = 1e3*(@n.xdut.xmirror.xm1b.nsg13_hv_pmos[vds] - @n.xdut.xmirror.xm1b.nsg13_hv_pmos[vdss])
+  echo "margin_xm1b_mv = $&margin"
+  let margin = 1e3*(@n.xdut.xmirror.xm1c.nsg13_hv_pmos[vds] - @n.xdut.xmirror.xm1c.nsg13_hv_pmos[vdss])
+  echo "margin_xm1c_mv = $&margin"
+  let margin = 1e3*(@n.xdut.xmirror.xm1d.nsg13_hv_pmos[vds] - @n.xdut.xmirror.xm1d.nsg13_hv_pmos[vdss])
+  echo "margin_xm1d_mv = $&margin"
+  let margin = 1e3*(@n.xdut.xmirror.xm2.nsg13_hv_pmos[vds] - @n.xdut.xmirror.xm2.nsg13_hv_pmos[vdss])
+  echo "margin_xm2_mv = $&margin"
+  let margin = 1e3*(@n.xdut.xmirror.xm3.nsg13_hv_pmos[vds] - @n.xdut.xmirror.xm3.nsg13_hv_pmos[vdss])
+  echo "margin_xm3_mv = $&margin"
+
+  * Cascodes
+  let margin = 1e3*(@n.xdut.xmirror.xc1a.nsg13_hv_pmos[vds] - @n.xdut.xmirror.xc1a.nsg13_hv_pmos[vdss])
+  echo "margin_xc1a_mv = $&margin"
+  let margin = 1e3*(@n.xdut.xmirror.xc1b.nsg13_hv_pmos[vds] - @n.xdut.xmirror.xc1b.nsg13_hv_pmos[vdss])
+  echo "margin_xc1b_mv = $&margin"
+  let margin = 1e3*(@n.xdut.xmirror.xc1c.nsg13_hv_pmos[vds] - @n.xdut.xmirror.xc1c.nsg13_hv_pmos[vdss])
+  echo "margin_xc1c_mv = $&margin"
+  let margin = 1e3*(@n.xdut.xmirror.xc1d.nsg13_hv_pmos[vds] - @n.xdut.xmirror.xc1d.nsg13_hv_pmos[vdss])
+  echo "margin_xc1d_mv = $&margin"
+  let margin = 1e3*(@n.xdut.xmirror.xc2.nsg13_hv_pmos[vds] - @n.xdut.xmirror.xc2.nsg13_hv_pmos[vdss])
+  echo "margin_xc2_mv = $&margin"
+  let margin = 1e3*(@n.xdut.xmirror.xc3.nsg13_hv_pmos[vds] - @n.xdut.xmirror.xc3.nsg13_hv_pmos[vdss])
+  echo "margin_xc3_mv = $&margin"
+
+  * Input pair
+  let margin = 1e3*(@n.xdut.xamp.xp1.nsg13_hv_pmos[vds] - @n.xdut.xamp.xp1.nsg13_hv_pmos[vdss])
+  echo "margin_xp1_mv = $&margin"
+  let margin = 1e3*(@n.xdut.xamp.xp2.nsg13_hv_pmos[vds] - @n.xdut.xamp.xp2.nsg13_hv_pmos[vdss])
+  echo "margin_xp2_mv = $&margin"
+
+  * Tail
+  let margin = 1e3*(@n.xdut.xamp.xt0.nsg13_hv_pmos[vds] - @n.xdut.xamp.xt0.nsg13_hv_pmos[vdss])
+  echo "margin_xt0_mv = $&margin"
+  let margin = 1e3*(@n.xdut.xamp.xt1.nsg13_hv_pmos[vds] - @n.xdut.xamp.xt1.nsg13_hv_pmos[vdss])
+  echo "margin_xt1_mv = $&margin"
+  let margin = 1e3*(@n.xdut.xamp.xt2.nsg13_hv_pmos[vds] - @n.xdut.xamp.xt2.nsg13_hv_pmos[vdss])
+  echo "margin_xt2_mv = $&margin"
+  let margin = 1e3*(@n.xdut.xamp.xt3.nsg13_hv_pmos[vds] - @n.xdut.xamp.xt3.nsg13_hv_pmos[vdss])
+  echo "margin_xt3_mv = $&margin"
+  let margin = 1e3*(@n.xdut.xamp.xt4.nsg13_hv_pmos[vds] - @n.xdut.xamp.xt4.nsg13_hv_pmos[vdss])
+  echo "margin_xt4_mv = $&margin"
+  let margin = 1e3*(@n.xdut.xamp.xt5.nsg13_hv_pmos[vds] - @n.xdut.xamp.xt5.nsg13_hv_pmos[vdss])
+  echo "margin_xt5_mv = $&margin"
+
+  * Load mirror
+  let margin = 1e3*(@n.xdut.xamp.xl1.nsg13_hv_nmos[vds] - @n.xdut.xamp.xl1.nsg13_hv_nmos[vdss])
+  echo "margin_xl1_mv = $&margin"
+  let margin = 1e3*(@n.xdut.xamp.xl2.nsg13_hv_nmos[vds] - @n.xdut.xamp.xl2.nsg13_hv_nmos[vdss])
+  echo "margin_xl2_mv = $&margin"
+
+  * Second stage
+  let margin = 1e3*(@n.xdut.xamp.xs1.nsg13_hv_nmos[vds] - @n.xdut.xamp.xs1.nsg13_hv_nmos[vdss])
+  echo "margin_xs1_mv = $&margin"
+  let margin = 1e3*(@n.xdut.xamp.xs2.nsg13_hv_pmos[vds] - @n.xdut.xamp.xs2.nsg13_hv_pmos[vdss])
+  echo "margin_xs2_mv = $&margin"
+  let margin = 1e3*(@n.xdut.xamp.xs3.nsg13_hv_pmos[vds] - @n.xdut.xamp.xs3.nsg13_hv_pmos[vdss])
+  echo "margin_xs3_mv = $&margin"
+  let margin = 1e3*(@n.xdut.xamp.xs4.nsg13_hv_pmos[vds] - @n.xdut.xamp.xs4.nsg13_hv_pmos[vdss])
+  echo "margin_xs4_mv = $&margin"
+  let margin = 1e3*(@n.xdut.xamp.xs5.nsg13_hv_pmos[vds] - @n.xdut.xamp.xs5.nsg13_hv_pmos[vdss])
+  echo "margin_xs5_mv = $&margin"
+  let margin = 1e3*(@n.xdut.xamp.xs6.nsg13_hv_pmos[vds] - @n.xdut.xamp.xs6.nsg13_hv_pmos[vdss])
+  echo "margin_xs6_mv = $&margin"
+  let margin = 1e3*(@n.xdut.xamp.xs7.nsg13_hv_pmos[vds] - @n.xdut.xamp.xs7.nsg13_hv_pmos[vdss])
+  echo "margin_xs7_mv = $&margin"
+  let margin = 1e3*(@n.xdut.xamp.xs8.nsg13_hv_pmos[vds] - @n.xdut.xamp.xs8.nsg13_hv_pmos[vdss])
+  echo "margin_xs8_mv = $&margin"
+  let margin = 1e3*(@n.xdut.xamp.xs9.nsg13_hv_pmos[vds] - @n.xdut.xamp.xs9.nsg13_hv_pmos[vdss])
+  echo "margin_xs9_mv = $&margin"
+
+  * Bias current sources
+  let margin = 1e3*(@n.xdut.xamp.xb2.nsg13_hv_pmos[vds] - @n.xdut.xamp.xb2.nsg13_hv_pmos[vdss])
+  echo "margin_xb2_mv = $&margin"
+  let margin = 1e3*(@n.xdut.xamp.xcb2.nsg13_hv_nmos[vds] - @n.xdut.xamp.xcb2.nsg13_hv_nmos[vdss])
+  echo "margin_xcb2_mv = $&margin"
+  * Operating point behind the cell comments
+  let gmid = @n.xdut.xmirror.xm2.nsg13_hv_pmos[gm]/@n.xdut.xmirror.xm2.nsg13_hv_pmos[ids]
+  echo "gm_id_xm2 = $&gmid"
+  let gmid = @n.xdut.xmirror.xc2.nsg13_hv_pmos[gm]/@n.xdut.xmirror.xc2.nsg13_hv_pmos[ids]
+  echo "gm_id_xc2 = $&gmid"
+  let gmid = @n.xdut.xamp.xp1.nsg13_hv_pmos[gm]/@n.xdut.xamp.xp1.nsg13_hv_pmos[ids]
+  echo "gm_id_xp1 = $&gmid"
+  let vsg = @n.xdut.xamp.xb1.nsg13_hv_pmos[vgs]
+  echo "vsg_xb1 = $&vsg"
+  let tail_ua = 1e6*(@n.xdut.xamp.xt0.nsg13_hv_pmos[ids] + @n.xdut.xamp.xt1.nsg13_hv_pmos[ids] + @n.xdut.xamp.xt2.nsg13_hv_pmos[ids] + @n.xdut.xamp.xt3.nsg13_hv_pmos[ids] + @n.xdut.xamp.xt4.nsg13_hv_pmos[ids] + @n.xdut.xamp.xt5.nsg13_hv_pmos[ids])
+  echo "tail_ua = $&tail_ua"
+  let unit_ua = 1e6*@n.xdut.xmirror.xm2.nsg13_hv_pmos[ids]
+  echo "unit_ua = $&unit_ua"
+  let bias_ua = 1e6*@n.xdut.xamp.xb1.nsg13_hv_pmos[ids]
+  echo "bias_ua = $&bias_ua"
+  let second_stage_ua = 1e6*@n.xdut.xamp.xs1.nsg13_hv_nmos[ids]
+  echo "second_stage_ua = $&second_stage_ua"
+else
+  echo "operating point has VREF at $&vref_op V and na - nb at $&loop_error_mv mV: the reference is not running, nothing measured"
+end
+.endc
+.end
