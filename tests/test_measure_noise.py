@@ -69,12 +69,15 @@ def test_flat(case):
 # S^2 = 1e-12 / f (1/f noise): density at 100 Hz = 1e-6 / 10 V = 0.1 uV/rtHz;
 # integral = sqrt(1e-12 * ln(150 / 0.5)) = sqrt(ln 300) uV = 2.38825930 uVrms.
 # A trapezoid on the 10-per-decade points would be about 0.1% high.
-def test_one_over_f():
-    r = measure_file(str(CASES / "noise_one_over_f.txt"))
+# The file in descending order catches a reader that sorts the frequencies and
+# leaves the densities in file order: it reads 1e-6 / sqrt(10) at 100 Hz, 3.2 times high.
+@pytest.mark.parametrize("case", ["noise_one_over_f.txt", "noise_one_over_f_desc.txt"])
+def test_one_over_f(case):
+    r = measure_file(str(CASES / case))
     assert r.density == pytest.approx(0.1e-6, rel=1e-7)
     assert r.integrated == pytest.approx(2.38825930e-6, rel=1e-7)
     assert r.integrated == pytest.approx(1e-6 * math.sqrt(math.log(300)), rel=1e-7)
-    f = figures(run(CASES / "noise_one_over_f.txt"))
+    f = figures(run(CASES / case))
     assert f["density_100hz"] == pytest.approx(0.1, rel=1e-7)
     assert f["integrated_0p5_150hz"] == pytest.approx(2.38825930, rel=1e-7)
 
@@ -82,8 +85,9 @@ def test_one_over_f():
 # S^2 = 4e-12 f^-1.15 (S = 2e-6 f^-0.575):
 # density at 100 Hz = 2e-6 * 10^-1.15 V = 0.141589157 uV/rtHz;
 # integral^2 = 4e-12 / 0.15 * (0.5^-0.15 - 150^-0.15), integral = 4.12457960 uVrms.
-def test_power_law_f115():
-    f = figures(run(CASES / "noise_f115.txt", "--column", "onoise_spectrum"))
+@pytest.mark.parametrize("case", ["noise_f115.txt", "noise_f115_desc.txt"])
+def test_power_law_f115(case):
+    f = figures(run(CASES / case, "--column", "onoise_spectrum"))
     assert f["density_100hz"] == pytest.approx(0.141589157, rel=1e-7)
     assert f["integrated_0p5_150hz"] == pytest.approx(4.12457960, rel=1e-7)
     closed = math.sqrt(4e-12 / 0.15 * (0.5 ** -0.15 - 150 ** -0.15)) * 1e6

@@ -65,8 +65,11 @@ def noise_cases() -> dict[str, str]:
     out["noise_flat_desc.txt"] = wrdata(["frequency", "onoise_spectrum"], flat[::-1])
     out["noise_one_over_f.txt"] = wrdata(["frequency", "onoise_spectrum"],
                                          [(f, 1e-6 / math.sqrt(f)) for f in freq])
-    out["noise_f115.txt"] = wrdata(["frequency", "inoise_spectrum", "onoise_spectrum"],
-                                   [(f, 3e-6, 2e-6 * f ** -0.575) for f in freq])
+    f115 = [(f, 3e-6, 2e-6 * f ** -0.575) for f in freq]
+    out["noise_f115.txt"] = wrdata(["frequency", "inoise_spectrum", "onoise_spectrum"], f115)
+    out["noise_f115_desc.txt"] = wrdata(["frequency", "inoise_spectrum", "onoise_spectrum"], f115[::-1])
+    out["noise_one_over_f_desc.txt"] = wrdata(["frequency", "onoise_spectrum"],
+                                              [(f, 1e-6 / math.sqrt(f)) for f in freq[::-1]])
     out["noise_from_1hz.txt"] = wrdata(["frequency", "onoise_spectrum"],
                                        [r for r in flat if r[0] >= 1.0 - 1e-9])
     to90 = [0.1 * 900 ** (k / 30) for k in range(31)]  # 0.1 .. 90 Hz
