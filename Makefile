@@ -9,7 +9,7 @@ BLOCKS := gamlow_core gamlow_mirror gamlow_amp gamlow_startup gamlow_enable
 EXTRACTED := build/extracted
 
 .PHONY: all cells gds extracted rules signoff test pytest pending plots crossings noise-breakdown \
-	core-sweep device-noise bipolar-share clean
+	core-sweep device-noise margins bipolar-share clean
 
 all: signoff
 
@@ -89,6 +89,16 @@ core-sweep: cells
 
 device-noise: cells
 	$(call design_bench,device_noise)
+
+# Saturation margins at the three corners and the four crossings
+CROSSINGS := cold_high hot_low ss_fast_passives ff_slow_passives
+
+margins: cells
+	$(call design_bench,margins)
+	for corner in $(CROSSINGS); do \
+		signoff sim scripts/crossings.toml margins --corner $$corner --samples 0 --schematic \
+			--out build/margins_$$corner || exit 1; \
+	done
 
 bipolar-share: cells
 	$(PYTHON) scripts/bipolar_share.py

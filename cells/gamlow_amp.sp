@@ -2,8 +2,8 @@
 
 .subckt gamlow_amp vdd vss inp inn out casc nbias en en_b
 
-* Bias, about 1 uA at tt and 3.3 V
-* W=4u L=10u unit: 1 uA at a VSG of about 1.05 V at tt, long L for matching
+* Bias, 0.87 uA at tt
+* W=4u L=10u unit: VSG about 1.05 V at tt, long L for matching
 XB1 pbias pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * 10 x 218 kOhm rhigh sets (VDD - VSG) / RB
 XRB0 pbias rb1 vss rhigh w=0.5u l=80u
@@ -21,12 +21,12 @@ XBEN rbx en vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 * PMOS sources off while disabled
 XBOFF pbias en vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* NMOS bias, 1 uA, L=20u as the load devices
+* NMOS bias, one unit, L=20u as the load devices
 XB2 nbias pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XB3 nbias nbias vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XBCL nbias en_b vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* Cascode bias for the mirror, 1 uA
+* Cascode bias for the mirror, one unit
 * W/L=0.05 in strong inversion sets casc low enough that the mirror units keep
 * 140 mV of Vds - Vdsat at slow, where the bias current is least
 XCB1 casc casc vdd vdd sg13_hv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -52,8 +52,8 @@ XP2 o1 inp tail tail sg13_hv_pmos w=80u l=7u ng=1 as=27.2p ad=27.2p ps=160.68u p
 XL1 n1 n1 vss vss sg13_hv_nmos w=12u l=40u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 XL2 o1 n1 vss vss sg13_hv_nmos w=12u l=40u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
-* Second stage, 8 uA from eight bias units, so it lifts the mirror gates fast
-* enough after start-up. W/L is 8/3 of the load's at 8/3 of its current, so no
+* Second stage from eight bias units (6.9 uA at tt), so it lifts the mirror
+* gates fast enough after start-up. W/L is 8/3 of the load's at 8/3 of its current, so no
 * systematic offset.
 XS1 out o1 vss vss sg13_hv_nmos w=16u l=20u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XS2 out pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

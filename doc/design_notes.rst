@@ -2,9 +2,17 @@ Gamlow design notes
 ===================
 
 These notes keep what went wrong while the first transistor-level circuit was
-built, why, and what we changed. Figures are from the schematic with estimated
-wire loads, run with ``signoff sim`` at one corner unless a note says
-otherwise.
+built, why, and what we changed. Figures are from the schematic, run with
+``signoff sim`` at one corner unless a note says otherwise.
+
+Until commit 3c5de67 the top netlist carried estimated wire loads (the Cw_
+capacitors in cells/gamlow.sp), so the schematic figures of the notes up to the
+one on kit device noise include them. They left cells/gamlow.sp in commit
+86acd74, which also brought the supply feedforward, so the variant table of the
+note on start-up overshoot may mix runs with and without them. Every schematic
+run since has no wire loads. That holds for every later note and for the design
+benches noise_breakdown, core_sweep, device_noise and margins, which run on the
+schematic only. Wire capacitance is seen only in runs of the extracted layout.
 
 Core sizing from the temperature sweep
 --------------------------------------
