@@ -414,3 +414,132 @@ committed) before it was entered: the whole reference's
 noise at 100 Hz rose to 2.57, 1.99 and 3.20 uV/rtHz at tt, slow and fast, and
 the model bench at tt moved with it (2.56 uV/rtHz from the model, 0.18% from
 the transistors, the amplifier's share at VREF from 0.61 to 2.53 uV/rtHz).
+
+Repairs after the review of the drawn reference
+-----------------------------------------------
+
+Mirror headroom at slow
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The mirror units' source-drain voltage is VSG of the cascode bias XCB1 less
+VSG of the cascodes. At slow the resistor-set bias current is smallest, so
+XCB1 sat only just above the cascodes, and the units of legs 2 and 3 had
+Vds - Vdsat of 0 mV. That cost supply rejection at slow (78.4 dB at 100 Hz on
+the extracted layout against 91.1 dB at tt, sign-off run of 7302290). XCB1 went
+from 2/20 to 1/20 um. In strong inversion its VSG then rises by about
+0.4 times its overdrive, which moves casc down and gives every unit 139 mV or
+more. The cascodes keep at least 0.5 V.
+
+The design bench margins (``make margins``) prints Vds - Vdsat of each device
+from the model's own vdss at the operating point, on the schematic, at the
+three corners and the four crossings. The table gives the smallest margin of
+each group in mV after the change, with the mirror units before it in the
+first row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 9 9 10 9 13 13
+
+   * - Group
+     - tt
+     - slow
+     - fast
+     - cold_high
+     - hot_low
+     - ss_fast_passives
+     - ff_slow_passives
+   * - Mirror units, XCB1 2/20 um
+     - 88
+     - 0
+     - 213
+     - 85
+     - 63
+     - 135
+     - 61
+   * - Mirror units (XM1A to XM3)
+     - 317
+     - 139
+     - 558
+     - 258
+     - 339
+     - 402
+     - 266
+   * - Cascodes (XC1A to XC3)
+     - 1260
+     - 968
+     - 1190
+     - 1750
+     - 511
+     - 1148
+     - 1330
+   * - Input pair (XP1, XP2)
+     - 318
+     - 555
+     - 73
+     - 504
+     - 152
+     - 267
+     - 358
+   * - Tail (XT0 to XT5)
+     - 1554
+     - 890
+     - 1886
+     - 1734
+     - 1082
+     - 1452
+     - 1636
+   * - Load (XL1, XL2)
+     - 660
+     - 714
+     - 616
+     - 738
+     - 577
+     - 731
+     - 594
+   * - Second stage (XS1 to XS9)
+     - 1008
+     - 1064
+     - 945
+     - 1032
+     - 978
+     - 1075
+     - 938
+   * - Bias sources (XB2, XCB2)
+     - 1247
+     - 1017
+     - 1088
+     - 1722
+     - 530
+     - 993
+     - 1439
+
+The input pair has only 73 mV at fast. Its drains sit one load VGS above VSS
+and its source one VSG above na, and both gate drives shrink at 85 C. It is
+not part of this repair and stays as it is. Supply rejection at 100 Hz is now
+96.1, 94.0 and 84.0 dB at tt, slow and fast on the schematic, and 93.8 and
+92.6 dB at tt and slow on the extracted layout. Phase margin (57.5 and
+56.2 degrees extracted at tt and slow) and noise at 100 Hz (0.730 and
+0.621 uV/rtHz extracted) did not move.
+
+The same bench gives the operating point that the cell comments quote. The
+cascodes and the pair run at gm/Id of 12.2 /V at tt (moderate inversion, not
+weak), XB1 at a VSG of 1.05 V and 0.87 uA, the tail at 5.2, 2.7 and 8.8 uA at
+tt, slow and fast, and the second stage at 6.9 uA at tt.
+
+Amplifier inputs below VSS at the EN edges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When EN fell, the tail collapsed by more than a volt and pulled na and nb
+below VSS through the pair's gate and well capacitance, to -0.62 V at slow.
+Two more en_b clamps (XCL3 and XCL4, 1/0.5 um like XCL1 and XCL2) now hold
+the amplifier's inputs at VSS while the reference is off. The enable bench
+prints the lowest na and nb over its whole sequence, and the project row
+amp_inputs_above_vss holds the lower of the two above -0.2 V.
+
+The EN fall is now clean, and the lowest point moved to the EN rise. There CF
+kicks n1 up through RF, n1 forward-biases the pair's drain junction into its
+well, and the tail jumps to about 1.5 V. na and nb follow until Q1 and Q2
+clip them near 0.7 V, and when the tail falls back a microsecond later they
+are left below VSS. On the schematic na reaches -0.18, -0.004 and -0.16 V at
+tt, slow and fast. On the extracted layout it reaches -0.13 and -0.007 V at tt
+and slow.
