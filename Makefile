@@ -9,7 +9,7 @@ BLOCKS := gamlow_core gamlow_mirror gamlow_amp gamlow_startup gamlow_enable
 EXTRACTED := build/extracted
 
 .PHONY: all cells gds extracted rules signoff test pytest pending plots crossings noise-breakdown \
-	core-sweep device-noise bipolar-share clean
+	core-sweep device-noise bipolar-share wiring clean
 
 all: signoff
 
@@ -92,6 +92,11 @@ device-noise: cells
 
 bipolar-share: cells
 	$(PYTHON) scripts/bipolar_share.py
+
+# VREF and its box coefficient from the RC extraction of the top beside the
+# C-only one, at tt, slow and fast
+wiring: extracted
+	$(PYTHON) scripts/wiring.py
 
 clean:
 	rm -rf build

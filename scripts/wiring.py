@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+"""VREF at 27 C and the box coefficient from the C-only and the RC extraction of the top."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from gamlow_measure.tempco import measure_file  # noqa: E402
+
+CONFIG = "scripts/wiring.toml"
+OUT = Path("build/wiring")
+CORNERS = ["tt", "slow", "fast"]
+NETLISTS = {"c": "build/extracted/gamlow_selft0.spice", "rc": str(OUT / "gamlow_selft0.spice")}
+VREF_TOLERANCE_MV = 0.3
+TEMPCO_TOLERANCE = 1.0
+
+
+def run(command):
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        sys.stdout.write(result.stdout)
+        sys.stderr.write(result.stderr)
+        sys.exit(f"failed: {' '.join(command)}")
+    return result.stdout
+
+
+def extract():
+    run(["signoff", "extract", "layout/extract_rc.toml", "gamlow", "--to", str(OUT),
+         "--out", str(OUT / "extract")])
+    run([sys.executable, "scripts/no_self_heating.py", str(OUT / "gamlow.spice"), NETLISTS["rc"]])
+    for path in NETLISTS.values():
+        if not (ROOT / path).is_file():
+            sys.exit(f"no extracted netlist {path}; run make extracted first")
+
+
+def tempco(side, corner):
+    folder = OUT / f"{side}_{corner}"
+    run(["signoff", "sim", CONFIG, "tempco", "--corner", corner, "--samples", "0", "-j", "1",
+         "-D", f"netlist={NETLISTS[side]}", "--out", str(folder)])
+    sweep = ROOT / folder / "spec" / "tempco" / corner / "tempco.dat"
+    if not sweep.is_file():
+        sys.exit(f"{side} at {corner}: the tempco bench wrote no sweep ({sweep})")
+    result = measure_file(str(sweep))
+    return result.vref_nom, result.box_ppm_per_c
+
+
+def main():
+    extract()
+    rows = []
+    for corner in CORNERS:
+        vref_c, box_c = tempco("c", corner)
+        vref_rc, box_rc = tempco("rc", corner)
+        rows.append((corner, vref_c, vref_rc, box_c, box_rc))
+
+    print(f"{'corner':8}{'VREF C (V)':>12}{'VREF RC (V)':>13}{'diff (mV)':>11}"
+          f"{'box C':>9}{'box RC':>9}{'diff':>8}  (box in ppm/C)")
+    agree = True
+    for corner, vref_c, vref_rc, box_c, box_rc in rows:
+        dv = 1e3 * (vref_rc - vref_c)
+        db = box_rc - box_c
+        agree &= abs(dv) <= VREF_TOLERANCE_MV and abs(db) <= TEMPCO_TOLERANCE
+        print(f"{corner:8}{vref_c:12.5f}{vref_rc:13.5f}{dv:11.3f}{box_c:9.2f}{box_rc:9.2f}{db:8.2f}")
+    print(f"wiring {'agrees' if agree else 'differs'}: goal {VREF_TOLERANCE_MV} mV "
+          f"and {TEMPCO_TOLERANCE} ppm/C at every corner")
+
+
+if __name__ == "__main__":
+    main()
