@@ -34,6 +34,11 @@ LAYERS = {
 }
 PIN_PURPOSE = 2
 LABEL_PURPOSE = 25
+NOFILL_PURPOSE = 23
+NOFILL_LAYERS = ["Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+NOFILL_MARGIN = 3.0
+DEVICE_LAYERS = ["Activ", "GatPoly", "pSD", "nSD"]
+DEVICE_CLEARANCE = 0.3
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 
 
@@ -107,6 +112,22 @@ class Block:
         self.rect(metal, x1, y1, x2, y2, PIN_PURPOSE)
         text = pya.Text(name, pya.Trans(um((x1 + x2) / 2), um((y1 + y2) / 2)))
         self.top.shapes(self.layer(metal, LABEL_PURPOSE)).insert(text)
+
+    def nofill(self, x1, y1, x2, y2, margin=NOFILL_MARGIN):
+        """Keep the chip's fill off a matched area, on every layer that the filler draws.
+
+        Magic reads Activ.nofill as an obstruction that erases the devices under it, so
+        on that layer the area leaves out the devices themselves (where no fill goes
+        anyway) and covers the space between them."""
+        area = pya.Region(pya.Box(um(x1 - margin), um(y1 - margin), um(x2 + margin), um(y2 + margin)))
+        devices = pya.Region()
+        for name in DEVICE_LAYERS:
+            devices += pya.Region(self.top.begin_shapes_rec(self.layer(name)))
+        devices = pya.Region([pya.Polygon(list(part.each_point_hull())) for part in devices.merged().each()])
+        devices = devices.merged().sized(um(DEVICE_CLEARANCE))
+        for layer in NOFILL_LAYERS:
+            shapes = area - devices if layer == "Activ" else area
+            self.top.shapes(self.layer(layer, NOFILL_PURPOSE)).insert(shapes)
 
     def bbox(self, cell):
         box = cell.bbox()
