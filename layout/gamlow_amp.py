@@ -279,10 +279,14 @@ tab_spines = [("cft", CAP_X + CAP_PITCH + TOP_TAB), ("n1", CAP_X + CAP_PITCH + B
 top = channel(head_top + 1.3, bank_terminals, joins=tab_spines) + 1.0
 
 # Device bands, bottom up
-top = band(top + BAND_GAP, "nmosHV", "vss", pattern_row(LOAD_ROW, LOAD_PIECE, LOAD_NETS), ROW_X)
+load_bottom = top + BAND_GAP
+top = band(load_bottom, "nmosHV", "vss", pattern_row(LOAD_ROW, LOAD_PIECE, LOAD_NETS), ROW_X)
+load_area = (ROW_X, load_bottom, ROW_X + len(LOAD_ROW) * LOAD_PITCH - DEVICE_GAP, top)
 top = band(top + BAND_GAP, "nmosHV", "vss", NMOS_ROW, ROW_X)
 top = band(top + BAND_GAP + 0.5, "pmosHV", "vdd", PMOS_ROW, ROW_X)
-top = band(top + 4.0, "pmosHV", "tail", pattern_row(PAIR_ROW, PAIR_PIECE, PAIR_NETS), PAIR_X, top_tap=True)
+pair_bottom = top + 4.0
+top = band(pair_bottom, "pmosHV", "tail", pattern_row(PAIR_ROW, PAIR_PIECE, PAIR_NETS), PAIR_X, top_tap=True)
+pair_area = (PAIR_X, pair_bottom, PAIR_X + len(PAIR_ROW) * PAIR_PITCH - DEVICE_GAP, top)
 
 # Spines and ports along the top edge
 top_edge = top + 1.5 + SUPPLY_PIN
@@ -293,6 +297,10 @@ for (net, x), ys in points.items():
     block.rect("Metal3", x - width / 2, min(ys) - 0.15, x + width / 2, upper)
     if net in PORTS:
         block.pin("Metal3", net, x - pin / 2, top_edge - pin, x + pin / 2, top_edge)
+
+# No fill over the load and the pair, once every device is drawn
+for area in (load_area, pair_area):
+    block.nofill(*area)
 
 if __name__ == "__main__":
     print(block.write(), "bbox", block.bbox(block.top))

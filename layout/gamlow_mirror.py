@@ -146,6 +146,7 @@ def main():
     well_top = cascode_top + CONTACT + 0.15 + MARGIN
     block.rect("NWell", 0, 0, right_edge, well_top)
     block.rect("ThickGateOx", 0, 0, right_edge, well_top)
+    block.nofill(0, 0, right_edge, well_top)
 
     print(block.write(), "bbox", block.bbox(block.top))
 
