@@ -10,21 +10,24 @@ from kit import GDS_DIR, LABEL_PURPOSE, LAYERS, PIN_PURPOSE, Block, um
 ROW = ["gamlow_core", "gamlow_mirror", "gamlow_amp", "gamlow_startup", "gamlow_enable"]
 BLOCK_GAP = 8.0
 
-# Block port to top-level net, as in cells/gamlow.sp
+# Block port to top-level net, as in cells/gamlow.sp. The core has two pins for na
+# and for nb, the feed and, to its right, the sense; the amplifier and the start-up
+# take the sense lines, so no leg current flows between the core and their inputs.
 NETS = {
-    "gamlow_core": {"na": "na", "nb": "nb", "vref": "VREF", "vss": "VSS"},
+    "gamlow_core": {"na": ("na", "na_sense"), "nb": ("nb", "nb_sense"), "r2": "VREF", "vss": "VSS"},
     "gamlow_mirror": {"vdd": "VDD", "gate": "gate", "casc": "casc", "na": "na", "nb": "nb",
                       "vref": "VREF"},
-    "gamlow_amp": {"vdd": "VDD", "vss": "VSS", "inp": "nb", "inn": "na", "out": "gate",
+    "gamlow_amp": {"vdd": "VDD", "vss": "VSS", "inp": "nb_sense", "inn": "na_sense", "out": "gate",
                    "casc": "casc", "nbias": "nbias", "en": "on", "en_b": "off"},
-    "gamlow_startup": {"vdd": "VDD", "vss": "VSS", "gate": "gate", "na": "na", "en": "on",
+    "gamlow_startup": {"vdd": "VDD", "vss": "VSS", "gate": "gate", "na": "na_sense", "en": "on",
                        "nbias": "nbias"},
     "gamlow_enable": {"vdd": "VDD", "vss": "VSS", "en_pin": "EN", "en": "on", "en_b": "off",
                       "gate": "gate", "vref": "VREF"},
 }
 
 # Channel tracks on Metal4, bottom up; supplies wide
-TRACKS = ["VSS", "na", "nb", "gate", "casc", "VREF", "nbias", "on", "off", "EN", "VDD"]
+TRACKS = ["VSS", "na", "na_sense", "nb", "nb_sense", "gate", "casc", "VREF", "nbias", "on", "off",
+          "EN", "VDD"]
 WIDE = {"VDD": 4.0, "VSS": 4.0}
 TRACK_WIDTH = 1.0
 TRACK_SPACE = 2.0
@@ -34,7 +37,8 @@ PORTS = ["VDD", "VSS", "EN", "VREF"]
 
 
 def read_block(top, name):
-    """Copy a block's GDS into the top layout; returns the cell and its Metal3 pins by port."""
+    """Copy a block's GDS into the top layout; returns the cell and its Metal3 pins by
+    port, left to right."""
     source = pya.Layout()
     source.read(str(GDS_DIR / f"{name}.gds"))
     cell = source.cell(name)
@@ -51,10 +55,12 @@ def read_block(top, name):
         boxes = [shape.bbox() for shape in cell.shapes(pin).each() if shape.bbox().contains(point)]
         if not boxes:
             raise SystemExit(f"{name}: label {text.text_string} lies on no Metal3 pin")
-        pins.setdefault(text.text_string, boxes[0])
-    missing = set(NETS[name]) - set(pins)
-    if missing:
-        raise SystemExit(f"{name}: no pin for {' '.join(sorted(missing))}")
+        pins.setdefault(text.text_string, []).append(boxes[0])
+    for port, net in NETS[name].items():
+        count = len(net) if isinstance(net, tuple) else 1
+        if len(pins.get(port, [])) != count:
+            raise SystemExit(f"{name}: {len(pins.get(port, []))} pins for {port}, expected {count}")
+        pins[port].sort(key=lambda box: box.left)
 
     # Only the top's own ports are labelled in the flat reference. Other pin
     # shapes stay, because the DRC deck finds the npn13G2 by its emitter pin.
@@ -80,11 +86,11 @@ def main():
         box = cell.bbox()
         dx, dy = x - box.left / 1000, -box.top / 1000
         top.place(cell, dx, dy)
-        for port, net in NETS[name].items():
-            pin = pins[port]
-            centre = (pin.left + pin.right) / 2000 + dx
-            risers.append((net, centre, pin.top / 1000 + dy))
-            taps[net].append(centre)
+        for port, nets in NETS[name].items():
+            for net, pin in zip(nets if isinstance(nets, tuple) else (nets,), pins[port]):
+                centre = (pin.left + pin.right) / 2000 + dx
+                risers.append((net, centre, pin.top / 1000 + dy))
+                taps[net].append(centre)
         x += box.width() / 1000 + BLOCK_GAP
 
     # Channel tracks
