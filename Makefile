@@ -34,7 +34,7 @@ extracted: gds
 	done
 
 rules: gds
-	$(PYTHON) layout/rules.py build/gds/gamlow.gds
+	$(PYTHON) layout/rules.py build/gds/gamlow.gds --nofill
 
 signoff: extracted
 	signoff run $(CONFIG)

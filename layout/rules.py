@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Latch-up tie distance (LU.b) and wide-line space on a drawn GDS."""
+"""Latch-up tie distance (LU.b), wide-line space and NoFill over matched devices on a drawn GDS."""
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -33,6 +34,21 @@ WIDE_LINE_RULES = [
 ]
 
 NEEDED = ["Activ", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal2"]
+
+# NoFill: every layer that the chip's filler draws, and the matched groups that it
+# must stay off. A group is a block cell and the device cells placed in it, by the
+# names that the layout scripts give them; a group with no device found fails.
+NOFILL_LAYERS = {
+    "Activ.nofill": (1, 23), "GatPoly.nofill": (5, 23), "Metal1.nofill": (8, 23),
+    "Metal2.nofill": (10, 23), "Metal3.nofill": (30, 23), "Metal4.nofill": (50, 23),
+    "Metal5.nofill": (67, 23), "TopMetal1.nofill": (126, 23),
+}
+MATCHED_GROUPS = [
+    ("core", "gamlow_core", r"gamlow_core_(npn13G2|rppd_.*)"),
+    ("mirror", "gamlow_mirror", r"gamlow_mirror_(unit|cascode)"),
+    ("input pair", "gamlow_amp", r"gamlow_amp_pmosHV_w20_l7"),
+    ("load", "gamlow_amp", r"gamlow_amp_nmosHV_w6_l40"),
+]
 GDS_HEADER = b"\x00\x06\x00\x02"
 
 
@@ -147,7 +163,69 @@ def wide_line_space(metal, width, run, space, dbu):
     return list(places.values())
 
 
-def check(path, cell_name=None):
+def placed(cell, trans, pattern):
+    """(name, box in the top's coordinates) of every instance below cell whose cell name
+    matches pattern."""
+    found = []
+    for instance in cell.each_inst():
+        child = instance.cell
+        for member in instance.cell_inst.each_cplx_trans():
+            whole = trans * member
+            if re.fullmatch(pattern, child.name):
+                found.append((child.name, child.bbox().transformed(whole)))
+            else:
+                found += placed(child, whole, pattern)
+    return found
+
+
+def blocks(cell, trans, name):
+    """Transformation of every placement of the block cell name, the cell itself included."""
+    if cell.name == name:
+        return [trans]
+    found = []
+    for instance in cell.each_inst():
+        for member in instance.cell_inst.each_cplx_trans():
+            found += blocks(instance.cell, trans * member, name)
+    return found
+
+
+def nofill(path, cell_name=None):
+    """Matched devices not wholly inside one NoFill shape on every NoFill layer.
+
+    The shapes are taken with their holes filled, because Activ.nofill leaves out
+    the devices themselves (Magic reads it as an obstruction that erases them)."""
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell(cell_name) if cell_name else layout.top_cells()[0]
+    dbu = layout.dbu
+
+    areas = {}
+    for name, (number, datatype) in NOFILL_LAYERS.items():
+        index = layout.find_layer(number, datatype)
+        shapes = db.Region(top.begin_shapes_rec(index)) if index is not None else db.Region()
+        areas[name] = db.Region([db.Polygon(list(part.each_point_hull()))
+                                 for part in shapes.merged().each()]).merged()
+
+    violations = []
+    devices = 0
+    for group, block, pattern in MATCHED_GROUPS:
+        members = []
+        for trans in blocks(top, db.ICplxTrans(), block):
+            members += placed(layout.cell(block), trans, pattern)
+        if not members:
+            violations.append(("NOFILL", 0.0, 0.0, f"group {group}: no device {pattern} in a cell {block}"))
+            continue
+        devices += len(members)
+        for name, box in members:
+            outside = [layer for layer, area in areas.items() if not (db.Region(box) - area).is_empty()]
+            if outside:
+                violations.append(("NOFILL", box.center().x * dbu, box.center().y * dbu,
+                                   f"{group} device {name} not inside a NoFill shape on "
+                                   + ", ".join(outside)))
+    return violations, f"{devices} devices in {len(MATCHED_GROUPS)} matched groups"
+
+
+def check(path, cell_name=None, matched=False):
     """Every violation as (rule, x, y, text) and one summary line per rule."""
     regions, dbu = load(path, cell_name)
     violations, detail = lu_b(regions, dbu)
@@ -162,6 +240,11 @@ def check(path, cell_name=None):
                                f"beside a line wider than {width:g} um"))
         summary.append(f"{name:7} {'FAIL' if found else 'pass'}  {len(found)} violations "
                        f"({layer} wider than {width:g} um, run above {run:g} um, space {space:g} um)")
+
+    if matched:
+        found, detail = nofill(path, cell_name)
+        violations += found
+        summary.append(f"NOFILL  {'FAIL' if found else 'pass'}  {len(found)} violations ({detail})")
     return violations, summary
 
 
@@ -169,10 +252,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("--cell")
+    parser.add_argument("--nofill", action="store_true",
+                        help="also check that every matched device lies inside NoFill")
     args = parser.parse_args(argv)
 
     try:
-        violations, summary = check(args.gds, args.cell)
+        violations, summary = check(args.gds, args.cell, args.nofill)
     except InputError as error:
         print(f"rules.py: {error}", file=sys.stderr)
         return 2

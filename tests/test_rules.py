@@ -238,3 +238,95 @@ def test_import(tmp_path):
     assert len(summary) == 1 + len(rules.WIDE_LINE_RULES)
     with pytest.raises(rules.InputError):
         rules.check(tmp_path / "none.gds")
+
+
+# NoFill over matched devices
+
+NOFILL = [(1, 23), (5, 23), (8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (126, 23)]
+
+# block, its origin, and its devices: cell name and lower left corner (5 x 5 um each)
+BLOCKS = {
+    "gamlow_core": ((0, 0), [("gamlow_core_npn13G2", (0, 0)), ("gamlow_core_rppd_w2_l34p07", (10, 0))]),
+    "gamlow_mirror": ((100, 0), [("gamlow_mirror_unit", (0, 0)), ("gamlow_mirror_cascode", (0, 10))]),
+    "gamlow_amp": ((200, 0), [("gamlow_amp_pmosHV_w20_l7", (0, 0)), ("gamlow_amp_nmosHV_w6_l40", (10, 0)),
+                              ("gamlow_amp_pmosHV_w4_l10", (60, 0))]),
+}
+
+
+def draw_blocks(tmp_path, cover=None, skip=(), drop_layer=None, hole=False):
+    """The three blocks, each with NoFill on every layer over the area cover gives it
+    (in block coordinates; default: its first two devices with 3 um of margin).
+    skip leaves a block out; drop_layer leaves one NoFill layer out of the core."""
+    cover = cover or {}
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("TOP")
+    for block, ((bx, by), devices) in BLOCKS.items():
+        if block in skip:
+            continue
+        cell = layout.create_cell(block)
+        for name, (x, y) in devices:
+            device = layout.cell(name) or layout.create_cell(name)
+            if device.bbox().empty():
+                device.shapes(layout.layer(1, 0)).insert(pya.DBox(0, 0, 5, 5))
+                device.shapes(layout.layer(14, 0)).insert(pya.DBox(0, 0, 5, 5))
+            cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans(pya.DVector(x, y))))
+        area = cover.get(block, (-3, -3, 18, 18))
+        for number, datatype in NOFILL:
+            if block == "gamlow_core" and (number, datatype) == drop_layer:
+                continue
+            region = pya.Region(pya.DBox(*area).to_itype(0.001))
+            if hole and number == 1:
+                region -= pya.Region(pya.DBox(-0.3, -0.3, 5.3, 5.3).to_itype(0.001))
+            cell.shapes(layout.layer(number, datatype)).insert(region)
+        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(bx, by))))
+    path = tmp_path / "blocks.gds"
+    layout.write(str(path))
+    return path
+
+
+def test_nofill_over_every_group(tmp_path):
+    result = run(draw_blocks(tmp_path), "--nofill")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "NOFILL  pass  0 violations (6 devices in 4 matched groups)" in result.stdout
+
+
+def test_nofill_not_checked_without_the_option(tmp_path):
+    result = run(draw_blocks(tmp_path, skip=("gamlow_amp",)))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "NOFILL" not in result.stdout
+
+
+def test_nofill_device_outside(tmp_path):
+    # the mirror's cascode at (100, 10) to (105, 15) sticks out above an area ending at y = 12
+    result = run(draw_blocks(tmp_path, cover={"gamlow_mirror": (-3, -3, 8, 12)}), "--nofill")
+    assert result.returncode == 1
+    assert flagged(result) == ["NOFILL"]
+    assert places(result, "NOFILL") == [pytest.approx((102.5, 12.5), abs=0.002)]
+    assert "mirror device gamlow_mirror_cascode" in result.stdout
+
+
+def test_nofill_one_layer_missing(tmp_path):
+    result = run(draw_blocks(tmp_path, drop_layer=(30, 23)), "--nofill")
+    assert result.returncode == 1
+    assert places(result, "NOFILL") == [(2.5, 2.5), (12.5, 2.5)]
+    assert "on Metal3.nofill" in result.stdout
+    assert "Activ.nofill" not in result.stdout
+
+
+def test_nofill_hole_over_the_device_counts_as_covered(tmp_path):
+    result = run(draw_blocks(tmp_path, hole=True), "--nofill")
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_nofill_unmatched_device_left_alone(tmp_path):
+    # gamlow_amp_pmosHV_w4_l10 at (260, 0) lies outside the amplifier's area
+    result = run(draw_blocks(tmp_path), "--nofill")
+    assert "gamlow_amp_pmosHV_w4_l10" not in result.stdout
+
+
+def test_nofill_group_without_devices_fails(tmp_path):
+    result = run(draw_blocks(tmp_path, skip=("gamlow_amp",)), "--nofill")
+    assert result.returncode == 1
+    assert "group input pair: no device" in result.stdout
+    assert "group load: no device" in result.stdout
