@@ -33,7 +33,10 @@ Vhi hi 0 5
 B1 hi na I = 4*(v(qa)-v(qb))*(-i(Vr))
 B2 hi nb I = (v(qa)-v(qb))*(-i(Vr))
 B3 hi vref I = (v(qa)-v(qb))*(-i(Vr))
-Xcore na nb vref 0 gamlow_core
+Xcore na nb r2 0 gamlow_core
+* The trim string at code 0, from bottom to the middle tap, as two core segments
+XR2trim_0 vref r2trim 0 rppd w=1u l=17u
+XR2trim_1 r2trim r2 0 rppd w=1u l=17u
 
 .control
 set wr_singlescale

@@ -1,4 +1,4 @@
-"""Top cell gamlow: the five drawn blocks in one row, wired over a channel above them."""
+"""Top cell gamlow: the six drawn blocks in one row, wired over a channel above them."""
 
 from collections import defaultdict
 
@@ -7,30 +7,34 @@ import pya
 from kit import GDS_DIR, LABEL_PURPOSE, LAYERS, PIN_PURPOSE, Block, um
 
 # Left to right, so that na and nb stay short between core, mirror and amplifier
-ROW = ["gamlow_core", "gamlow_mirror", "gamlow_amp", "gamlow_startup", "gamlow_enable"]
+ROW = ["gamlow_core", "gamlow_mirror", "gamlow_amp", "gamlow_startup", "gamlow_enable", "gamlow_trim"]
 BLOCK_GAP = 8.0
 
 # Block port to top-level net, as in cells/gamlow.sp
 NETS = {
-    "gamlow_core": {"na": "na", "nb": "nb", "vref": "VREF", "vss": "VSS"},
+    "gamlow_core": {"na": "na", "nb": "nb", "r2": "r2", "vss": "VSS"},
     "gamlow_mirror": {"vdd": "VDD", "gate": "gate", "casc": "casc", "na": "na", "nb": "nb",
-                      "vref": "VREF"},
+                      "top": "rtop"},
     "gamlow_amp": {"vdd": "VDD", "vss": "VSS", "inp": "nb", "inn": "na", "out": "gate",
                    "casc": "casc", "nbias": "nbias", "en": "on", "en_b": "off"},
     "gamlow_startup": {"vdd": "VDD", "vss": "VSS", "gate": "gate", "na": "na", "en": "on",
                        "nbias": "nbias"},
     "gamlow_enable": {"vdd": "VDD", "vss": "VSS", "en_pin": "EN", "en": "on", "en_b": "off",
                       "gate": "gate", "vref": "VREF"},
+    "gamlow_trim": {"vdd": "VDD", "vss": "VSS", "trim5": "TRIM5", "trim4": "TRIM4", "trim3": "TRIM3",
+                    "trim2": "TRIM2", "trim1": "TRIM1", "trim0": "TRIM0", "top": "rtop", "bottom": "r2",
+                    "vref": "VREF"},
 }
 
 # Channel tracks on Metal4, bottom up; supplies wide
-TRACKS = ["VSS", "na", "nb", "gate", "casc", "VREF", "nbias", "on", "off", "EN", "VDD"]
+TRACKS = ["VSS", "na", "nb", "gate", "casc", "r2", "rtop", "VREF", "nbias", "on", "off", "EN",
+          "TRIM5", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "VDD"]
 WIDE = {"VDD": 4.0, "VSS": 4.0}
 TRACK_WIDTH = 1.0
 TRACK_SPACE = 2.0
 CHANNEL_START = 4.0
 RISER_WIDTH = 1.0
-PORTS = ["VDD", "VSS", "EN", "VREF"]
+PORTS = ["VDD", "VSS", "EN", "VREF", "TRIM5", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0"]
 
 
 def read_block(top, name):

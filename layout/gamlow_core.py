@@ -14,7 +14,7 @@ ARRAY = [
 ]
 
 # Resistor rows, left to right: 1 R1, 2 R2, a Ra, b Rb, D dummy
-CORE_ROW = "D2212222212222122222122D"
+CORE_ROW = "DD21222221222212222212DD"  # R2 keeps 16 segments; the trim string holds the rest
 DIVIDER_ROW = "DbbbbabbbbbbbbabbbbbbbbabbbbbbbbabbbbD"
 CORE_SEGMENT = {"w": "1u", "l": "17u", "width": 1.0, "length": 17.0, "pitch": 2.0}
 DIVIDER_SEGMENT = {"w": "0.5u", "l": "50u", "width": 0.5, "length": 50.0, "pitch": 1.4}
@@ -193,6 +193,13 @@ def draw_row(pattern, cell, size, row_x, row_y, chains, start_side, terminals):
             wire("Metal1", strap, y, x, y)
         wire("Metal1", strap, y_low, strap, y_high)
 
+    # second dummies joined to the end ones head to head
+    for position, neighbour in ((1, 0), (len(pattern) - 2, len(pattern) - 1)):
+        if pattern[position] == "D":
+            for side in ("bottom", "top"):
+                (x1, y), (x2, _) = heads[position][side], heads[neighbour][side]
+                wire("Metal1", x1, y, x2, y)
+
     for position, connect in terminals.items():
         connect(*heads[position][start_side])
 
@@ -229,11 +236,11 @@ def to_pin(port):
 # R1 and R2 above the array, ends at the bottom heads
 core_x = array_middle - ((len(CORE_ROW) - 1) * CORE_SEGMENT["pitch"] + CORE_SEGMENT["width"]) / 2
 r1 = chain(CORE_ROW, "1")[::-1]  # nb on the right, n2 on the left
-r2 = chain(CORE_ROW, "2")        # vref on the left, n3 on the right
+r2 = chain(CORE_ROW, "2")        # r2 on the left, n3 on the right
 draw_row(CORE_ROW, core_cell, CORE_SEGMENT, core_x, core_y,
          {"1": (r1, TRACK_NEAR), "2": (r2, TRACK_FAR)}, "bottom",
          {r1[0]: to_pin("nb"), r1[-1]: to_trunk("A", "n2"),
-          r2[0]: to_pin("vref"), r2[-1]: to_trunk("A", "n3"),
+          r2[0]: to_pin("r2"), r2[-1]: to_trunk("A", "n3"),
           0: to_ring(ring_top_y), len(CORE_ROW) - 1: to_ring(ring_top_y)})
 
 # Ra and Rb below the array, ends at the top heads

@@ -4,10 +4,10 @@ from kit import Block
 
 NAME = "gamlow_mirror"
 
-# Mirror row, left to right: A leg 1 (na), B leg 2 (nb), C leg 3 (vref), D dummy.
+# Mirror row, left to right: A leg 1 (na), B leg 2 (nb), C leg 3 (top), D dummy.
 # Legs 2 and 3 share the centre and leg 1 sits symmetrically about it.
 ROW = "DAABCAAD"
-LEGS = {"A": "na", "B": "nb", "C": "vref"}
+LEGS = {"A": "na", "B": "nb", "C": "top"}
 
 # Devices, as the pmosHV PCell draws them (W along y, L along x)
 UNIT = {"w": 20.0, "l": 20.0}
@@ -30,7 +30,7 @@ CASCODE_Y = UNIT_Y + UNIT["w"] + 2.0
 CONTACT = 0.55  # gate contact centre beyond the Activ edge
 
 # Wiring
-TRACKS = ["casc", "na", "nb", "vref"]
+TRACKS = ["casc", "na", "nb", "top"]
 TRACK_PITCH = 0.8
 TRACK_WIDTH = 0.3
 WIRE = 0.16
@@ -80,7 +80,7 @@ def main():
     gate_y = UNIT_Y - CONTACT
     track_y = {net: cascode_top + CONTACT + index * TRACK_PITCH for index, net in enumerate(TRACKS)}
     top = track_y[TRACKS[-1]] + TRACK_WIDTH / 2 + 1.0 + SIGNAL_PIN
-    pin_x = {"gate": middle, "casc": middle - 6.0, "na": middle - 12.0, "nb": middle + 6.0, "vref": middle + 12.0}
+    pin_x = {"gate": middle, "casc": middle - 6.0, "na": middle - 12.0, "nb": middle + 6.0, "top": middle + 12.0}
     reach = {net: [] for net in ["gate"] + TRACKS}
 
     # NWell ties, one strip between every pair of units and at both ends
