@@ -1,0 +1,1 @@
+"""The trim bench of the Gamlow reference."""

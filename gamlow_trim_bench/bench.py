@@ -1,0 +1,154 @@
+"""Trim bench: each mismatch sample trimmed at 27 C and 3.3 V, then swept over temperature.
+
+Run by signoff as a command bench with the corner's header and the reference's
+netlist in $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Each sample runs two decks in
+its own folder under $SIGNOFF_DIR: the taps at code 000000, then the chosen
+code's confirmation and temperature sweep. Exits 1 on any failure.
+"""
+
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from gamlow_model.bench import DeckError, mismatch_header, run_deck
+from gamlow_trim_bench.figures import (Nodes, Sample, TrimError, bits, confirm, nearest_code,
+                                       read_confirm, read_sweep, read_taps, summary, tap_nodes)
+
+# Trim target. At tt the curve trimmed to 1.1645 V has the smallest deviation
+# from its 27 C value over -40 to 85 C of the codes -4 to 4 (design notes).
+VTRIM = 1.1645
+
+SAMPLES = 30
+WORKERS = 2
+TRIM_TEMP = 27.0
+TRIM_VDD = 3.3
+PINS = ["trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
+
+CIRCUIT = """\
+.include {header}
+.include {netlist}
+
+Vsup sup 0 {vdd}
+Rsup sup vdd 10
+Ren vdd en 10k
+{pins}
+Xdut vdd 0 en vref trim5 trim4 trim3 trim2 trim1 trim0 gamlow
+.nodeset v(xdut.on)={vdd} v(xdut.off)=0 v(xdut.gate)={gate} v(xdut.na)=0.75 v(xdut.nb)=0.75 v(vref)=1.17
+* ADC reference input, 5 pF
+Xload vref 0 cap_cmim w=57.7u l=57.7u
+"""
+
+
+def circuit(header: Path, netlist: Path) -> str:
+    pins = "\n".join(f"V{pin} {pin}_src 0 0\nR{pin} {pin}_src {pin} 10k" for pin in PINS)
+    return CIRCUIT.format(header=header, netlist=netlist, vdd=TRIM_VDD, gate=TRIM_VDD - 1.3, pins=pins)
+
+
+def saved(nodes: Nodes, taps: bool) -> str:
+    names = [nodes.vref, nodes.na, nodes.nb] + (list(nodes.taps) if taps else [])
+    return " ".join(f"v({name})" for name in names)
+
+
+def taps_deck(header: Path, netlist: Path, nodes: Nodes) -> str:
+    return f"""Gamlow trim: every tap at code 000000, 27 C and 3.3 V
+{circuit(header, netlist)}
+.control
+set wr_singlescale
+set wr_vecnames
+dc temp {TRIM_TEMP:g} {TRIM_TEMP:g} 1
+wrdata taps.dat {saved(nodes, True)}
+.endc
+.end
+"""
+
+
+def trim_deck(header: Path, netlist: Path, nodes: Nodes, code: int, vdd: float) -> str:
+    levels = bits(code)
+    at_trim = "\n".join(f"alter v{pin} dc={TRIM_VDD * level:g}" for pin, level in zip(PINS, levels))
+    at_corner = "\n".join(f"alter v{pin} dc={vdd * level:g}" for pin, level in zip(PINS, levels))
+    return f"""Gamlow trim: code {code} at the pin, then over temperature
+{circuit(header, netlist)}
+.control
+set wr_singlescale
+set wr_vecnames
+{at_trim}
+dc temp {TRIM_TEMP:g} {TRIM_TEMP:g} 1
+wrdata confirm.dat {saved(nodes, False)}
+
+* Swept down from the hot end, at the corner's supply
+alter vsup dc={vdd:g}
+{at_corner}
+dc temp 85 -40 -2.5
+wrdata sweep.dat {saved(nodes, False)}
+.endc
+.end
+"""
+
+
+def run_sample(index: int, header: Path, netlist: Path, nodes: Nodes, folder: Path, vdd: float) -> Sample:
+    sample = folder / f"sample_{index}"
+    seeded = mismatch_header(header, sample, seed=index)
+    run_deck(sample, "taps", taps_deck(seeded, netlist, nodes))
+    taps = read_taps(str(sample / "taps.dat"), nodes)
+    code = nearest_code(taps, VTRIM)
+    run_deck(sample, "trim", trim_deck(seeded, netlist, nodes, code, vdd))
+    confirmed = read_confirm(str(sample / "confirm.dat"), nodes)
+    confirm(taps, code, confirmed)
+    temps, vref = read_sweep(str(sample / "sweep.dat"), nodes)
+    return Sample(taps=taps, code=code, confirmed=confirmed, temps=temps, vref=vref)
+
+
+def environment(args: argparse.Namespace) -> tuple[Path, Path, Path, float]:
+    for name in ("SIGNOFF_DIR", "SIGNOFF_VDD"):
+        if not os.environ.get(name):
+            raise TrimError(f"not set: {name}")
+    for path in (args.header, args.netlist):
+        if not Path(path).is_file():
+            raise TrimError(f"{path}: no such file")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError as exc:
+        raise TrimError(f"corner supply: {exc}") from None
+    return Path(args.header).resolve(), Path(args.netlist).resolve(), Path(os.environ["SIGNOFF_DIR"]), vdd
+
+
+def run(args: argparse.Namespace) -> list[tuple[str, float]]:
+    header, netlist, folder, vdd = environment(args)
+    nodes = tap_nodes(netlist.read_text(encoding="utf-8", errors="replace"))
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = [pool.submit(run_sample, index, header, netlist, nodes, folder, vdd)
+                for index in range(1, args.samples + 1)]
+        samples = [job.result() for job in jobs]
+
+    lines = [f"sample {index}: code {s.code:+d}, VREF {s.confirmed:.6f} V at 27 C, "
+             f"{s.vref.min():.6f} to {s.vref.max():.6f} V over temperature"
+             for index, s in enumerate(samples, start=1)]
+    (folder / "codes.txt").write_text("\n".join(lines) + "\n", encoding="utf-8")
+    print("codes by sample: " + " ".join(f"{s.code:+d}" for s in samples))
+    return summary(samples, VTRIM)
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="gamlow_trim_bench", description=__doc__.splitlines()[0])
+    parser.add_argument("--header", required=True, help="the corner's model header ($SIGNOFF_HEADER)")
+    parser.add_argument("--netlist", required=True, help="the reference's netlist ($SIGNOFF_NETLIST)")
+    parser.add_argument("--samples", type=int, default=SAMPLES, help="mismatch samples, seeds 1 to N")
+    args = parser.parse_args(argv)
+    try:
+        if args.samples < 1:
+            raise TrimError("--samples must be at least 1")
+        figures = run(args)
+        for name, number in figures:
+            if not math.isfinite(number):
+                raise TrimError(f"figure {name} is not finite")
+    except (DeckError, TrimError, OSError) as exc:
+        print(f"trim: error: {' '.join(str(exc).split())}", file=sys.stderr)
+        return 1
+    for name, number in figures:
+        print(f"{name} = {number:.6g}")
+    return 0

@@ -1,0 +1,172 @@
+"""Reading the trim bench's operating points and sweeps, choosing codes and making its figures."""
+
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+
+import numpy as np
+
+from gamlow_measure.common import MeasureError, read_wrdata
+
+TAPS = 64
+MIDDLE = 32                # tap of code 000000
+LOOP_LIMIT_MV = 1.0        # |na - nb| of a running reference
+VREF_ALIVE = 0.5           # V
+SWEEP_ENDS = (85.0, -40.0)  # C
+
+
+class TrimError(Exception):
+    """A reading or a result the trim bench must not go on from."""
+
+
+@dataclass(frozen=True)
+class Nodes:
+    """The node names of the taps, VREF and the amplifier inputs in a bench deck."""
+
+    taps: tuple[str, ...]
+    vref: str = "vref"
+    na: str = "xdut.na"
+    nb: str = "xdut.nb"
+
+
+@dataclass(frozen=True)
+class Sample:
+    """One mismatch sample: its taps at 27 C and 3.3 V, the code chosen, and the trimmed sweep."""
+
+    taps: np.ndarray
+    code: int
+    confirmed: float
+    temps: np.ndarray
+    vref: np.ndarray
+
+
+def tap_nodes(netlist: str) -> Nodes:
+    """Tap node names in a deck that places gamlow as xdut, from the netlist it includes.
+
+    The schematic keeps the trim cell as a subcircuit (xdut.xtrim.t12); the flat
+    extraction names the same nets xtrim_t12 inside gamlow. Tap 0 is the top's r2."""
+    body = subcircuit(netlist, "gamlow")
+    if re.search(r"^\s*x\S*\s.*\bgamlow_trim\s*$", body, re.I | re.M):
+        trim = subcircuit(netlist, "gamlow_trim")
+        tokens = set(trim.lower().split())
+        missing = [f"t{i}" for i in range(1, TAPS) if f"t{i}" not in tokens]
+        prefix = "xdut.xtrim.t"
+    else:
+        tokens = set(body.lower().split())
+        missing = [f"xtrim_t{i}" for i in range(1, TAPS) if f"xtrim_t{i}" not in tokens]
+        prefix = "xdut.xtrim_t"
+    if "r2" not in set(body.lower().split()):
+        missing.insert(0, "r2")
+    if missing:
+        shown = " ".join(missing[:8]) + (" ..." if len(missing) > 8 else "")
+        raise TrimError(f"netlist has no tap net {shown} ({len(missing)} missing)")
+    return Nodes(taps=("xdut.r2",) + tuple(f"{prefix}{i}" for i in range(1, TAPS)))
+
+
+def subcircuit(netlist: str, name: str) -> str:
+    match = re.search(rf"^\s*\.subckt\s+{name}\s.*?^\s*\.ends\b", netlist, re.I | re.M | re.S)
+    if not match:
+        raise TrimError(f"netlist has no subcircuit {name}")
+    return match.group(0)
+
+
+def value(table, name: str) -> np.ndarray:
+    """One vector of a wrdata table by its name as ngspice writes it, v(node)."""
+    wanted = f"v({name})".lower()
+    found = [index for index, column in enumerate(table.names) if column.lower() == wanted]
+    if len(found) != 1:
+        raise TrimError(f"{table.path}: no column {wanted}")
+    return table.data[:, found[0]]
+
+
+def read(path: str):
+    try:
+        return read_wrdata(path)
+    except MeasureError as exc:
+        raise TrimError(str(exc)) from None
+
+
+def check_running(path: str, vref: np.ndarray, na: np.ndarray, nb: np.ndarray) -> None:
+    """Every point must be a running reference with its loop closed."""
+    error_mv = 1e3 * np.abs(na - nb)
+    if np.max(error_mv) >= LOOP_LIMIT_MV or np.min(vref) <= VREF_ALIVE:
+        worst = int(np.argmax(error_mv))
+        raise TrimError(f"{path}: reference not running (na - nb {error_mv[worst]:.3g} mV, "
+                        f"VREF {vref[worst]:.4g} V at row {worst + 1})")
+
+
+def read_taps(path: str, nodes: Nodes) -> np.ndarray:
+    """Tap voltages from the operating point at 27 C and 3.3 V with code 000000."""
+    table = read(path)
+    if len(table.data) != 1:
+        raise TrimError(f"{path}: {len(table.data)} rows, one operating point expected")
+    check_running(path, value(table, nodes.vref), value(table, nodes.na), value(table, nodes.nb))
+    taps = np.array([value(table, tap)[0] for tap in nodes.taps])
+    middle = value(table, nodes.vref)[0]
+    if abs(taps[MIDDLE] - middle) > 1e-4:
+        raise TrimError(f"{path}: VREF {middle:.6f} V at code 0 is not tap {MIDDLE} ({taps[MIDDLE]:.6f} V)")
+    return taps
+
+
+def read_confirm(path: str, nodes: Nodes) -> float:
+    """VREF at the pin from the second operating point, with the chosen code."""
+    table = read(path)
+    if len(table.data) != 1:
+        raise TrimError(f"{path}: {len(table.data)} rows, one operating point expected")
+    vref = value(table, nodes.vref)
+    check_running(path, vref, value(table, nodes.na), value(table, nodes.nb))
+    return float(vref[0])
+
+
+def read_sweep(path: str, nodes: Nodes) -> tuple[np.ndarray, np.ndarray]:
+    """The trimmed VREF over temperature; the sweep must reach both ends of the range."""
+    table = read(path)
+    temps = table.scale
+    vref = value(table, nodes.vref)
+    check_running(path, vref, value(table, nodes.na), value(table, nodes.nb))
+    if max(temps) < SWEEP_ENDS[0] - 1e-6 or min(temps) > SWEEP_ENDS[1] + 1e-6:
+        raise TrimError(f"{path}: sweep covers {min(temps):g} to {max(temps):g} C")
+    return temps, vref
+
+
+def nearest_code(taps: np.ndarray, vtrim: float) -> int:
+    return int(np.argmin(np.abs(taps - vtrim))) - MIDDLE
+
+
+def confirm(taps: np.ndarray, code: int, vref: float, tolerance: float = 1e-4) -> None:
+    """The pin must read the tap that the code selects."""
+    expected = taps[code + MIDDLE]
+    if abs(vref - expected) > tolerance:
+        raise TrimError(f"code {code}: VREF {vref:.6f} V at the pin, but its tap read {expected:.6f} V")
+
+
+def bits(code: int) -> list[int]:
+    """TRIM5..TRIM0 of a code, two's complement."""
+    if not -MIDDLE <= code < MIDDLE:
+        raise TrimError(f"code {code} is outside -32 to 31")
+    word = code % TAPS
+    return [(word >> bit) & 1 for bit in range(5, -1, -1)]
+
+
+def summary(samples: list[Sample], vtrim: float) -> list[tuple[str, float]]:
+    """Figures over all samples, each worst case taken over the samples."""
+    if not samples:
+        raise TrimError("no samples")
+    steps = [np.diff(sample.taps) for sample in samples]
+    middle = [sample.taps[MIDDLE] for sample in samples]
+    low = [100 * (sample.taps[0] / m - 1) for sample, m in zip(samples, middle)]
+    high = [100 * (sample.taps[-1] / m - 1) for sample, m in zip(samples, middle)]
+    errors = [100 * np.max(np.abs(sample.vref - vtrim)) / vtrim for sample in samples]
+    codes = [sample.code for sample in samples]
+    return [
+        ("trimmed_error_pct", max(errors)),
+        ("step_max_pct", 100 * max(np.max(np.abs(step)) for step in steps) / vtrim),
+        ("range_low_pct", max(low)),
+        ("range_down_pct", -max(low)),
+        ("range_high_pct", min(high)),
+        ("nonmonotonic_steps", float(sum(int(np.sum(step <= 0)) for step in steps))),
+        ("vtrim", vtrim),
+        ("code_min", float(min(codes))),
+        ("code_max", float(max(codes))),
+    ]

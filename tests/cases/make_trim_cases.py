@@ -1,0 +1,78 @@
+"""Generate the trim bench's test inputs in tests/cases/ (trim_*.txt).
+
+They mimic the bench's wrdata files: the taps at code 000000, the confirming
+operating point and the temperature sweep. Regenerate with
+
+    python3 tests/cases/make_trim_cases.py
+
+and tests/test_trim_bench.py checks that the files on disk still match.
+"""
+
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+TAP_NAMES = ["v(xdut.r2)"] + [f"v(xdut.xtrim_t{i})" for i in range(1, 64)]
+LOOP = ["v(vref)", "v(xdut.na)", "v(xdut.nb)"]
+
+
+def wrdata(names, rows) -> str:
+    head = " " + "  ".join(f"{n:<14}" for n in names).rstrip() + "\n"
+    body = "".join(" " + "  ".join(f"{x: .8e}" for x in row) + "\n" for row in rows)
+    return head + body
+
+
+def taps(first, step):
+    return [first + i * step for i in range(64)]
+
+
+def taps_file(values, na=0.75, nb=0.75, names=TAP_NAMES) -> str:
+    return wrdata(["temp-sweep"] + LOOP + names, [[27.0, values[32], na, nb] + values])
+
+
+def sweep_file(points, gap_at=None) -> str:
+    rows = []
+    for index, (temp, vref) in enumerate(points):
+        nb = 0.75 + (0.003 if index == gap_at else 0.0)
+        rows.append([temp, vref, 0.75, nb])
+    return wrdata(["temp-sweep"] + LOOP, rows)
+
+
+def cases() -> dict[str, str]:
+    out = {}
+    # sample a: 1.4 mV steps from 1.12 V; sample b: 1.5 mV steps from 1.11 V
+    # with taps 10 and 11 swapped
+    a, b = taps(1.12, 0.0014), taps(1.11, 0.0015)
+    b[10], b[11] = b[11], b[10]
+    out["trim_taps_a.txt"] = taps_file(a)
+    out["trim_taps_b.txt"] = taps_file(b)
+    out["trim_taps_open.txt"] = taps_file(a, nb=0.77)
+    out["trim_taps_missing.txt"] = taps_file(a[:17] + a[18:], names=TAP_NAMES[:17] + TAP_NAMES[18:])
+    garbled = taps_file(a).splitlines()
+    garbled[1] = garbled[1].replace(f"{a[40]: .8e}", " 1.17x0000e+00", 1)
+    out["trim_taps_garbled.txt"] = "\n".join(garbled) + "\n"
+
+    # confirming points: each sample at its chosen tap (codes 0 and 4 for VTRIM 1.1645 V)
+    out["trim_confirm_a.txt"] = wrdata(["temp-sweep"] + LOOP, [[27.0, a[32], 0.75, 0.75]])
+    out["trim_confirm_b.txt"] = wrdata(["temp-sweep"] + LOOP, [[27.0, b[36], 0.75, 0.75]])
+
+    # sweeps from 85 down to -40 C: a peaks 1 mV above 1.1645 V at 27 C, b lies
+    # 2 mV below it at -40 C and 0.5 mV below at 85 C
+    temps = [85 - 2.5 * i for i in range(51)]
+    out["trim_sweep_a.txt"] = sweep_file([(t, 1.1655 - 1e-3 * ((t - 27) / 67) ** 2) for t in temps])
+    out["trim_sweep_b.txt"] = sweep_file([(t, 1.1645 - 0.5e-3 - 1.5e-3 * (85 - t) / 125) for t in temps])
+    out["trim_sweep_open.txt"] = sweep_file([(t, 1.1645) for t in temps], gap_at=20)
+    out["trim_sweep_short.txt"] = sweep_file([(t, 1.1645) for t in temps if t >= -20])
+    return out
+
+
+def main() -> int:
+    for name, text in cases().items():
+        (HERE / name).write_text(text, encoding="utf-8")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

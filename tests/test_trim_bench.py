@@ -1,0 +1,161 @@
+"""Known-answer and failure tests of the trim bench, with its decks replaced by case files."""
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from gamlow_trim_bench import bench  # noqa: E402
+from gamlow_trim_bench.figures import (Nodes, Sample, TrimError, bits, nearest_code,  # noqa: E402
+                                       read_taps, summary, tap_nodes)
+from measure_cli import CASES, in_process  # noqa: E402
+
+VTRIM = 1.1645
+FLAT = Nodes(taps=("xdut.r2",) + tuple(f"xdut.xtrim_t{i}" for i in range(1, 64)))
+
+
+def taps(first, step):
+    return first + step * np.arange(64)
+
+
+def fake_bench(monkeypatch, tmp_path, samples):
+    """Run bench.main with each sample's decks answered by the named case files."""
+    header = tmp_path / "header.spice"
+    header.write_text(".option seed=1\n")
+    netlist = tmp_path / "gamlow.spice"
+    netlist.write_text(".subckt gamlow VDD VSS EN VREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0\n"
+                       + "".join(f"R{i} xtrim_t{i} r2 1k\n" for i in range(1, 64)) + ".ends gamlow\n")
+
+    def run_deck(folder, name, text):
+        index = int(folder.name.split("_")[1])
+        files = samples[index - 1]
+        if name == "taps":
+            shutil.copy(CASES / files[0], folder / "taps.dat")
+        else:
+            assert f"code {files[3]} " in text
+            shutil.copy(CASES / files[1], folder / "confirm.dat")
+            shutil.copy(CASES / files[2], folder / "sweep.dat")
+        return ""
+
+    def mismatch_header(path, folder, seed):
+        folder.mkdir(parents=True, exist_ok=True)
+        return path
+
+    monkeypatch.setattr(bench, "run_deck", run_deck)
+    monkeypatch.setattr(bench, "mismatch_header", mismatch_header)
+    monkeypatch.setattr(bench, "VTRIM", VTRIM)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    return in_process(bench.main, "--header", header, "--netlist", netlist, "--samples", len(samples))
+
+
+def printed(stdout):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in stdout.splitlines() if " = " in line}
+
+
+SAMPLE_A = ("trim_taps_a.txt", "trim_confirm_a.txt", "trim_sweep_a.txt", 0)
+SAMPLE_B = ("trim_taps_b.txt", "trim_confirm_b.txt", "trim_sweep_b.txt", 4)
+
+
+def test_case_files_match_their_generator(tmp_path):
+    copy = tmp_path / "make_trim_cases.py"
+    shutil.copy(CASES / "make_trim_cases.py", copy)
+    subprocess.run([sys.executable, str(copy)], check=True)
+    for path in sorted(tmp_path.glob("trim_*.txt")):
+        assert path.read_text() == (CASES / path.name).read_text(), path.name
+
+
+@pytest.mark.parametrize("order", [(SAMPLE_A, SAMPLE_B), (SAMPLE_B, SAMPLE_A)])
+def test_known_figures_in_both_orders(monkeypatch, tmp_path, order):
+    result = fake_bench(monkeypatch, tmp_path, list(order))
+    assert result.returncode == 0, result.stderr
+    got = printed(result.stdout)
+
+    # b's sweep is 2 mV below VTRIM at -40 C; a's is at most 1 mV above it
+    assert got["trimmed_error_pct"] == pytest.approx(100 * 2e-3 / VTRIM, rel=1e-4)
+    # b's swapped taps make a 3 mV step and one falling step
+    assert got["step_max_pct"] == pytest.approx(100 * 3e-3 / VTRIM, rel=1e-4)
+    assert got["nonmonotonic_steps"] == 1
+    # a covers less downwards and less upwards than b
+    assert got["range_low_pct"] == pytest.approx(100 * (1.12 / (1.12 + 32 * 1.4e-3) - 1), rel=1e-4)
+    assert got["range_down_pct"] == pytest.approx(-got["range_low_pct"])
+    assert got["range_high_pct"] == pytest.approx(100 * ((1.12 + 63 * 1.4e-3) / (1.12 + 32 * 1.4e-3) - 1),
+                                                  rel=1e-4)
+    assert (got["code_min"], got["code_max"]) == (0, 4)
+    assert got["vtrim"] == VTRIM
+
+
+@pytest.mark.parametrize("taps_case", ["trim_taps_open.txt", "trim_taps_missing.txt",
+                                       "trim_taps_garbled.txt", "no_such_file.txt"])
+def test_bench_fails_on_a_bad_tap_reading(monkeypatch, tmp_path, taps_case):
+    result = fake_bench(monkeypatch, tmp_path, [SAMPLE_A, (taps_case,) + SAMPLE_A[1:]])
+    assert result.returncode == 1
+    assert "trim: error:" in result.stderr
+    assert " = " not in result.stdout
+
+
+@pytest.mark.parametrize("sweep_case", ["trim_sweep_open.txt", "trim_sweep_short.txt"])
+def test_bench_fails_on_an_open_or_short_sweep(monkeypatch, tmp_path, sweep_case):
+    result = fake_bench(monkeypatch, tmp_path, [SAMPLE_A[:2] + (sweep_case, 0)])
+    assert result.returncode == 1
+
+
+def test_bench_fails_when_the_pin_disagrees_with_the_tap(monkeypatch, tmp_path):
+    result = fake_bench(monkeypatch, tmp_path, [("trim_taps_a.txt", "trim_confirm_b.txt", "trim_sweep_a.txt", 0)])
+    assert result.returncode == 1
+    assert "at the pin" in result.stderr
+
+
+def test_open_loop_is_reported():
+    with pytest.raises(TrimError, match="not running"):
+        read_taps(str(CASES / "trim_taps_open.txt"), FLAT)
+
+
+def test_nearest_code_and_bits():
+    line = taps(1.12, 1.4e-3)
+    assert nearest_code(line, VTRIM) == 0
+    assert nearest_code(line, 1.12) == -32
+    assert nearest_code(line, 1.30) == 31
+    assert nearest_code(line, line[33] + 0.6e-3) == 1
+    assert bits(0) == [0, 0, 0, 0, 0, 0]
+    assert bits(-32) == [1, 0, 0, 0, 0, 0]
+    assert bits(-1) == [1, 1, 1, 1, 1, 1]
+    assert bits(31) == [0, 1, 1, 1, 1, 1]
+    assert bits(5) == [0, 0, 0, 1, 0, 1]
+    with pytest.raises(TrimError):
+        bits(32)
+
+
+def test_summary_picks_the_worst_sample_in_both_orders():
+    flat = np.full(51, VTRIM)
+    low = Sample(taps=taps(1.10, 1.5e-3), code=0, confirmed=VTRIM, temps=np.zeros(51), vref=flat + 1e-3)
+    high = Sample(taps=taps(1.13, 1.2e-3), code=1, confirmed=VTRIM, temps=np.zeros(51), vref=flat - 3e-3)
+    for order in ([low, high], [high, low]):
+        got = dict(summary(order, VTRIM))
+        assert got["trimmed_error_pct"] == pytest.approx(100 * 3e-3 / VTRIM)
+        assert got["step_max_pct"] == pytest.approx(100 * 1.5e-3 / VTRIM)
+        assert got["range_low_pct"] == pytest.approx(100 * (1.13 / (1.13 + 32 * 1.2e-3) - 1))
+        assert got["range_high_pct"] == pytest.approx(100 * ((1.13 + 63 * 1.2e-3) / (1.13 + 32 * 1.2e-3) - 1))
+        assert got["nonmonotonic_steps"] == 0
+
+
+def test_tap_names_of_the_schematic_and_the_extraction():
+    schematic = (ROOT / "cells" / "gamlow.sp").read_text() + (ROOT / "cells" / "gamlow_trim.sp").read_text()
+    nodes = tap_nodes(schematic)
+    assert nodes.taps[0] == "xdut.r2"
+    assert nodes.taps[12] == "xdut.xtrim.t12"
+    assert len(nodes.taps) == 64
+
+    flat = ".subckt gamlow VDD VSS EN VREF\n" + "".join(f"X{i} xtrim_t{i} r2 a 1k\n" for i in range(1, 64))
+    assert tap_nodes(flat + ".ends\n").taps[63] == "xdut.xtrim_t63"
+    with pytest.raises(TrimError, match="xtrim_t40"):
+        tap_nodes(flat.replace("xtrim_t40 ", "xtrim_tx ") + ".ends\n")
+    with pytest.raises(TrimError, match="no subcircuit gamlow"):
+        tap_nodes(".subckt other a b\n.ends\n")
