@@ -261,6 +261,9 @@ def predict_trim(core: equations.Core, loop: blocks.Loop, cores: list[equations.
     The samples are simulated at the corner's temperature alone, so each one's
     error is split into its PTAT part, its VBE multiplier's ratio and its offset,
     and carried over temperature by the nominal drift."""
+    # The trim bench holds the target, and imports this module's deck runner
+    from gamlow_trim_bench.bench import VTRIM
+
     nominal = equations.drift(cores, [l.errors for l in loops])
     gain = equations.gains(core, loop.errors)
     worst, codes = 0.0, []
@@ -272,8 +275,7 @@ def predict_trim(core: equations.Core, loop: blocks.Loop, cores: list[equations.
         code, trimmed = equations.trimmed(nominal, curve, rseg, VTRIM)
         codes.append(code)
         worst = max(worst, float(np.max(np.abs(trimmed / VTRIM - 1))))
-    _, _, i3_at_trim = nominal.at(equations.TRIM_TEMP_C)
-    vref_at_trim, _, _ = nominal.at(equations.TRIM_TEMP_C)
+    vref_at_trim, _, i3_at_trim = nominal.at(equations.TRIM_TEMP_C)
     step = rseg * i3_at_trim
     return [
         ("model_trimmed_error_pct", 100 * worst),

@@ -21,6 +21,7 @@ LEG_TOLERANCE = 1e-3        # relative, leg 2 against the unit current
 OFFSET_LIMIT = 0.1          # V, anything larger is a stuck servo
 GRID_TOLERANCE = 1e-9       # relative, between two noise runs' frequencies
 TRIM_LINEARITY = 0.05       # relative, code 0's step against the string's mean step
+TAP_LEAKAGE = 1e-6          # V, code -32's tap below the string's bottom through off switches
 
 CORE_COLUMNS = ("iu_ua", "na", "nb", "vref", "n2", "n3", "b3", "probe_n3", "probe_b3")
 CORE_VECTORS = ("v(xloop.iu)", "v(na)", "v(nb)", "v(vref)", "v(xloop.xcore.n2)",
@@ -78,7 +79,8 @@ def core_nodes(path: str) -> list[dict[str, float]]:
 
 
 def read_cores(path: str) -> list[Core]:
-    return [core_at(**row) for row in core_nodes(path)]
+    """Cores in rising temperature, whichever way the bench swept."""
+    return sorted((core_at(**row) for row in core_nodes(path)), key=lambda core: core.temp_c)
 
 
 @dataclass(frozen=True)
@@ -196,7 +198,7 @@ def trim_segment(path: str, iu: float) -> float:
     if len(values[0]) != 1:
         raise BlockError(f"{path}: {len(values[0])} rows; expected one operating point")
     low, mid, high, bottom = (float(v[0]) for v in values)
-    if not bottom <= low < mid < high:
+    if not bottom - TAP_LEAKAGE <= low < mid < high:
         raise BlockError(f"{path}: taps {low:g}, {mid:g}, {high:g} V over {bottom:g} V "
                          "do not rise with the code")
     rseg = (high - low) / (63 * iu)

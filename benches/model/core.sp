@@ -22,7 +22,8 @@ set wr_vecnames
 dc temp ${temp} ${temp} 1
 wrdata core_op.dat v(xloop.iu) v(na) v(nb) v(vref) v(xloop.xcore.n2) v(xloop.xcore.n3) v(xloop.xcore.b3) v(xprobe.n3) v(xprobe.b3)
 wrdata core_op_top.dat v(top) v(xloop.r2)
-dc temp -40 85 5
+* Swept down from the hot end, where the core's first point converges
+dc temp 85 -40 -5
 wrdata core_temp.dat v(xloop.iu) v(na) v(nb) v(vref) v(xloop.xcore.n2) v(xloop.xcore.n3) v(xloop.xcore.b3) v(xprobe.n3) v(xprobe.b3)
 wrdata core_temp_top.dat v(top) v(xloop.r2)
 
