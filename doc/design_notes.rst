@@ -543,3 +543,26 @@ clip them near 0.7 V, and when the tail falls back a microsecond later they
 are left below VSS. On the schematic na reaches -0.18, -0.004 and -0.16 V at
 tt, slow and fast. On the extracted layout it reaches -0.13 and -0.007 V at tt
 and slow.
+
+Model bench and temperature sweeps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the trim string in the core's deck, the core's temperature sweep from
+-40 C failed to converge at its first point on the schematic at tt, and the
+model bench stopped. Swept down from 85 C instead, it ran, but at slow the
+bench then stopped at 80 C on a negative base current of Q3. The probe core,
+which reads Ra and Rb from 100 nA with Q3 off, gave Rb as 634 kOhm at 85 C and
+about 950 kOhm below 70 C, where a deck with the probe alone gives 908 and
+890 kOhm at 85 and -35 C. The sweep had started from the operating point of the
+analysis before it, 125 C away, and every rppd resistor in it read up to 5%
+off for the whole sweep. After ngspice's ``reset`` the same sweep gives the
+probe-alone values at every point.
+
+Each model deck now runs its temperature sweep first, then ``reset``, then the
+operating point and the noise runs at the corner's temperature. The model's
+noise at 100 Hz now lies within 0.16, 0.21 and 0.15% of the whole reference's
+at tt, slow and fast on the schematic (model bench, ``signoff sim --schematic``
+at each corner). The 2.8% at slow that the model bench gave before, with the
+operating point taken after a sweep from -40 to 85 C, was most likely the same
+effect. The sign-off benches run one analysis each, or a sweep first, and are
+not affected.

@@ -19,13 +19,18 @@ Rac ac_in 0 1k noisy=0
 .control
 set wr_singlescale
 set wr_vecnames
-dc temp ${temp} ${temp} 1
-wrdata core_op.dat v(xloop.iu) v(na) v(nb) v(vref) v(xloop.xcore.n2) v(xloop.xcore.n3) v(xloop.xcore.b3) v(xprobe.n3) v(xprobe.b3)
-wrdata core_op_top.dat v(top) v(xloop.r2)
-* Swept down from the hot end, where the core's first point converges
+* Swept first, down from the hot end. A sweep that starts from another
+* analysis's solution 125 C away reads the rppd resistors up to 5% off, and one
+* that starts cold has failed to converge.
 dc temp 85 -40 -5
 wrdata core_temp.dat v(xloop.iu) v(na) v(nb) v(vref) v(xloop.xcore.n2) v(xloop.xcore.n3) v(xloop.xcore.b3) v(xprobe.n3) v(xprobe.b3)
 wrdata core_temp_top.dat v(top) v(xloop.r2)
+
+* Operating point afresh at the corner's temperature
+reset
+dc temp ${temp} ${temp} 1
+wrdata core_op.dat v(xloop.iu) v(na) v(nb) v(vref) v(xloop.xcore.n2) v(xloop.xcore.n3) v(xloop.xcore.b3) v(xprobe.n3) v(xprobe.b3)
+wrdata core_op_top.dat v(top) v(xloop.r2)
 
 * Noise at VREF with the leg currents fixed: R2, Ra, Rb and Q3
 noise v(vref) vac dec 20 0.1 10k

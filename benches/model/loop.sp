@@ -19,10 +19,12 @@ Xblocks vdd na_bias nb_bias vref_bias iu_target ac_in loop_blocks
 .control
 set wr_singlescale
 set wr_vecnames
-dc temp ${temp} ${temp} 1
-wrdata loop_op.dat v(xblocks.offset) v(xblocks.leg1) v(xblocks.leg2) v(xblocks.leg3) v(xblocks.gate) v(xblocks.casc)
+* Swept first, so that the sweep does not start from another temperature's solution
 dc temp -40 85 5
 wrdata loop_temp.dat v(xblocks.offset) v(xblocks.leg1) v(xblocks.leg2) v(xblocks.leg3) v(xblocks.gate) v(xblocks.casc)
+reset
+dc temp ${temp} ${temp} 1
+wrdata loop_op.dat v(xblocks.offset) v(xblocks.leg1) v(xblocks.leg2) v(xblocks.leg3) v(xblocks.gate) v(xblocks.casc)
 
 * Amplifier noise referred to its input
 noise v(xblocks.out, xblocks.gate) vac dec 20 0.1 10k
