@@ -41,8 +41,9 @@ Xstart vdd 0 gate na on nbias gamlow_startup
 Xenable vdd 0 en on off gate vref gamlow_enable
 
 * Starting guess for the enable buffer, the mirror gates and the core.
-* Without it gmin stepping stalls in the inverters and the loop at slow.
-.nodeset v(on)={vdd} v(off)=0 v(gate)={vdd-1.3} v(na)=0.75 v(nb)=0.75 v(vref)=1.17
+* Without it gmin stepping stalls in the inverters and the loop at slow, and
+* with the pair's well on VDD the tail needs its own guess there.
+.nodeset v(on)={vdd} v(off)=0 v(gate)={vdd-1.3} v(na)=0.75 v(nb)=0.75 v(vref)=1.17 v(xamp.tail)={vdd-0.6}
 
 * Probe: zero volts and zero amps at DC. One run injects a voltage in
 * series, the other a current into the gate node (Middlebrook's double injection).

@@ -7,7 +7,30 @@ Vsup sup 0 {vdd}
 Rsup sup vdd 10
 Ren vdd en 10k
 
-Xdut vdd 0 en vref gamlow
+* TRIM pins held at the bits of code (two's complement, -32 to 31), each
+* through 10 kOhm from a copy of VDD, so a high bit follows a supply ramp
+.param code=0
+.param code_word={code < 0 ? code + 64 : code}
+.param trim_bit5={floor(code_word/32) - 2*floor(code_word/64)}
+.param trim_bit4={floor(code_word/16) - 2*floor(code_word/32)}
+.param trim_bit3={floor(code_word/8) - 2*floor(code_word/16)}
+.param trim_bit2={floor(code_word/4) - 2*floor(code_word/8)}
+.param trim_bit1={floor(code_word/2) - 2*floor(code_word/4)}
+.param trim_bit0={code_word - 2*floor(code_word/2)}
+Etrim5 trim5_src 0 vdd 0 {trim_bit5}
+Etrim4 trim4_src 0 vdd 0 {trim_bit4}
+Etrim3 trim3_src 0 vdd 0 {trim_bit3}
+Etrim2 trim2_src 0 vdd 0 {trim_bit2}
+Etrim1 trim1_src 0 vdd 0 {trim_bit1}
+Etrim0 trim0_src 0 vdd 0 {trim_bit0}
+Rtrim5 trim5_src trim5 10k
+Rtrim4 trim4_src trim4 10k
+Rtrim3 trim3_src trim3 10k
+Rtrim2 trim2_src trim2 10k
+Rtrim1 trim1_src trim1 10k
+Rtrim0 trim0_src trim0 10k
+
+Xdut vdd 0 en vref trim5 trim4 trim3 trim2 trim1 trim0 gamlow
 * Starting guess for the enable buffer, the mirror gates and the core.
 * Without it gmin stepping stalls in the inverters and the loop at slow.
 .nodeset v(xdut.on)={vdd} v(xdut.off)=0 v(xdut.gate)={vdd-1.3} v(xdut.na)=0.75 v(xdut.nb)=0.75 v(vref)=1.17

@@ -41,11 +41,13 @@ XT3 tail pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u p
 XT4 tail pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XT5 tail pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* Input pair, bulk on the tail to drop the body effect at 0.7 V common mode
-* W=80u L=7u: moderate inversion (gm/Id near 12 /V at tt), 560 um2 each,
-* because its flicker noise reaches VREF about five times larger
-XP1 n1 inn tail tail sg13_hv_pmos w=80u l=7u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u
-XP2 o1 inp tail tail sg13_hv_pmos w=80u l=7u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u
+* Input pair, W=80u L=7u: moderate inversion (gm/Id near 12 /V at tt), 560 um2
+* each, because its flicker noise reaches VREF about five times larger.
+* The well is on VDD. Its body effect lifts VSG by about 0.6 V, which the pair's
+* drains need at fast, where na falls to 0.55 V: with the well on the tail they
+* had 73 mV of Vds - Vdsat there, now 680 mV.
+XP1 n1 inn tail vdd sg13_hv_pmos w=80u l=7u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u
+XP2 o1 inp tail vdd sg13_hv_pmos w=80u l=7u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u
 
 * Load mirror, L=40u: its drain-current noise falls as 1/L, and W=12u keeps
 * its gate drive low enough for the pair's drains at fast

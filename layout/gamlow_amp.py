@@ -7,7 +7,7 @@ import kit
 # Common-centroid rows, left to right: A and B the two halves, D a dummy on one net
 PAIR_ROW = "DABBABAABD"
 PAIR_PIECE = (20.0, 7.0)  # W, L: four pieces each of XP1 and XP2
-PAIR_NETS = {"A": ("tail", "inn", "n1"), "B": ("tail", "inp", "o1"), "D": ("tail", "tail", "tail")}
+PAIR_NETS = {"A": ("tail", "inn", "n1"), "B": ("tail", "inp", "o1"), "D": ("vdd", "vdd", "vdd")}
 
 LOAD_ROW = "DABBAD"
 LOAD_PIECE = (6.0, 40.0)  # two pieces each of XL1 and XL2
@@ -287,7 +287,7 @@ load_area = (ROW_X, load_bottom, ROW_X + len(LOAD_ROW) * LOAD_PITCH - DEVICE_GAP
 top = band(top + BAND_GAP, "nmosHV", "vss", NMOS_ROW, ROW_X)
 top = band(top + BAND_GAP + 0.5, "pmosHV", "vdd", PMOS_ROW, ROW_X)
 pair_bottom = top + 4.0
-top = band(pair_bottom, "pmosHV", "tail", pattern_row(PAIR_ROW, PAIR_PIECE, PAIR_NETS), PAIR_X, top_tap=True)
+top = band(pair_bottom, "pmosHV", "vdd", pattern_row(PAIR_ROW, PAIR_PIECE, PAIR_NETS), PAIR_X, top_tap=True)
 pair_area = (PAIR_X, pair_bottom, PAIR_X + len(PAIR_ROW) * PAIR_PITCH - DEVICE_GAP, top)
 
 # Spines and ports along the top edge
