@@ -40,10 +40,11 @@ Xamp vdd 0 nb na aout casc nbias on off gamlow_amp
 Xstart vdd 0 gate na on nbias gamlow_startup
 Xenable vdd 0 en on off gate vref gamlow_enable
 
-* Starting guess for the enable buffer, the mirror gates and the core.
-* Without it gmin stepping stalls in the inverters and the loop at slow, and
-* with the pair's well on VDD the tail needs its own guess there.
-.nodeset v(on)={vdd} v(off)=0 v(gate)={vdd-1.3} v(na)=0.75 v(nb)=0.75 v(vref)=1.17 v(xamp.tail)={vdd-0.6}
+* Starting guess for the enable buffer, the mirror gates, the core and the
+* trim string's ends. Without it gmin stepping stalls in the inverters and the
+* loop at slow, and the string, tied to VREF only through the tap tree, stalls
+* it at the crossing of slow devices and 3.6 V.
+.nodeset v(on)={vdd} v(off)=0 v(gate)={vdd-1.3} v(na)=0.75 v(nb)=0.75 v(vref)=1.17 v(rtop)=1.21 v(r2)=1.13
 
 * Probe: zero volts and zero amps at DC. One run injects a voltage in
 * series, the other a current into the gate node (Middlebrook's double injection).

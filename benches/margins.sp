@@ -31,9 +31,11 @@ Rtrim1 trim1_src trim1 10k
 Rtrim0 trim0_src trim0 10k
 
 Xdut vdd 0 en vref trim5 trim4 trim3 trim2 trim1 trim0 gamlow
-* Starting guess for the enable buffer, the mirror gates and the core.
-* Without it gmin stepping stalls in the inverters and the loop at slow.
-.nodeset v(xdut.on)={vdd} v(xdut.off)=0 v(xdut.gate)={vdd-1.3} v(xdut.na)=0.75 v(xdut.nb)=0.75 v(vref)=1.17
+* Starting guess for the enable buffer, the mirror gates, the core and the
+* trim string's ends. Without it gmin stepping stalls in the inverters and the
+* loop at slow, and the string, tied to VREF only through the tap tree, stalls
+* it at the crossing of slow devices and 3.6 V.
+.nodeset v(xdut.on)={vdd} v(xdut.off)=0 v(xdut.gate)={vdd-1.3} v(xdut.na)=0.75 v(xdut.nb)=0.75 v(vref)=1.17 v(xdut.rtop)=1.21 v(xdut.r2)=1.13
 * ADC reference input, 5 pF
 Xload vref 0 cap_cmim w=57.7u l=57.7u
 
@@ -101,8 +103,10 @@ if vref_op > 0.5 and loop_error_mv < 1
   echo "margin_xl2_mv = $&margin"
 
   * Second stage
-  let margin = 1e3*(@n.xdut.xamp.xs1.nsg13_hv_nmos[vds] - @n.xdut.xamp.xs1.nsg13_hv_nmos[vdss])
-  echo "margin_xs1_mv = $&margin"
+  let margin = 1e3*(@n.xdut.xamp.xs1a.nsg13_hv_nmos[vds] - @n.xdut.xamp.xs1a.nsg13_hv_nmos[vdss])
+  echo "margin_xs1a_mv = $&margin"
+  let margin = 1e3*(@n.xdut.xamp.xs1b.nsg13_hv_nmos[vds] - @n.xdut.xamp.xs1b.nsg13_hv_nmos[vdss])
+  echo "margin_xs1b_mv = $&margin"
   let margin = 1e3*(@n.xdut.xamp.xs2.nsg13_hv_pmos[vds] - @n.xdut.xamp.xs2.nsg13_hv_pmos[vdss])
   echo "margin_xs2_mv = $&margin"
   let margin = 1e3*(@n.xdut.xamp.xs3.nsg13_hv_pmos[vds] - @n.xdut.xamp.xs3.nsg13_hv_pmos[vdss])
@@ -140,7 +144,7 @@ if vref_op > 0.5 and loop_error_mv < 1
   echo "unit_ua = $&unit_ua"
   let bias_ua = 1e6*@n.xdut.xamp.xb1.nsg13_hv_pmos[ids]
   echo "bias_ua = $&bias_ua"
-  let second_stage_ua = 1e6*@n.xdut.xamp.xs1.nsg13_hv_nmos[ids]
+  let second_stage_ua = 2e6*@n.xdut.xamp.xs1a.nsg13_hv_nmos[ids]
   echo "second_stage_ua = $&second_stage_ua"
 else
   echo "operating point has VREF at $&vref_op V and na - nb at $&loop_error_mv mV: the reference is not running, nothing measured"

@@ -29,9 +29,11 @@ Rtrim1 trim1_src trim1 10k
 Rtrim0 trim0_src trim0 10k
 
 Xdut vdd 0 en vref trim5 trim4 trim3 trim2 trim1 trim0 gamlow
-* Starting guess for the enable buffer, the mirror gates and the core.
-* Without it gmin stepping stalls in the inverters and the loop at slow.
-.nodeset v(xdut.on)={vdd} v(xdut.off)=0 v(xdut.gate)={vdd-1.3} v(xdut.na)=0.75 v(xdut.nb)=0.75 v(vref)=1.17
+* Starting guess for the enable buffer, the mirror gates, the core and the
+* trim string's ends. Without it gmin stepping stalls in the inverters and the
+* loop at slow, and the string, tied to VREF only through the tap tree, stalls
+* it at the crossing of slow devices and 3.6 V.
+.nodeset v(xdut.on)={vdd} v(xdut.off)=0 v(xdut.gate)={vdd-1.3} v(xdut.na)=0.75 v(xdut.nb)=0.75 v(vref)=1.17 v(xdut.rtop)=1.21 v(xdut.r2)=1.13
 * ADC reference input, 5 pF
 Xload vref 0 cap_cmim w=57.7u l=57.7u
 

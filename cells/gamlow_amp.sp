@@ -41,23 +41,24 @@ XT3 tail pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u p
 XT4 tail pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XT5 tail pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* Input pair, W=80u L=7u: moderate inversion (gm/Id near 12 /V at tt), 560 um2
-* each, because its flicker noise reaches VREF about five times larger.
-* The well is on VDD. Its body effect lifts VSG by about 0.6 V, which the pair's
-* drains need at fast, where na falls to 0.55 V: with the well on the tail they
-* had 73 mV of Vds - Vdsat there, now 680 mV.
-XP1 n1 inn tail vdd sg13_hv_pmos w=80u l=7u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u
-XP2 o1 inp tail vdd sg13_hv_pmos w=80u l=7u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u
+* Input pair, bulk on the tail to drop the body effect at 0.7 V common mode
+* W=80u L=7u: moderate inversion (gm/Id near 12 /V at tt), 560 um2 each,
+* because its flicker noise reaches VREF about five times larger
+XP1 n1 inn tail tail sg13_hv_pmos w=80u l=7u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u
+XP2 o1 inp tail tail sg13_hv_pmos w=80u l=7u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u
 
-* Load mirror, L=40u: its drain-current noise falls as 1/L, and W=12u keeps
-* its gate drive low enough for the pair's drains at fast
-XL1 n1 n1 vss vss sg13_hv_nmos w=12u l=40u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XL2 o1 n1 vss vss sg13_hv_nmos w=12u l=40u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* Load mirror, L=40u: its drain-current noise falls as 1/L, and W=24u keeps
+* its gate drive low enough for the pair's drains at fast (W=12u left them
+* 73 mV of Vds - Vdsat there). The noise does not grow with W at fixed current.
+XL1 n1 n1 vss vss sg13_hv_nmos w=24u l=40u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
+XL2 o1 n1 vss vss sg13_hv_nmos w=24u l=40u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
 
 * Second stage from eight bias units (6.9 uA at tt), so it lifts the mirror
 * gates fast enough after start-up. W/L is 8/3 of the load's at 8/3 of its current, so no
-* systematic offset.
-XS1 out o1 vss vss sg13_hv_nmos w=16u l=20u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* systematic offset. Two halves of 16u, so that no N+ lies more than 20 um from
+* a substrate tie.
+XS1A out o1 vss vss sg13_hv_nmos w=16u l=20u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XS1B out o1 vss vss sg13_hv_nmos w=16u l=20u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XS2 out pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XS3 out pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XS4 out pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -7,15 +7,16 @@ import kit
 # Common-centroid rows, left to right: A and B the two halves, D a dummy on one net
 PAIR_ROW = "DABBABAABD"
 PAIR_PIECE = (20.0, 7.0)  # W, L: four pieces each of XP1 and XP2
-PAIR_NETS = {"A": ("tail", "inn", "n1"), "B": ("tail", "inp", "o1"), "D": ("vdd", "vdd", "vdd")}
+PAIR_NETS = {"A": ("tail", "inn", "n1"), "B": ("tail", "inp", "o1"), "D": ("tail", "tail", "tail")}
 
 LOAD_ROW = "DABBAD"
-LOAD_PIECE = (6.0, 40.0)  # two pieces each of XL1 and XL2
+LOAD_PIECE = (12.0, 40.0)  # two pieces each of XL1 and XL2
 LOAD_NETS = {"A": ("vss", "n1", "n1"), "B": ("vss", "n1", "o1"), "D": ("vss", "vss", "vss")}
 
 # name, W, L, source, gate, drain
 NMOS_ROW = [
-    ("XS1", 16, 20, "vss", "o1", "out"),
+    ("XS1A", 16, 20, "vss", "o1", "out"),
+    ("XS1B", 16, 20, "vss", "o1", "out"),
     ("XB3", 4, 20, "vss", "nbias", "nbias"),
     ("XCB2", 4, 20, "vss", "nbias", "casc"),
     ("XBEN", 2, 0.5, "vss", "en", "rbx"),
@@ -282,12 +283,12 @@ top = channel(head_top + 1.3, bank_terminals, joins=tab_spines) + 1.0
 
 # Device bands, bottom up
 load_bottom = top + BAND_GAP
-top = band(load_bottom, "nmosHV", "vss", pattern_row(LOAD_ROW, LOAD_PIECE, LOAD_NETS), ROW_X)
+top = band(load_bottom, "nmosHV", "vss", pattern_row(LOAD_ROW, LOAD_PIECE, LOAD_NETS), ROW_X, top_tap=True)
 load_area = (ROW_X, load_bottom, ROW_X + len(LOAD_ROW) * LOAD_PITCH - DEVICE_GAP, top)
 top = band(top + BAND_GAP, "nmosHV", "vss", NMOS_ROW, ROW_X)
 top = band(top + BAND_GAP + 0.5, "pmosHV", "vdd", PMOS_ROW, ROW_X)
 pair_bottom = top + 4.0
-top = band(pair_bottom, "pmosHV", "vdd", pattern_row(PAIR_ROW, PAIR_PIECE, PAIR_NETS), PAIR_X, top_tap=True)
+top = band(pair_bottom, "pmosHV", "tail", pattern_row(PAIR_ROW, PAIR_PIECE, PAIR_NETS), PAIR_X, top_tap=True)
 pair_area = (PAIR_X, pair_bottom, PAIR_X + len(PAIR_ROW) * PAIR_PITCH - DEVICE_GAP, top)
 
 # Spines and ports along the top edge

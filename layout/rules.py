@@ -47,7 +47,7 @@ MATCHED_GROUPS = [
     ("core", "gamlow_core", r"gamlow_core_(npn13G2|rppd_.*)"),
     ("mirror", "gamlow_mirror", r"gamlow_mirror_(unit|cascode)"),
     ("input pair", "gamlow_amp", r"gamlow_amp_pmosHV_w20_l7"),
-    ("load", "gamlow_amp", r"gamlow_amp_nmosHV_w6_l40"),
+    ("load", "gamlow_amp", r"gamlow_amp_nmosHV_w12_l40"),
 ]
 GDS_HEADER = b"\x00\x06\x00\x02"
 

@@ -248,7 +248,7 @@ NOFILL = [(1, 23), (5, 23), (8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (12
 BLOCKS = {
     "gamlow_core": ((0, 0), [("gamlow_core_npn13G2", (0, 0)), ("gamlow_core_rppd_w2_l34p07", (10, 0))]),
     "gamlow_mirror": ((100, 0), [("gamlow_mirror_unit", (0, 0)), ("gamlow_mirror_cascode", (0, 10))]),
-    "gamlow_amp": ((200, 0), [("gamlow_amp_pmosHV_w20_l7", (0, 0)), ("gamlow_amp_nmosHV_w6_l40", (10, 0)),
+    "gamlow_amp": ((200, 0), [("gamlow_amp_pmosHV_w20_l7", (0, 0)), ("gamlow_amp_nmosHV_w12_l40", (10, 0)),
                               ("gamlow_amp_pmosHV_w4_l10", (60, 0))]),
 }
 
