@@ -428,13 +428,14 @@ Vds - Vdsat of 0 mV. That cost supply rejection at slow (78.4 dB at 100 Hz on
 the extracted layout against 91.1 dB at tt, sign-off run of 7302290). XCB1 went
 from 2/20 to 1/20 um. In strong inversion its VSG then rises by about
 0.4 times its overdrive, which moves casc down and gives every unit 139 mV or
-more. The cascodes keep at least 0.5 V.
+more. The cascodes keep at least 0.45 V.
 
 The design bench margins (``make margins``) prints Vds - Vdsat of each device
 from the model's own vdss at the operating point, on the schematic, at the
 three corners and the four crossings. The table gives the smallest margin of
-each group in mV after the change, with the mirror units before it in the
-first row.
+each group in mV from ``make margins`` on commit f405338 (trim cell in place at
+code 000000, the amplifier's load at 24 um, see below), with the mirror units
+before the change in the first row.
 
 .. list-table::
    :header-rows: 1
@@ -462,46 +463,46 @@ first row.
      - 558
      - 258
      - 339
-     - 402
+     - 401
      - 266
    * - Cascodes (XC1A to XC3)
-     - 1260
-     - 968
-     - 1190
-     - 1750
-     - 511
-     - 1148
-     - 1330
+     - 1214
+     - 933
+     - 1134
+     - 1715
+     - 455
+     - 1101
+     - 1285
    * - Input pair (XP1, XP2)
-     - 318
-     - 555
-     - 73
-     - 504
-     - 152
-     - 267
-     - 358
+     - 448
+     - 647
+     - 250
+     - 613
+     - 302
+     - 415
+     - 476
    * - Tail (XT0 to XT5)
      - 1554
      - 890
      - 1886
      - 1734
-     - 1082
+     - 1083
      - 1452
      - 1636
    * - Load (XL1, XL2)
-     - 660
-     - 714
-     - 616
-     - 738
-     - 577
-     - 731
-     - 594
-   * - Second stage (XS1 to XS9)
+     - 610
+     - 677
+     - 549
+     - 698
+     - 517
+     - 675
+     - 547
+   * - Second stage (XS1A to XS9)
      - 1008
      - 1064
      - 945
      - 1032
-     - 978
+     - 1002
      - 1075
      - 938
    * - Bias sources (XB2, XCB2)
@@ -513,13 +514,26 @@ first row.
      - 993
      - 1439
 
-The input pair has only 73 mV at fast. Its drains sit one load VGS above VSS
-and its source one VSG above na, and both gate drives shrink at 85 C. It is
-not part of this repair and stays as it is. Supply rejection at 100 Hz is now
-96.1, 94.0 and 84.0 dB at tt, slow and fast on the schematic, and 93.8 and
-92.6 dB at tt and slow on the extracted layout. Phase margin (57.5 and
-56.2 degrees extracted at tt and slow) and noise at 100 Hz (0.730 and
-0.621 uV/rtHz extracted) did not move.
+With the load at 12 um the input pair had only 73 mV at fast. Its drains sit
+one load VGS above VSS and its source one VSG above na, and na falls to about
+0.55 V at 85 C. The load went to 24 um at the same 40 um length, which lowers
+its VGS at the same current, and the second stage's device went with it (two
+halves of 16/20 um, to keep its W/L at 8/3 of the load's). The load's drain
+current noise does not grow with W at a fixed current, and the noise at
+100 Hz fell slightly (0.722 against 0.727 uV/rtHz at tt on the schematic,
+``signoff sim`` of the noise bench). Phase margin on the schematic went to
+61.0, 60.1 and 58.0 degrees at tt, slow and fast. A first try with the pair's
+well on VDD instead gave it 680 mV through the body effect, but 8 of 30
+mismatch samples of the enable bench at tt then stopped with a time step too
+small during the supply ramp, so that change was dropped.
+
+The wider load moved the operating point enough that the noise, supply
+rejection and margins benches found none at the cold_high crossing, while a
+power-up transient there settled normally. The trim string's two ends are
+joined to VREF only through the tap tree's switches, which conduct little
+until the loop runs, and the benches' node sets gave VREF alone. With
+guesses for the string's top and bottom as well, every operating point
+converges again.
 
 The same bench gives the operating point that the cell comments quote. The
 cascodes and the pair run at gm/Id of 12.2 /V at tt (moderate inversion, not
