@@ -97,6 +97,13 @@ def via(bottom, top, x, y, columns=1, rows=2):
         block.rect(metal, x - half_x, y - half_y, x + half_x, y + half_y)
 
 
+def from_head(x, head_y, level, width):
+    """Metal1 from a resistor head out to level, ending at the head's inner edge so
+    that no metal lies over the body."""
+    outward = 1 if level > head_y else -1
+    block.rect("Metal1", x - width / 2, head_y - outward * 0.15, x + width / 2, level + outward * width / 2)
+
+
 def tie(x1, y1, x2, y2, inset=0.0, pitch=0.5):
     """A p+ substrate tie on vss with one row of contacts along it.
 
@@ -177,10 +184,13 @@ for index, text in enumerate(ARRAY):
         x, y = centre(row, column)
         block.place(npn, x, y)
         if kind == "D":
-            # collector and base strapped to the emitter on Metal2
-            block.via("Metal1", "Metal2", x, y + COLLECTOR_Y)
-            block.via("Metal1", "Metal2", x, y + BASE_Y)
-            block.rect("Metal2", x - 0.3, y + BASE_Y - 0.15, x + 0.3, y + COLLECTOR_Y + 0.15)
+            # Collector and base out to the first slot as on a Q2, and down to the
+            # emitter rail there, so that no strap crosses the dummy's emitter.
+            slot = x + SLOTS[0]
+            for strip_y in (COLLECTOR_Y, BASE_Y):
+                block.rect("Metal1", slot - 0.2, y + strip_y - 0.12, x, y + strip_y + 0.12)
+                via("Metal1", "Metal2", slot, y + strip_y)
+            wire("Metal2", slot, y + BASE_Y, slot, y + COLLECTOR_Y, 0.4)
             continue
         for (net, slot), strip_y in zip(TERMINALS[kind], (COLLECTOR_Y, BASE_Y)):
             reach = x + slot + (0.2 if slot > 0 else -0.2)
@@ -262,7 +272,7 @@ def draw_row(pattern, cell, size, row_x, row_y, chains, start_side):
             else:
                 track_y = y + outward[side] * track
                 for x in (x1, x2):
-                    wire("Metal1", x, y, x, track_y, RISE)
+                    from_head(x, y, track_y, RISE)
                     via("Metal1", "Metal2", x, track_y)
                 wire("Metal2", x1, track_y, x2, track_y, JUMPER)
             side = other[side]
@@ -283,7 +293,7 @@ def chain(pattern, letter):
 
 def down_to(x, y, level, width=TRACK, columns=2):
     """Metal1 from a head to a Metal2 track, with a via array on the track."""
-    wire("Metal1", x, y, x, level, width)
+    from_head(x, y, level, width)
     via("Metal1", "Metal2", x, level, columns, 2)
 
 
@@ -335,7 +345,7 @@ x, y = divider[rb[-1]]["top"]
 dummy_x, _ = divider[len(DIVIDER_ROW) - 1]["top"]
 wire("Metal1", x, y, dummy_x, y, 0.3)
 foot_y = y + TRACK_NEAR
-wire("Metal1", x, y, x, foot_y, RISE)
+from_head(x, y, foot_y, RISE)
 via("Metal1", "Metal3", x, foot_y)
 wire("Metal3", x, foot_y, rb_line_x, foot_y, 0.5)
 _, rail_y = centre(Q3_RAIL, 0)
