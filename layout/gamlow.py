@@ -1,14 +1,10 @@
-"""Top cell gamlow: the six drawn blocks in one row, wired over a channel above them."""
+"""Top cell gamlow: trim, core and mirror side by side above the amplifier, wired over a channel between them."""
 
 from collections import defaultdict
 
 import pya
 
-from kit import GDS_DIR, LABEL_PURPOSE, LAYERS, PIN_PURPOSE, Block, um
-
-# Left to right, so that na and nb stay short between core, mirror and amplifier
-ROW = ["gamlow_core", "gamlow_mirror", "gamlow_amp", "gamlow_startup", "gamlow_enable", "gamlow_trim"]
-BLOCK_GAP = 8.0
+from kit import GDS_DIR, LABEL_PURPOSE, LAYERS, PIN_PURPOSE, Block
 
 # Block port to top-level net, as in cells/gamlow.sp. The core has two pins for na
 # and for nb, the feed and, to its right, the sense; the amplifier and the start-up
@@ -28,20 +24,49 @@ NETS = {
                     "vref": "VREF"},
 }
 
-# Channel tracks on Metal4, bottom up; supplies wide
-TRACKS = ["VSS", "na", "na_sense", "nb", "nb_sense", "gate", "casc", "r2", "rtop", "VREF", "nbias",
-          "on", "off", "EN", "TRIM5", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "VDD"]
-WIDE = {"VDD": 4.0, "VSS": 4.0}
+# Orientation of each block as a KLayout transformation code (rotation, mirror).
+# The core and the start-up are flipped so that their pins face down into the
+# channel; the mirror and the trim string stand on end with their pins on a side.
+ORIENTATION = {
+    "gamlow_core": (0, True),      # pins down
+    "gamlow_startup": (0, True),   # pins down
+    "gamlow_mirror": (1, False),   # pins to the left
+    "gamlow_trim": (3, True),      # pins to the left, string ends at the bottom
+    "gamlow_amp": (2, True),       # pins up, flipped left to right
+    "gamlow_enable": (0, False),   # pins up
+}
+
+# Channel tracks on Metal4, top down. The leg nets sit nearest the upper row, a
+# wide VSS separates them from the sense lines, and a wide VDD keeps the
+# digital nets at the bottom away from gate, casc and VREF.
+TRACKS = ["rtop", "na", "nb", "r2", "VSS", "na_sense", "nb_sense", "gate", "casc", "VREF", "VDD",
+          "nbias", "on", "off", "EN"]
+WIDE = {"VSS": 6.0, "VDD": 4.0, "r2": 2.0}
 TRACK_WIDTH = 1.0
-TRACK_SPACE = 2.0
-CHANNEL_START = 4.0
+TRACK_SPACE = 1.0
+CHANNEL_MARGIN = 2.0
 RISER_WIDTH = 1.0
+SUPPLY_RISER = 2.0
+CORE_RETURN = 4.0  # the core's whole ground current
+VIA_PITCH = 0.41
+
+# Floorplan
+EDGE = 2.0           # port pads along the left edge
+DROP_PITCH = 2.5
+DROP_GAP = 3.0       # block edge to its first drop
+ROW_GAP = 3.0        # channel to the blocks on either side
+BLOCK_GAP = 5.0
+STARTUP_GAP = 3.0    # start-up below the mirror
+ENABLE_INSET = (2.0, 0.0)  # enable in the amplifier's free upper-left corner, from that corner
+
 PORTS = ["VDD", "VSS", "EN", "VREF", "TRIM5", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0"]
+STUB_PORTS = {"VREF", "TRIM5", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0"}
+PAD = 2.0
 
 
 def read_block(top, name):
     """Copy a block's GDS into the top layout; returns the cell and its Metal3 pins by
-    port, left to right."""
+    port, left to right in the block's own frame."""
     source = pya.Layout()
     source.read(str(GDS_DIR / f"{name}.gds"))
     cell = source.cell(name)
@@ -77,52 +102,147 @@ def read_block(top, name):
     return copy, pins
 
 
+class Placed:
+    """A block in its orientation, with its pins in the top's coordinates (um)."""
+
+    def __init__(self, top, name):
+        self.name = name
+        self.cell, self.block_pins = read_block(top, name)
+        rotation, mirror = ORIENTATION[name]
+        self.orient = pya.Trans(rotation, mirror, 0, 0)
+        box = self.cell.bbox().transformed(self.orient)
+        self.width, self.height = box.width() / 1000, box.height() / 1000
+        self._corner = box.left, box.bottom
+        self.outward = self.orient * pya.Vector(0, 1000)  # the side that every pin faces
+        self.left = self.bottom = None
+
+    def place(self, top, left, bottom):
+        self.left, self.bottom = left, bottom
+        dx = round(left * 1000) - self._corner[0]
+        dy = round(bottom * 1000) - self._corner[1]
+        trans = pya.Trans(self.orient.rot, self.orient.is_mirror(), dx, dy)
+        top.top.insert(pya.CellInstArray(self.cell.cell_index(), trans))
+        self.pins = []  # (net, centre x, centre y, width across the facing side)
+        for port, nets in NETS[self.name].items():
+            nets = nets if isinstance(nets, tuple) else (nets,)
+            for net, box in zip(nets, self.block_pins[port]):
+                placed = box.transformed(trans)
+                across = placed.width() if self.outward.x == 0 else placed.height()
+                self.pins.append((net, placed.center().x / 1000, placed.center().y / 1000, across / 1000))
+
+    @property
+    def right(self):
+        return self.left + self.width
+
+    @property
+    def top(self):
+        return self.bottom + self.height
+
+
+def via_array(top, bottom_metal, top_metal, x, y, width, height):
+    """A via stack with as many cuts as fit in width x height, at least two by two."""
+    columns = max(2, int((width - 0.39) / VIA_PITCH) + 1)
+    rows = max(2, int((height - 0.39) / VIA_PITCH) + 1)
+    top.via(bottom_metal, top_metal, x, y, columns, rows)
+
+
+def wire(top, layer, x1, y1, x2, y2, width):
+    half = width / 2
+    top.rect(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
 def main():
     top = Block("gamlow")
-    taps = defaultdict(list)  # net -> x of each riser
+    blocks = {name: Placed(top, name) for name in NETS}
+    core, mirror, trim = blocks["gamlow_core"], blocks["gamlow_mirror"], blocks["gamlow_trim"]
+    amp, startup, enable = blocks["gamlow_amp"], blocks["gamlow_startup"], blocks["gamlow_enable"]
 
-    # Blocks, top edges on y = 0
-    x = 0.0
-    risers = []
-    for name in ROW:
-        cell, pins = read_block(top, name)
-        box = cell.bbox()
-        dx, dy = x - box.left / 1000, -box.top / 1000
-        top.place(cell, dx, dy)
-        for port, nets in NETS[name].items():
-            for net, pin in zip(nets if isinstance(nets, tuple) else (nets,), pins[port]):
-                centre = (pin.left + pin.right) / 2000 + dx
-                risers.append((net, centre, pin.top / 1000 + dy))
-                taps[net].append(centre)
-        x += box.width() / 1000 + BLOCK_GAP
-
-    # Channel tracks
-    track_y = {}
-    y = CHANNEL_START
+    # Channel tracks from y = 0 down
+    track_y, width_of = {}, {}
+    y = -CHANNEL_MARGIN
     for net in TRACKS:
         width = WIDE.get(net, TRACK_WIDTH)
-        track_y[net] = y + width / 2
-        y += width + TRACK_SPACE
-    channel_top = y
+        track_y[net], width_of[net] = y - width / 2, width
+        y -= width + TRACK_SPACE
+    channel_bottom = y + TRACK_SPACE - CHANNEL_MARGIN
+    row_bottom = ROW_GAP
 
-    for net, centre, pin_top in risers:
-        top.rect("Metal3", centre - RISER_WIDTH / 2, pin_top - 1.0, centre + RISER_WIDTH / 2,
-                 track_y[net] + 0.5)
-        top.via("Metal3", "Metal4", centre, track_y[net], 2, 2)
+    # Upper row, left to right: drops and trim, core, drops and mirror over the start-up
+    trim_left = EDGE + DROP_GAP + 5 * DROP_PITCH + DROP_GAP
+    trim.place(top, trim_left, row_bottom)
+    core.place(top, trim.right + BLOCK_GAP, row_bottom)
+    mirror_left = core.right + DROP_GAP + 6 * DROP_PITCH + DROP_GAP
+    startup.place(top, mirror_left, row_bottom)
+    mirror.place(top, mirror_left, startup.top + STARTUP_GAP)
 
-    # Ports: a Metal3 riser from the track's left end up past the channel
-    for index, net in enumerate(PORTS):
-        port_x = -6.0 - 4.0 * index
-        taps[net].append(port_x)
-        top.rect("Metal3", port_x - RISER_WIDTH / 2, track_y[net] - 0.5, port_x + RISER_WIDTH / 2,
-                 channel_top + 2.0)
-        top.via("Metal3", "Metal4", port_x, track_y[net], 2, 2)
-        top.pin("Metal3", net, port_x - 1.0, channel_top + 2.0, port_x + 1.0, channel_top + 4.0)
+    # Lower row: the amplifier, with the enable in its free upper-left corner
+    amp.place(top, 0.0, channel_bottom - ROW_GAP - amp.height)
+    enable.place(top, amp.left + ENABLE_INSET[0], amp.top - ENABLE_INSET[1] - enable.height)
+
+    taps = defaultdict(list)
+    drawn = defaultdict(list)  # net -> Metal3 riser boxes, for the overlap check
+
+    def riser(net, x, pin_y, width):
+        box = top.rect("Metal3", x - width / 2, min(pin_y, track_y[net]), x + width / 2, max(pin_y, track_y[net]))
+        drawn[net].append(box)
+        via_array(top, "Metal3", "Metal4", x, track_y[net], width, width_of[net])
+        taps[net].append(x)
+
+    # Pins that face the channel rise or drop straight onto their tracks
+    for block in (core, startup, amp, enable):
+        for net, x, y, across in block.pins:
+            width = SUPPLY_RISER if net in ("VDD", "VSS") else RISER_WIDTH
+            if block is core and net == "VSS":
+                width = CORE_RETURN
+            riser(net, x, y, width)
+
+    # Side pins: Metal3 out of the block, a Metal2 stub to the drop, Metal3 down the drop
+    def side(block, order):
+        direction = 1 if block.outward.x > 0 else -1
+        edge = block.right if direction > 0 else block.left
+        drops = {}
+        for index, net in enumerate(order):
+            drops[net] = edge + direction * (DROP_GAP + index * DROP_PITCH)
+        for net, x, y, across in block.pins:
+            out = edge + direction * 1.0
+            wire(top, "Metal3", x, y, out, y, 1.0)
+            via_array(top, "Metal2", "Metal3", out, y, 1.0, 1.0)
+            ends = [out]
+            if net in STUB_PORTS:
+                ends.append(EDGE / 2)
+            if net in drops:
+                ends.append(drops[net])
+                via_array(top, "Metal2", "Metal3", drops[net], y, 1.0, 1.0)
+                riser(net, drops[net], y, 1.0)
+            wire(top, "Metal2", min(ends), y, max(ends), y, 1.0)
+            if net in STUB_PORTS:
+                via_array(top, "Metal2", "Metal3", EDGE / 2, y, 1.0, 1.0)
+                top.pin("Metal3", net, 0.0, y - PAD / 2, EDGE, y + PAD / 2)
+
+    side(trim, ["r2", "rtop", "VREF", "VDD", "VSS"])
+    side(mirror, ["na", "nb", "rtop", "casc", "gate", "VDD"])
+
+    # Ports on the left edge for the channel's supplies and EN
+    for net in ("VSS", "VDD", "EN"):
+        width = width_of[net]
+        via_array(top, "Metal3", "Metal4", EDGE / 2, track_y[net], EDGE, width)
+        top.pin("Metal3", net, 0.0, track_y[net] - max(width, PAD) / 2, EDGE,
+                track_y[net] + max(width, PAD) / 2)
+        taps[net].append(EDGE / 2)
 
     for net in TRACKS:
-        half = WIDE.get(net, TRACK_WIDTH) / 2
-        top.rect("Metal4", min(taps[net]) - 1.0, track_y[net] - half, max(taps[net]) + 1.0,
+        half = width_of[net] / 2
+        top.rect("Metal4", min(taps[net]) - half, track_y[net] - half, max(taps[net]) + half,
                  track_y[net] + half)
+
+    # No two nets' risers may touch
+    nets = list(drawn)
+    for index, first in enumerate(nets):
+        mine = pya.Region(drawn[first])
+        for second in nets[index + 1:]:
+            meet = mine & pya.Region(drawn[second]).sized(300)
+            if not meet.is_empty():
+                raise SystemExit(f"Metal3 of {first} and {second} meet at {meet.bbox().to_dtype(0.001)}")
 
     print(top.write(), "bbox", top.bbox(top.top))
 
