@@ -231,54 +231,50 @@ for index, (top_net, bottom_net) in enumerate(CAP_NETS):
     block.via("Metal3", "Metal5", bottom_x, tab_y, 2, 2)
     points[(bottom_net, bottom_x)].append(tab_y)
 
-# Resistor bank, bodies from BANK_Y up, every top head at one height
+# Resistor bank on its side beside the capacitors, bodies along x from the left
+# up, every chain ending on the right at one x
 high = block.pcell("rhigh", "rhigh_w0p5_l80", w=f"{HIGH_WIDTH}u", l=f"{BIAS_LENGTH}u", b=0)
 zero = block.pcell("rppd", "rppd_w1_l76p75", w=f"{POLY_WIDTH}u", l=f"{ZERO_LENGTH}u", b=0)
 feed = block.pcell("rppd", "rppd_w1_l38p375", w=f"{POLY_WIDTH}u", l=f"{FEED_LENGTH}u", b=0)
-head_top = BANK_Y + BIAS_LENGTH + HEAD
+bank_end = BANK_X + BIAS_LENGTH
+head_right = bank_end + HEAD
 
 
-def series(xs, bottom_y):
-    """Join segments head to head, first at the bottom, so both ends are top heads."""
-    for index, (first, second) in enumerate(zip(xs, xs[1:])):
-        y = bottom_y if index % 2 == 0 else head_top
-        wire("Metal1", first, y, second, y, 0.3)
-
-
-bias_xs = []
-for index in range(BIAS_SEGMENTS):
-    x = BANK_X + index * HIGH_PITCH
-    block.place(high, x, BANK_Y)
-    bias_xs.append(x + HIGH_WIDTH / 2)
-series(bias_xs, BANK_Y - HEAD)
-
-def poly_group(x0, cell, count, length):
-    xs = []
+def group(y0, cell, count, width, length, pitch):
+    """A stack of segments on their sides, right ends at bank_end, joined end to end
+    from the left, so that both ends of the chain are on the right. Returns the
+    centre y of each segment."""
+    ys = []
     for index in range(count):
-        x = x0 + index * POLY_PITCH
-        block.place(cell, x, BANK_Y + BIAS_LENGTH - length)
-        xs.append(x + POLY_WIDTH / 2)
-    series(xs, BANK_Y + BIAS_LENGTH - length - HEAD)
-    return xs
+        y = y0 + index * pitch
+        block.place(cell, bank_end - length, y + width, rotation=3)
+        ys.append(y + width / 2)
+    for index, (first, second) in enumerate(zip(ys, ys[1:])):
+        x = bank_end - length - HEAD if index % 2 == 0 else head_right
+        wire("Metal1", x, first, x, second, 0.3)
+    return ys
 
 
-feed_xs = poly_group(BANK_X + (BIAS_SEGMENTS + 1) * HIGH_PITCH, feed, FEED_SEGMENTS, FEED_LENGTH)
-zero_xs = poly_group(feed_xs[-1] + 1.6 + POLY_PITCH, zero, ZERO_SEGMENTS, ZERO_LENGTH)
+bias_ys = group(BANK_Y, high, BIAS_SEGMENTS, HIGH_WIDTH, BIAS_LENGTH, HIGH_PITCH)
+feed_ys = group(bias_ys[-1] + 2.0, feed, FEED_SEGMENTS, POLY_WIDTH, FEED_LENGTH, POLY_PITCH)
+zero_ys = group(feed_ys[-1] + 2.0, zero, ZERO_SEGMENTS, POLY_WIDTH, ZERO_LENGTH, POLY_PITCH)
 
-# Substrate ties below the whole band and up the right side of the bank
-bank_right = zero_xs[-1] + 2.0
+# Substrate ties below the whole band
+bank_right = head_right + 6.0
 rail("vss", 0.3, 0.5, bank_right + 1.0, 0.5, bank_right + 1.0)
-side_length = BIAS_LENGTH - 4.0
-side = block.pcell("ptap1", "ptap1_side", w=f"{RAIL}u", l=f"{side_length}u")
-block.place(side, bank_right, 0.3 + RAIL)
-block.rect("Metal1", bank_right, 0.3 + RAIL, bank_right + RAIL, 0.3 + RAIL + side_length)
 
-bank_terminals = [(bias_xs[0], head_top, "pbias"), (bias_xs[-1], head_top, "rbx"),
-                  (feed_xs[0], head_top, "en"), (feed_xs[-1], head_top, "cft"),
-                  (zero_xs[0], head_top, "cz"),
-                  (zero_xs[-1], head_top, "o1")]
+# Each chain end runs right on Metal1 and up to the bank's channel, the lowest
+# farthest out, so that no riser crosses another end's run
+ends = [(bias_ys[0], "pbias"), (bias_ys[-1], "rbx"), (feed_ys[0], "en"), (feed_ys[-1], "cft"),
+        (zero_ys[0], "cz"), (zero_ys[-1], "o1")]
+channel_y = max(CAP_Y + CAP_SIDE + TAB_RISE + TAB_HALF, zero_ys[-1] + POLY_WIDTH / 2) + 1.3
+bank_terminals = []
+for index, (y, net) in enumerate(ends):
+    x = head_right + 1.0 + (len(ends) - 1 - index) * 0.7
+    wire("Metal1", head_right, y, x, y, 0.3)
+    bank_terminals.append((x, y, net))
 tab_spines = [("cft", CAP_X + CAP_PITCH + TOP_TAB), ("n1", CAP_X + CAP_PITCH + BOTTOM_TAB)]
-top = channel(head_top + 1.3, bank_terminals, joins=tab_spines) + 1.0
+top = channel(channel_y, bank_terminals, joins=tab_spines) + 1.0
 
 # Device bands, bottom up
 load_bottom = top + BAND_GAP
