@@ -46,6 +46,7 @@ TRACK_WIDTH = 1.0
 TRACK_SPACE = 1.0
 CHANNEL_MARGIN = 2.0
 RISER_WIDTH = 1.0
+ROUTE_WIDTH = {"r2": 2.0}  # leg 3's current, in series with R2
 SUPPLY_RISER = 2.0
 CORE_RETURN = 4.0  # the core's whole ground current
 VIA_PITCH = 0.41
@@ -53,11 +54,19 @@ VIA_PITCH = 0.41
 # Floorplan
 EDGE = 2.0           # port pads along the left edge
 DROP_PITCH = 2.5
-DROP_GAP = 3.0       # block edge to its first drop
+DROP_GAP = 3.5       # block edge to its first drop
 ROW_GAP = 3.0        # channel to the blocks on either side
 BLOCK_GAP = 5.0
 STARTUP_GAP = 3.0    # start-up below the mirror
 ENABLE_INSET = (2.0, 0.0)  # enable in the amplifier's free upper-left corner, from that corner
+
+# Side pins drop to the channel in this order, outward from the block
+DROPS = {
+    "gamlow_trim": ["r2", "rtop", "VREF", "VDD", "VSS"],
+    "gamlow_mirror": ["na", "nb", "rtop", "casc", "gate", "VDD"],
+}
+RISER_SPACE = 0.3
+SLIDE = 2.0  # how far the start-up and the amplifier may move right to clear a clash
 
 PORTS = ["VDD", "VSS", "EN", "VREF", "TRIM5", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0"]
 STUB_PORTS = {"VREF", "TRIM5", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0"}
@@ -116,12 +125,11 @@ class Placed:
         self.outward = self.orient * pya.Vector(0, 1000)  # the side that every pin faces
         self.left = self.bottom = None
 
-    def place(self, top, left, bottom):
+    def place(self, left, bottom):
         self.left, self.bottom = left, bottom
         dx = round(left * 1000) - self._corner[0]
         dy = round(bottom * 1000) - self._corner[1]
-        trans = pya.Trans(self.orient.rot, self.orient.is_mirror(), dx, dy)
-        top.top.insert(pya.CellInstArray(self.cell.cell_index(), trans))
+        trans = self.trans = pya.Trans(self.orient.rot, self.orient.is_mirror(), dx, dy)
         self.pins = []  # (net, centre x, centre y, width across the facing side)
         for port, nets in NETS[self.name].items():
             nets = nets if isinstance(nets, tuple) else (nets,)
@@ -129,6 +137,9 @@ class Placed:
                 placed = box.transformed(trans)
                 across = placed.width() if self.outward.x == 0 else placed.height()
                 self.pins.append((net, placed.center().x / 1000, placed.center().y / 1000, across / 1000))
+
+    def insert(self, top):
+        top.top.insert(pya.CellInstArray(self.cell.cell_index(), self.trans))
 
     @property
     def right(self):
@@ -151,6 +162,43 @@ def wire(top, layer, x1, y1, x2, y2, width):
     top.rect(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
 
+def riser_width(block, net):
+    if block.name == "gamlow_core" and net == "VSS":
+        return CORE_RETURN
+    return SUPPLY_RISER if net in ("VDD", "VSS") else ROUTE_WIDTH.get(net, RISER_WIDTH)
+
+
+def side_drops(block):
+    """Direction and edge of a block whose pins face a side, and the x of each net's drop."""
+    direction = 1 if block.outward.x > 0 else -1
+    edge = block.right if direction > 0 else block.left
+    drops = {net: edge + direction * (DROP_GAP + index * DROP_PITCH)
+             for index, net in enumerate(DROPS[block.name])}
+    return direction, edge, drops
+
+
+def first_clash(blocks, track_y):
+    """The first two nets whose Metal3 risers would meet, or None."""
+    spans = []
+    for block in blocks.values():
+        if block.name in DROPS:
+            _, _, drops = side_drops(block)
+            for net, _, y, _ in block.pins:
+                if net in drops:
+                    spans.append((net, drops[net], ROUTE_WIDTH.get(net, 1.0), y))
+        else:
+            for net, x, y, _ in block.pins:
+                spans.append((net, x, riser_width(block, net), y))
+    for index, (net, x, width, y) in enumerate(spans):
+        low, high = sorted((y, track_y[net]))
+        for other, x2, width2, y2 in spans[index + 1:]:
+            low2, high2 = sorted((y2, track_y[other]))
+            apart = abs(x - x2) - (width + width2) / 2
+            if other != net and apart < RISER_SPACE and low < high2 + 1.0 and low2 < high + 1.0:
+                return net, other, x, x2
+    return None
+
+
 def main():
     top = Block("gamlow")
     blocks = {name: Placed(top, name) for name in NETS}
@@ -168,19 +216,32 @@ def main():
     row_bottom = ROW_GAP
 
     # Upper row, left to right: drops and trim, core, drops and mirror over the start-up
-    trim_left = EDGE + DROP_GAP + 5 * DROP_PITCH + DROP_GAP
-    trim.place(top, trim_left, row_bottom)
-    core.place(top, trim.right + BLOCK_GAP, row_bottom)
-    mirror_left = core.right + DROP_GAP + 6 * DROP_PITCH + DROP_GAP
-    startup.place(top, mirror_left, row_bottom)
-    mirror.place(top, mirror_left, startup.top + STARTUP_GAP)
+    trim_left = EDGE + DROP_GAP + len(DROPS["gamlow_trim"]) * DROP_PITCH + DROP_GAP
+    trim.place(trim_left, row_bottom)
+    core.place(trim.right + BLOCK_GAP, row_bottom)
+    mirror_left = core.right + DROP_GAP + len(DROPS["gamlow_mirror"]) * DROP_PITCH + DROP_GAP
+    mirror.place(mirror_left, row_bottom + startup.height + STARTUP_GAP)
 
-    # Lower row: the amplifier, with the enable in its free upper-left corner
-    amp.place(top, 0.0, channel_bottom - ROW_GAP - amp.height)
-    enable.place(top, amp.left + ENABLE_INSET[0], amp.top - ENABLE_INSET[1] - enable.height)
+    # The start-up slides under the mirror, and if need be the amplifier to the
+    # right, until none of the start-up's risers meets one of the amplifier's,
+    # which come up the same stretch of channel
+    def arrange():
+        for amp_step in range(int(SLIDE / 0.25) + 1):
+            amp.place(amp_step * 0.25, channel_bottom - ROW_GAP - amp.height)
+            enable.place(amp.left + ENABLE_INSET[0], amp.top - ENABLE_INSET[1] - enable.height)
+            for step in range(int((mirror.width - startup.width + SLIDE) / 0.1) + 1):
+                startup.place(mirror_left + step * 0.1, row_bottom)
+                clash = first_clash(blocks, track_y)
+                if clash is None:
+                    return
+        raise SystemExit(f"no arrangement of start-up and amplifier without a clash: {clash}")
+
+    arrange()
+    for block in blocks.values():
+        block.insert(top)
 
     taps = defaultdict(list)
-    drawn = defaultdict(list)  # net -> Metal3 riser boxes, for the overlap check
+    drawn = defaultdict(list)  # net -> Metal3 riser boxes, checked again once drawn
 
     def riser(net, x, pin_y, width):
         box = top.rect("Metal3", x - width / 2, min(pin_y, track_y[net]), x + width / 2, max(pin_y, track_y[net]))
@@ -191,36 +252,35 @@ def main():
     # Pins that face the channel rise or drop straight onto their tracks
     for block in (core, startup, amp, enable):
         for net, x, y, across in block.pins:
-            width = SUPPLY_RISER if net in ("VDD", "VSS") else RISER_WIDTH
-            if block is core and net == "VSS":
-                width = CORE_RETURN
-            riser(net, x, y, width)
+            riser(net, x, y, riser_width(block, net))
 
     # Side pins: Metal3 out of the block, a Metal2 stub to the drop, Metal3 down the drop
-    def side(block, order):
-        direction = 1 if block.outward.x > 0 else -1
-        edge = block.right if direction > 0 else block.left
-        drops = {}
-        for index, net in enumerate(order):
-            drops[net] = edge + direction * (DROP_GAP + index * DROP_PITCH)
+    def side(block):
+        direction, edge, drops = side_drops(block)
         for net, x, y, across in block.pins:
-            out = edge + direction * 1.0
-            wire(top, "Metal3", x, y, out, y, 1.0)
-            via_array(top, "Metal2", "Metal3", out, y, 1.0, 1.0)
+            width = ROUTE_WIDTH.get(net, 1.0)
+            out = edge + direction * (0.5 + width / 2)
+            if DROPS[block.name][0] == net:
+                out = drops[net]  # nothing to cross: Metal3 all the way
+            wire(top, "Metal3", x, y, out, y, width)
+            if out != drops.get(net):
+                via_array(top, "Metal2", "Metal3", out, y, width, width)
             ends = [out]
             if net in STUB_PORTS:
                 ends.append(EDGE / 2)
             if net in drops:
                 ends.append(drops[net])
-                via_array(top, "Metal2", "Metal3", drops[net], y, 1.0, 1.0)
-                riser(net, drops[net], y, 1.0)
-            wire(top, "Metal2", min(ends), y, max(ends), y, 1.0)
+                if out != drops[net]:
+                    via_array(top, "Metal2", "Metal3", drops[net], y, width, width)
+                riser(net, drops[net], y, width)
+            if max(ends) > min(ends):
+                wire(top, "Metal2", min(ends), y, max(ends), y, width)
             if net in STUB_PORTS:
                 via_array(top, "Metal2", "Metal3", EDGE / 2, y, 1.0, 1.0)
                 top.pin("Metal3", net, 0.0, y - PAD / 2, EDGE, y + PAD / 2)
 
-    side(trim, ["r2", "rtop", "VREF", "VDD", "VSS"])
-    side(mirror, ["na", "nb", "rtop", "casc", "gate", "VDD"])
+    side(trim)
+    side(mirror)
 
     # Ports on the left edge for the channel's supplies and EN
     for net in ("VSS", "VDD", "EN"):
@@ -240,7 +300,7 @@ def main():
     for index, first in enumerate(nets):
         mine = pya.Region(drawn[first])
         for second in nets[index + 1:]:
-            meet = mine & pya.Region(drawn[second]).sized(300)
+            meet = mine & pya.Region(drawn[second]).sized(round(RISER_SPACE * 1000))
             if not meet.is_empty():
                 raise SystemExit(f"Metal3 of {first} and {second} meet at {meet.bbox().to_dtype(0.001)}")
 

@@ -61,6 +61,7 @@ EDGE_GAP = 2.5   # array or row edge to the strap centre, less half a strap
 LEFT_RISERS = ["na_sense", "na", "r2"]
 RIGHT_RISERS = ["nb", "nb_sense"]
 RISER = 1.0
+WIDE_RISER = {"r2": 2.0}  # leg 3's current, in series with R2
 RISER_PITCH = 2.5
 
 # Resistor wiring
@@ -373,8 +374,9 @@ starts = {"na": trunk_a["na"], "na_sense": trunk_a["na_sense"], "r2": trunk_a["f
           "nb": trunk_a["feed"], "nb_sense": trunk_a["nb_sense"]}
 for net, x in riser_x.items():
     y = starts[net]
-    via("Metal2", "Metal3", x, y, 2, 2)
-    wire("Metal3", x, y, x, top_edge - PIN / 2, RISER)
+    width = WIDE_RISER.get(net, RISER)
+    via("Metal2", "Metal3", x, y, 2 * int(width), 2)
+    wire("Metal3", x, y, x, top_edge - PIN / 2, width)
     block.pin("Metal3", net.replace("_sense", ""), x - PIN / 2, top_edge - PIN, x + PIN / 2, top_edge)
 block.pin("Metal3", "vss", strap_left - VSS_PIN / 2, top_edge - VSS_PIN, strap_left + VSS_PIN / 2, top_edge)
 block.rect("Metal3", strap_left - STRAP / 2, bar_y, strap_left + STRAP / 2, top_edge - VSS_PIN)

@@ -13,7 +13,8 @@ PITCH = 3.0
 HEAD = 0.28           # head contact centre beyond each end of the body
 STRING_X = 14.0       # left edge of the left dummy
 STRING_Y = 1.5        # bottom of the segment bodies
-RETURN_Y = 0.5        # bottom's line to its riser, under the row
+RETURN_Y = -0.5       # bottom's line to its riser, under the row
+RETURN_WIDTH = 2.0    # bottom's line and riser carry leg 3's current in series with R2
 
 # Tree: one row of switches a level, its two bit lines above it
 SWITCH = {"w": 1.0, "l": 0.5}
@@ -126,12 +127,16 @@ for gap in range(SEGMENTS):
     block.via("Metal1", "Metal2", x, TAP_VIA_Y)
     wire("Metal1", x, TAP_VIA_Y, x, LEVEL_Y + 0.5)
 
-# Bottom also runs under the row to its riser at the right edge
+# Bottom also runs under the row to its riser at the right edge, on a wide line
+# joined to the first segment's head through a via array of its own
 bottom_riser = gap_x(SEGMENTS) + 4.5
 x, y = tap_point[0]
 wire("Metal2", x, y, x, RETURN_Y)
-wire("Metal2", x, RETURN_Y, bottom_riser, RETURN_Y)
-block.via("Metal2", "Metal3", bottom_riser, RETURN_Y)
+wire("Metal2", x, RETURN_Y, bottom_riser, RETURN_Y, RETURN_WIDTH)
+block.via("Metal2", "Metal3", bottom_riser, RETURN_Y, 2, 4)
+x, y = head(0, "bottom")
+wire("Metal1", x, y, x, RETURN_Y, 1.0)
+block.via("Metal1", "Metal2", x, RETURN_Y, 2, 4)
 
 # Tree. Switch k of a level takes its source from input k and shares its drain
 # with its pair partner; even switches sit on the complement line, odd ones on
@@ -216,9 +221,9 @@ wire("Metal1", link_x, upper_tie_y + 0.3, link_x, row.RAIL_BOTTOM + 0.5)
 block.rect("Metal1", link_x - 0.15, row.RAIL_BOTTOM, BUFFER_X, row.RAIL_BOTTOM + row.RAIL_HEIGHT)
 
 # Ports along the top edge
-for port, x, y in (("vref", vref_riser, upper_tie_y - 0.8), ("top", top_riser, top_y),
-                   ("bottom", bottom_riser, RETURN_Y)):
-    wire("Metal3", x, y, x, top_edge - PIN / 2)
+for port, x, y, width in (("vref", vref_riser, upper_tie_y - 0.8, WIRE), ("top", top_riser, top_y, WIRE),
+                          ("bottom", bottom_riser, RETURN_Y, RETURN_WIDTH)):
+    wire("Metal3", x, y, x, top_edge - PIN / 2, width)
     block.pin("Metal3", port, x - PIN / 2, top_edge - PIN, x + PIN / 2, top_edge)
 
 if __name__ == "__main__":

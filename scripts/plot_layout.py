@@ -11,7 +11,8 @@ LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/li
 WIDTH, HEIGHT = 1200, 700
 
 
-def main(gds, png):
+def main(gds, png, size=None):
+    width, height = (int(value) for value in size.split("x")) if size else (WIDTH, HEIGHT)
     view = pya.LayoutView()
     view.load_layout(gds)
     view.load_layer_props(str(LAYER_PROPERTIES))
@@ -20,9 +21,9 @@ def main(gds, png):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.zoom_fit()
-    view.save_image(png, WIDTH, HEIGHT)
+    view.save_image(png, width, height)
     print(f"wrote {png}")
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    main(*sys.argv[1:4])
