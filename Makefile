@@ -70,7 +70,8 @@ plots: extracted
 			--out $(PLOT_RUNS)/model_$$corner || exit 1; \
 	done
 	$(PYTHON) scripts/plots.py $(PLOT_RUNS) doc
-	$(PYTHON) scripts/plot_layout.py build/gds/gamlow.gds doc/gamlow_layout.png
+	$(PYTHON) scripts/plot_layout.py build/gds/gamlow.gds doc/gamlow_layout.png 600x980
+	$(PYTHON) scripts/plot_layout.py build/gds/gamlow_core.gds doc/gamlow_core.png 450x1000
 
 crossings: gds
 	$(PYTHON) scripts/crossings.py doc/crossings.rst

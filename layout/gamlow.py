@@ -31,7 +31,7 @@ ORIENTATION = {
     "gamlow_core": (0, True),      # pins down
     "gamlow_startup": (0, True),   # pins down
     "gamlow_mirror": (1, False),   # pins to the left
-    "gamlow_trim": (3, True),      # pins to the left, string ends at the bottom
+    "gamlow_trim": (1, False),     # pins to the left, the string's bottom end at the bottom
     "gamlow_amp": (2, True),       # pins up, flipped left to right
     "gamlow_enable": (0, False),   # pins up
 }
@@ -41,7 +41,7 @@ ORIENTATION = {
 # digital nets at the bottom away from gate, casc and VREF.
 TRACKS = ["rtop", "na", "nb", "r2", "VSS", "na_sense", "nb_sense", "gate", "casc", "VREF", "VDD",
           "nbias", "on", "off", "EN"]
-WIDE = {"VSS": 6.0, "VDD": 4.0, "r2": 2.0}
+WIDE = {"VSS": 6.0, "VDD": 4.0, "r2": 4.0}
 TRACK_WIDTH = 1.0
 TRACK_SPACE = 1.0
 CHANNEL_MARGIN = 2.0

@@ -61,7 +61,7 @@ EDGE_GAP = 2.5   # array or row edge to the strap centre, less half a strap
 LEFT_RISERS = ["na_sense", "na", "r2"]
 RIGHT_RISERS = ["nb", "nb_sense"]
 RISER = 1.0
-WIDE_RISER = {"r2": 2.0}  # leg 3's current, in series with R2
+WIDE_RISER = {"r2": 3.0}  # leg 3's current, in series with R2
 RISER_PITCH = 2.5
 
 # Resistor wiring
@@ -70,6 +70,7 @@ TRACK_NEAR = 0.9   # head to the jumper track of the short chain
 TRACK_FAR = 2.0    # head to the jumper track of the long chain
 JUMPER = 0.5
 RISE = 0.6         # Metal1 from a head to its jumper track
+LEG = 2.0          # Metal1 from a head on R1's or R2's leg current path
 
 TIE_WIDTH = 1.0
 PSD_MARGIN = 0.2  # npnG2.c asks this much where a tie joins an npn ring
@@ -167,7 +168,8 @@ rb_line_x = right + 1.0
 strap_left = min(left, core_x - 0.7) - EDGE_GAP - STRAP / 2
 strap_right = max(rb_line_x + 0.5, core_x + (len(CORE_ROW) - 1) * CORE_SEGMENT["pitch"]
                   + CORE_SEGMENT["width"] + 0.7) + EDGE_GAP + STRAP / 2
-riser_x = {net: strap_left - STRAP / 2 - 2.0 - index * RISER_PITCH for index, net in enumerate(LEFT_RISERS)}
+riser_x = {net: strap_left - STRAP / 2 - 2.0 - index * RISER_PITCH - (WIDE_RISER.get(net, RISER) - RISER) / 2
+           for index, net in enumerate(LEFT_RISERS)}
 riser_x.update({net: strap_right + STRAP / 2 + 2.0 + index * RISER_PITCH
                 for index, net in enumerate(RIGHT_RISERS)})
 ring_line_x = left - 1.0
@@ -306,7 +308,7 @@ core = draw_row(CORE_ROW, core_cell, CORE_SEGMENT, core_x, core_y,
                 {"1": (r1, TRACK_NEAR), "L": (r2_left, TRACK_FAR), "R": (r2_right, TRACK_FAR)}, "bottom")
 (x1, y), (x2, _) = core[r2_left[-1]]["bottom"], core[r2_right[0]]["bottom"]
 for x in (x1, x2):
-    down_to(x, y, trunk_a["jumper"])
+    down_to(x, y, trunk_a["jumper"], width=LEG, columns=4)
 wire("Metal2", x1, trunk_a["jumper"], x2, trunk_a["jumper"], TRACK)
 
 # R1's head: the feed on the head's left part, the sense on its own line from the right
@@ -319,13 +321,13 @@ wire("Metal2", feed_x, trunk_a["feed"], riser_x["nb"], trunk_a["feed"], TRACK)
 wire("Metal2", sense_x, trunk_a["nb_sense"], riser_x["nb_sense"], trunk_a["nb_sense"], TRACK)
 
 x, y = core[r1[-1]]["bottom"]
-down_to(x, y, trunk_a["n2"])
+down_to(x, y, trunk_a["n2"], width=LEG, columns=4)
 taps.setdefault(("A", "n2"), []).append(x)
 x, y = core[r2[0]]["bottom"]
-down_to(x, y, trunk_a["feed"])
+down_to(x, y, trunk_a["feed"], width=LEG, columns=4)
 wire("Metal2", x, trunk_a["feed"], riser_x["r2"], trunk_a["feed"], TRACK)
 x, y = core[r2[-1]]["bottom"]
-down_to(x, y, trunk_a["n3"])
+down_to(x, y, trunk_a["n3"], width=LEG, columns=4)
 taps.setdefault(("A", "n3"), []).append(x)
 for position in (0, len(CORE_ROW) - 1):
     x, y = core[position]["bottom"]

@@ -11,10 +11,12 @@ SEGMENTS = 64
 SEGMENT = {"w": 2.0, "l": 1.875}
 PITCH = 3.0
 HEAD = 0.28           # head contact centre beyond each end of the body
+JOINT = {"top": 0.65, "bottom": -0.85}  # outer edge of a head-to-head joint from the head centre
 STRING_X = 14.0       # left edge of the left dummy
 STRING_Y = 1.5        # bottom of the segment bodies
-RETURN_Y = -0.5       # bottom's line to its riser, under the row
+RETURN_Y = -0.5       # bottom's line to its riser, under the first segments
 RETURN_WIDTH = 2.0    # bottom's line and riser carry leg 3's current in series with R2
+BOTTOM_RISER = 3.2
 
 # Tree: one row of switches a level, its two bit lines above it
 SWITCH = {"w": 1.0, "l": 0.5}
@@ -89,7 +91,9 @@ tap_point = {}
 for gap in range(1, SEGMENTS):
     side = "top" if gap % 2 else "bottom"
     (x1, y), (x2, _) = head(gap - 1, side), head(gap, side)
-    wire("Metal1", x1, y, x2, y)
+    outward = JOINT[side]
+    block.rect("Metal1", x1 - SEGMENT["w"] / 2 + 0.02, min(y - 0.15, y + outward),
+               x2 + SEGMENT["w"] / 2 - 0.02, max(y + 0.15, y + outward))
     tap_point[gap] = (gap_x(gap), y)
 
 # Tap 0 is the bottom port, the last segment's far end the top port
@@ -127,16 +131,16 @@ for gap in range(SEGMENTS):
     block.via("Metal1", "Metal2", x, TAP_VIA_Y)
     wire("Metal1", x, TAP_VIA_Y, x, LEVEL_Y + 0.5)
 
-# Bottom also runs under the row to its riser at the right edge, on a wide line
-# joined to the first segment's head through a via array of its own
-bottom_riser = gap_x(SEGMENTS) + 4.5
+# Bottom leaves at the string's own end, on a short wide line to its riser left
+# of the tree, joined to the first segment's head through a via array of its own
+bottom_riser = gap_x(0) - 4.6
 x, y = tap_point[0]
 wire("Metal2", x, y, x, RETURN_Y)
-wire("Metal2", x, RETURN_Y, bottom_riser, RETURN_Y, RETURN_WIDTH)
-block.via("Metal2", "Metal3", bottom_riser, RETURN_Y, 2, 4)
 x, y = head(0, "bottom")
-wire("Metal1", x, y, x, RETURN_Y, 1.0)
-block.via("Metal1", "Metal2", x, RETURN_Y, 2, 4)
+wire("Metal2", x, RETURN_Y, bottom_riser, RETURN_Y, RETURN_WIDTH)
+block.via("Metal2", "Metal3", bottom_riser, RETURN_Y, 6, 4)
+block.rect("Metal1", x - SEGMENT["w"] / 2 + 0.02, RETURN_Y - 0.5, x + SEGMENT["w"] / 2 - 0.02, y + 0.15)
+block.via("Metal1", "Metal2", x, RETURN_Y, 4, 4)
 
 # Tree. Switch k of a level takes its source from input k and shares its drain
 # with its pair partner; even switches sit on the complement line, odd ones on
@@ -222,7 +226,7 @@ block.rect("Metal1", link_x - 0.15, row.RAIL_BOTTOM, BUFFER_X, row.RAIL_BOTTOM +
 
 # Ports along the top edge
 for port, x, y, width in (("vref", vref_riser, upper_tie_y - 0.8, WIRE), ("top", top_riser, top_y, WIRE),
-                          ("bottom", bottom_riser, RETURN_Y, RETURN_WIDTH)):
+                          ("bottom", bottom_riser, RETURN_Y, BOTTOM_RISER)):
     wire("Metal3", x, y, x, top_edge - PIN / 2, width)
     block.pin("Metal3", port, x - PIN / 2, top_edge - PIN, x + PIN / 2, top_edge)
 
