@@ -415,8 +415,11 @@ Layout
 ------
 
 Each block is its own drawn cell, made by a KLayout Python script from the
-kit's PCells, and the top cell ``gamlow`` places the five in a row and wires
-them over a routing channel. The drawn reference passes the kit's DRC and LVS
+kit's PCells. The top cell ``gamlow`` has the trim cell, the core and the
+mirror side by side above the amplifier, with the start-up below the mirror
+and the enable in the amplifier's spare corner, and wires them over one
+routing channel between the rows. Every port is on the left edge, the TRIM
+pins and EN apart from VREF. The drawn reference passes the kit's DRC and LVS
 in the layout configuration.
 
 .. figure:: gamlow_layout.png
@@ -431,30 +434,35 @@ in the layout configuration.
      - Contents
      - Size (um)
    * - gamlow
-     - the five blocks in one row, one Metal4 track a net in a channel above them
-     - 647.7 x 224.6
+     - trim cell, core and mirror above the amplifier, one Metal4 track a net
+       in a channel between them
+     - 262.2 x 430.4
    * - gamlow_core
      - Q1, Q2, Q3 and 30 dummy npn13G2 instances in a 7 x 10 array (Q1 and Q3
        about the centre, Q2 around them, dummies as the ring); R1 and R2
        interleaved in one rppd row and Ra and Rb in another, each row with end
        dummies
-     - 64.4 x 129.3
+     - 98.9 x 220.2
    * - gamlow_mirror
      - sg13_hv PMOS units of 20/20 um in one common-centroid row, each under
        its 20/1 um cascode
-     - 189.2 x 51.6
+     - 195.2 x 54.6
    * - gamlow_amp
      - PMOS input pair of 80/7 um and NMOS load of 12/40 um, each
        common-centroid with dummies; 8 uA second stage; 5 pF Miller capacitor
        with an 80 kOhm nulling resistor; supply feedforward into the load
        diode; rhigh bias, cascode bias and disable clamps
-     - 253.6 x 177.6
+     - 256.1 x 160.2
    * - gamlow_startup
      - mirror-current sense, bias pull-down and a kick into na
      - 53.5 x 14.3
    * - gamlow_enable
      - two-inverter EN buffer, gate parking PMOS and VREF discharge NMOS
      - 36.0 x 14.3
+   * - gamlow_trim
+     - 64 rppd segments in one row with end dummies, a six-level tree of
+       sg13_hv NMOS switches and the TRIM bit buffers
+     - 211.4 x 58.2
 
 Application notes
 -----------------

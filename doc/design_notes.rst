@@ -543,3 +543,231 @@ clip them near 0.7 V, and when the tail falls back a microsecond later they
 are left below VSS. On the schematic na reaches -0.18, -0.004 and -0.16 V at
 tt, slow and fast. On the extracted layout it reaches -0.13 and -0.007 V at tt
 and slow.
+
+Compact floorplan and top-level wiring
+--------------------------------------
+
+Floorplan
+~~~~~~~~~
+
+The top is now two rows over one routing channel. The upper row holds, from
+the left, the trim cell standing on end, the core flipped so that its pins
+face down, and the mirror on end with the start-up below it. The amplifier,
+flipped left to right, is the lower row, and the enable sits in its free
+upper-left corner. Each net has one Metal4 track in the channel, and every
+pin reaches its track on a Metal3 riser. The trim cell and the mirror have
+their pins on a side, so those pins come out on a short Metal2 stub to a
+Metal3 drop beside the block. All ports are on the left edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 22
+
+   * - Block
+     - Placement
+     - Box (um)
+   * - gamlow_trim
+     - on end, pins to the left, string bottom at the channel
+     - 58.2 x 211.4
+   * - gamlow_core
+     - flipped top to bottom, pins down
+     - 98.9 x 220.2
+   * - gamlow_mirror
+     - on end, pins to the left
+     - 54.6 x 195.2
+   * - gamlow_startup
+     - below the mirror, flipped, pins down
+     - 53.5 x 14.3
+   * - gamlow_amp
+     - flipped left to right, pins up
+     - 256.1 x 160.2
+   * - gamlow_enable
+     - in the amplifier's upper-left corner, pins up
+     - 36.0 x 14.3
+
+From the top down the channel carries rtop, na, nb, r2, VSS, na_sense,
+nb_sense, gate, casc, VREF, VDD, nbias, on, off and EN. The leg nets sit next
+to the upper row, a 6 um VSS track separates them from the sense lines, and a
+4 um VDD track keeps the digital nets at the bottom away from gate, casc and
+VREF. TRIM5 to TRIM0 leave the trim cell straight to their ports, 75 to 90 um
+below VREF's port. EN's port is at the bottom of the channel next to the
+enable. The start-up slides under the mirror, and the amplifier to the right
+if need be, until none of the start-up's risers meets one of the amplifier's
+in the channel. Our first placement had VDD from the start-up and VSS from the
+amplifier on the same stretch of Metal3, which the script's overlap check
+caught before DRC.
+
+The top is 262.2 x 430.4 um, 112,830 um2 (gamlow.area_um2 of
+``signoff run signoff/gamlow_layout.toml --only drc,lvs`` on commit 95c3d05),
+down from 934 x 297 um. The plan's 0.09 mm2 was not reached. The six blocks'
+boxes alone take 87,000 um2, and the channel's 15 tracks take another
+11,500 um2. The blocks' shapes are set by their matching. The mirror must stay one
+common-centroid row (195 um) and the trim string one row (198 um), so both
+stand on end beside the core, and the core is 220 um tall because of the
+99 um Ra and Rb segments. The amplifier's resistor bank now lies on its side
+beside the capacitors, which took 19 um off its height. Its box is still
+about a third empty, above and beside the bank. Filling that space would mean
+moving the NMOS band there, and its tracks would then have to reach the
+spines through the load row, whose pieces leave only 1 um gaps. That is a
+redraw of the amplifier we have not done.
+
+.. figure:: gamlow_core.png
+
+   The core as drawn, R1 and R2 at the top, the npn array in the middle and
+   Ra and Rb below (before the top flips it).
+
+Metal over matched devices
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We checked every R1 and R2 segment, every Ra and Rb segment, every npn13G2
+instance and every trim segment for metal over the device, each compared with
+the others of its group (a short KLayout script run outside the project). Two
+things broke the rule. The Metal1 risers from resistor heads to their tracks
+were drawn half a line width past the head, so 6 of the 22 R1 and R2 segments
+had 0.22 um of metal over the body end and 14 of the 38 Ra and Rb segments had
+0.02 um. The risers now stop at the head. The dummies' collector and base
+were strapped to the emitter on Metal2 straight across the device, which no
+active instance has. They now run out to the first column slot on Metal1 as a
+Q2's do and drop to the emitter rail there. Over every instance the Metal3
+column lines are now the same, and on Metal1 and Metal2 only the reach of the
+strips towards their own column line differs between Q1, Q2 and Q3. Nothing
+runs over any trim segment or dummy, and no top-level wire crosses the core
+or the trim cell.
+
+Wiring resistance
+~~~~~~~~~~~~~~~~~
+
+``make wiring`` compares VREF at 27 C and the box coefficient from the RC
+extraction of the top with the C-only one. On the old row floorplan (commit
+8a5afe0) the RC extraction put VREF 1.22 mV higher at tt and 1.12 mV higher at
+slow, with the box coefficient up by 2.5 and 3.6 ppm/C. Its C-only run at fast
+found no operating point (gmin and source stepping failed and the transient
+operating point stopped on a too small time step), so that corner has no
+figure.
+
+Operating points of the RC netlist at tt, with the voltage across every
+extracted resistor, showed where the resistance sat. Nearly all of it was on
+leg 3's path, in series with R2 between the VREF tap and Q3. The trim cell
+returned the string's bottom to its pin on a 0.3 um Metal2 line 196 um long
+with single vias, 108 Ohm that alone put 0.56 mV on VREF. Each of the 31 string
+joints below the tap added about 1.5 Ohm, and the route from the trim cell to
+R2's head about 12 Ohm. Note that the RC netlist runs the resistors with
+postsim=1, so the kit model drops part of each head's contact resistance and
+the extraction supplies it. A joint therefore counts only what it adds beyond
+the model's own contact.
+
+These changes brought the two extractions together.
+
+- The trim cell's bottom pin now sits at the string's own end, left of the
+  tree, on a 2 um line with via arrays and a 3.2 um riser, and the cell stands
+  with that end at the channel.
+- The string's head-to-head joints are 1 um deep instead of 0.3 um.
+- r2 runs on a 3 um riser in the core, 2 um drops and a 4 um Metal4 track.
+- The heads at R1's and R2's ends and at R2's jumper go down on 2 um Metal1
+  with four-column via arrays.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 16 12 12 12 12
+
+   * - Corner
+     - VREF C-only (V)
+     - VREF RC (V)
+     - Diff (mV)
+     - Box C-only (ppm/C)
+     - Box RC (ppm/C)
+     - Diff (ppm/C)
+   * - tt
+     - 1.16543
+     - 1.16561
+     - 0.185
+     - 10.63
+     - 11.20
+     - 0.57
+   * - slow
+     - 1.17161
+     - 1.17178
+     - 0.171
+     - 27.76
+     - 28.70
+     - 0.94
+   * - fast
+     - 1.16189
+     - 1.16209
+     - 0.201
+     - 10.62
+     - 9.85
+     - -0.77
+
+The table is from ``python3 scripts/wiring.py`` on the layout scripts of
+commit 95c3d05, run in a copy of the project. ``make wiring`` in the worktree
+on the same commit gave the same tt and fast rows, but at slow VREF RC
+1.17172 V and a box coefficient of 29.15 ppm/C, 1.39 above the C-only one.
+Its RC sweep drops 81 uV between 85 and 82.5 C where every other sweep drops
+12 uV, and it runs 68 uV below the other RC sweep from there down to -40 C.
+The two RC netlists come from the same GDS and differ only in how Magic names
+the resistor sub-nodes. The worktree's one needed source stepping for its
+operating point at 85 C, and the sweep then settled on a second solution.
+With that step taken out it agrees with the first. The operating point
+warned of a singular matrix at resistor sub-nodes, and we have not found the
+node that holds the two solutions.
+
+Routing capacitance
+~~~~~~~~~~~~~~~~~~~
+
+``scripts/routing_capacitance.py`` sums the capacitance on a net in the flat
+C-only extraction of the top and subtracts what the blocks' own extractions
+carry on the ports that join it. The rest is routing and coupling between
+blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 18 18 18
+
+   * - Net
+     - Row floorplan, flat (fF)
+     - Row floorplan, routing (fF)
+     - Compact, flat (fF)
+     - Compact, routing (fF)
+   * - gate
+     - 338.1
+     - 42.4
+     - 332.4
+     - 37.8
+   * - na
+     - 132.8
+     - 53.0
+     - 125.9
+     - 46.1
+   * - nb
+     - 104.2
+     - 30.7
+     - 99.1
+     - 25.5
+
+The row floorplan is commit 8a5afe0 and the compact one commit 95c3d05, each
+with the blocks of its own commit (the core's dummy straps excepted, which
+touch none of these nets). Beside 8 pF of mirror gates and the 5 pF Miller
+capacitor on gate and 0.73 pF at each amplifier input, the loop bench, which
+places the extracted blocks without the top's wiring, now misses about 0.3% of
+the capacitance on gate, 5% on na and 3% on nb.
+
+Checks
+~~~~~~
+
+On commit 95c3d05 ``signoff run signoff/gamlow_layout.toml --only
+drc,lvs,faults`` passed (the planted fault core_q2_base_open caught by LVS),
+and so did DRC and LVS of the six blocks, each on its own, from a
+configuration of kind analog outside the project that lists them.
+signoff/gamlow.toml is of kind models and has no DRC or LVS group
+(``--only models`` runs the Liberty checks, all not applicable). ``make
+rules`` passes LU.b, the wide-line spaces and NoFill. The planted fault did
+not apply to the core script on the commit before this work, so it was
+regenerated for the same slip.
+
+On the new extracted top at tt, ``signoff sim signoff/gamlow.toml startup``
+met every row but the stretch row vref_sigma (6.9 mV): VREF 1.16543 V,
+45.9 uA of supply current, 4.98 us to settle on a 10 us ramp and 1.75%
+overshoot on a 31.6 us ramp. The noise bench gave 0.727 uV/rtHz at 100 Hz and
+19.87 uVrms from 0.5 to 150 Hz. No other bench or corner was run on this
+layout.
