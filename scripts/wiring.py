@@ -17,6 +17,13 @@ NETLISTS = {"c": "build/extracted/gamlow_selft0.spice", "rc": str(OUT / "gamlow_
 VREF_TOLERANCE_MV = 0.3
 TEMPCO_TOLERANCE = 1.0
 
+# Magic extracts well and substrate pieces as resistors of up to 1e14 Ohm, which
+# leave their sub-nodes all but floating. The operating point then found one of
+# two solutions 68 uV apart on VREF at slow, depending on how Magic had named the
+# sub-nodes, so such resistors are limited to a value that still carries only
+# leakage. Wiring is far below it.
+RESISTOR_CEILING = 1e5
+
 
 def run(command, judged=False):
     """Run a command; a simulation that misses a row exits non-zero and still counts."""
@@ -28,10 +35,32 @@ def run(command, judged=False):
     return result.stdout
 
 
+def limit_resistors(path, ceiling=RESISTOR_CEILING):
+    """Rewrite every resistor above ceiling in a netlist to ceiling; returns how many."""
+    lines = Path(path).read_text().splitlines()
+    count = 0
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) < 4 or words[0][0] not in "rR":
+            continue
+        try:
+            value = float(words[3])
+        except ValueError:
+            raise SystemExit(f"{path}: cannot read the resistor value in {line!r}") from None
+        if value > ceiling:
+            words[3] = f"{ceiling:g}"
+            lines[index] = " ".join(words)
+            count += 1
+    Path(path).write_text("\n".join(lines) + "\n")
+    return count
+
+
 def extract():
     run(["signoff", "extract", "layout/extract_rc.toml", "gamlow", "--to", str(OUT),
          "--out", str(OUT / "extract")])
     run([sys.executable, "scripts/no_self_heating.py", str(OUT / "gamlow.spice"), NETLISTS["rc"]])
+    count = limit_resistors(ROOT / NETLISTS["rc"])
+    print(f"{count} extracted resistors above {RESISTOR_CEILING:g} Ohm limited to it")
     for path in NETLISTS.values():
         if not (ROOT / path).is_file():
             sys.exit(f"no extracted netlist {path}; run make extracted first")
