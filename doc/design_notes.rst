@@ -699,18 +699,19 @@ These changes brought the two extractions together.
      - 9.85
      - -0.77
 
-The table is from ``python3 scripts/wiring.py`` on the layout scripts of
-commit 95c3d05, run in a copy of the project. ``make wiring`` in the worktree
-on the same commit gave the same tt and fast rows, but at slow VREF RC
-1.17172 V and a box coefficient of 29.15 ppm/C, 1.39 above the C-only one.
-Its RC sweep drops 81 uV between 85 and 82.5 C where every other sweep drops
-12 uV, and it runs 68 uV below the other RC sweep from there down to -40 C.
-The two RC netlists come from the same GDS and differ only in how Magic names
-the resistor sub-nodes. The worktree's one needed source stepping for its
-operating point at 85 C, and the sweep then settled on a second solution.
-With that step taken out it agrees with the first. The operating point
-warned of a singular matrix at resistor sub-nodes, and we have not found the
-node that holds the two solutions.
+The table is from ``make wiring`` on commit 4ffb31f. A first run of it on
+commit 95c3d05, with the same layout, gave the same tt and fast rows, but at
+slow a box coefficient 1.39 ppm/C above the C-only one. Its RC sweep dropped
+81 uV between 85 and 82.5 C where every other sweep drops 12 uV, and ran
+68 uV below a second RC extraction of the same GDS from there down to -40 C.
+The two RC netlists differed only in how Magic had named the resistor
+sub-nodes. Magic extracts well and substrate pieces as resistors of up to
+5e14 Ohm, which leave their sub-nodes all but floating, and the operating
+point of that netlist needed source stepping and settled on a second
+solution. With every extracted resistor above 100 kOhm limited to 100 kOhm,
+the same netlist swept smoothly onto the first solution. The largest current
+through any of the limited resistors is 1.3 nA at tt, and VREF at tt moved by
+4 uV, so ``scripts/wiring.py`` now limits them before it simulates.
 
 Routing capacitance
 ~~~~~~~~~~~~~~~~~~~
