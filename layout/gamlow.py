@@ -39,12 +39,12 @@ ORIENTATION = {
 # Channel tracks on Metal4, top down. The leg nets sit nearest the upper row, a
 # wide VSS separates them from the sense lines, and a wide VDD keeps the
 # digital nets at the bottom away from gate, casc and VREF.
-TRACKS = ["rtop", "na", "nb", "r2", "VSS", "na_sense", "nb_sense", "gate", "casc", "VREF", "VDD",
-          "nbias", "on", "off", "EN"]
+TRACKS = ["rtop", "na", ("r2", "nb"), "VSS", "na_sense", "nb_sense", "gate", "casc", "VREF", "VDD",
+          "on", "off", ("EN", "nbias")]  # a tuple shares one row, left to right
 WIDE = {"VSS": 6.0, "VDD": 4.0, "r2": 4.0}
 TRACK_WIDTH = 1.0
 TRACK_SPACE = 1.0
-CHANNEL_MARGIN = 2.0
+CHANNEL_MARGIN = 1.0
 RISER_WIDTH = 1.0
 ROUTE_WIDTH = {"r2": 2.0}  # leg 3's current, in series with R2
 SUPPLY_RISER = 2.0
@@ -55,7 +55,7 @@ VIA_PITCH = 0.41
 EDGE = 2.0           # port pads along the left edge
 DROP_PITCH = 2.5
 DROP_GAP = 3.5       # block edge to its first drop
-ROW_GAP = 3.0        # channel to the blocks on either side
+ROW_GAP = 1.5        # channel to the blocks on either side
 BLOCK_GAP = 5.0
 STARTUP_GAP = 3.0    # start-up below the mirror
 ENABLE_INSET = (2.0, 0.0)  # enable in the amplifier's free upper-left corner, from that corner
@@ -208,10 +208,12 @@ def main():
     # Channel tracks from y = 0 down
     track_y, width_of = {}, {}
     y = -CHANNEL_MARGIN
-    for net in TRACKS:
-        width = WIDE.get(net, TRACK_WIDTH)
-        track_y[net], width_of[net] = y - width / 2, width
-        y -= width + TRACK_SPACE
+    for row in TRACKS:
+        nets = row if isinstance(row, tuple) else (row,)
+        height = max(WIDE.get(net, TRACK_WIDTH) for net in nets)
+        for net in nets:
+            track_y[net], width_of[net] = y - height / 2, WIDE.get(net, TRACK_WIDTH)
+        y -= height + TRACK_SPACE
     channel_bottom = y + TRACK_SPACE - CHANNEL_MARGIN
     row_bottom = ROW_GAP
 
@@ -290,10 +292,16 @@ def main():
                 track_y[net] + max(width, PAD) / 2)
         taps[net].append(EDGE / 2)
 
-    for net in TRACKS:
-        half = width_of[net] / 2
-        top.rect("Metal4", min(taps[net]) - half, track_y[net] - half, max(taps[net]) + half,
-                 track_y[net] + half)
+    for row in TRACKS:
+        nets = row if isinstance(row, tuple) else (row,)
+        end = None
+        for net in nets:
+            half = width_of[net] / 2
+            left, right = min(taps[net]) - half, max(taps[net]) + half
+            if end is not None and left < end + TRACK_SPACE:
+                raise SystemExit(f"track {net} starts at {left:.2f}, before the row's last one ends at {end:.2f}")
+            top.rect("Metal4", left, track_y[net] - half, right, track_y[net] + half)
+            end = right
 
     # No two nets' risers may touch
     nets = list(drawn)
