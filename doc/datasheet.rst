@@ -436,7 +436,7 @@ in the layout configuration.
    * - gamlow
      - trim cell, core and mirror above the amplifier, one Metal4 track a net
        in a channel between them
-     - 262.2 x 430.4
+     - 262.2 x 421.4
    * - gamlow_core
      - Q1, Q2, Q3 and 30 dummy npn13G2 instances in a 7 x 10 array (Q1 and Q3
        about the centre, Q2 around them, dummies as the ring); R1 and R2

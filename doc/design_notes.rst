@@ -585,9 +585,9 @@ Metal3 drop beside the block. All ports are on the left edge.
      - in the amplifier's upper-left corner, pins up
      - 36.0 x 14.3
 
-From the top down the channel carries rtop, na, nb, r2, VSS, na_sense,
-nb_sense, gate, casc, VREF, VDD, nbias, on, off and EN. The leg nets sit next
-to the upper row, a 6 um VSS track separates them from the sense lines, and a
+From the top down the channel's rows carry rtop, na, r2 with nb to its
+right, VSS, na_sense, nb_sense, gate, casc, VREF, VDD, on, off, and EN with
+nbias to its right. The leg nets sit next to the upper row, a 6 um VSS track separates them from the sense lines, and a
 4 um VDD track keeps the digital nets at the bottom away from gate, casc and
 VREF. TRIM5 to TRIM0 leave the trim cell straight to their ports, 75 to 90 um
 below VREF's port. EN's port is at the bottom of the channel next to the
@@ -597,11 +597,11 @@ in the channel. Our first placement had VDD from the start-up and VSS from the
 amplifier on the same stretch of Metal3, which the script's overlap check
 caught before DRC.
 
-The top is 262.2 x 430.4 um, 112,830 um2 (gamlow.area_um2 of
-``signoff run signoff/gamlow_layout.toml --only drc,lvs`` on commit 95c3d05),
+The top is 262.2 x 421.4 um, 110,470 um2 (gamlow.area_um2 of
+``signoff run signoff/gamlow_layout.toml --only drc,lvs`` on commit 904abd0),
 down from 934 x 297 um. The plan's 0.09 mm2 was not reached. The six blocks'
-boxes alone take 87,000 um2, and the channel's 15 tracks take another
-11,500 um2. The blocks' shapes are set by their matching. The mirror must stay one
+boxes alone take 87,000 um2, and the channel's 13 rows take another
+10,000 um2. The blocks' shapes are set by their matching. The mirror must stay one
 common-centroid row (195 um) and the trim string one row (198 um), so both
 stand on end beside the core, and the core is 220 um tall because of the
 99 um Ra and Rb segments. The amplifier's resistor bank now lies on its side
@@ -680,28 +680,29 @@ These changes brought the two extractions together.
    * - tt
      - 1.16543
      - 1.16561
-     - 0.185
+     - 0.183
      - 10.63
-     - 11.20
+     - 11.19
      - 0.57
    * - slow
      - 1.17161
      - 1.17178
-     - 0.171
+     - 0.170
      - 27.76
      - 28.70
-     - 0.94
+     - 0.93
    * - fast
      - 1.16189
      - 1.16209
-     - 0.201
+     - 0.199
      - 10.62
      - 9.85
      - -0.77
 
-The table is from ``make wiring`` on commit 4ffb31f. A first run of it on
-commit 95c3d05, with the same layout, gave the same tt and fast rows, but at
-slow a box coefficient 1.39 ppm/C above the C-only one. Its RC sweep dropped
+The table is from ``make wiring`` on commit 904abd0. A first run of it on
+commit 95c3d05, with the same blocks and the channel's rows not yet shared,
+gave nearly the same tt and fast rows, but at slow a box coefficient
+1.39 ppm/C above the C-only one. Its RC sweep dropped
 81 uV between 85 and 82.5 C where every other sweep drops 12 uV, and ran
 68 uV below a second RC extraction of the same GDS from there down to -40 C.
 The two RC netlists differed only in how Magic had named the resistor
@@ -733,20 +734,20 @@ blocks.
    * - gate
      - 338.1
      - 42.4
-     - 332.4
-     - 37.8
+     - 331.1
+     - 36.5
    * - na
      - 132.8
      - 53.0
-     - 125.9
-     - 46.1
+     - 123.8
+     - 44.0
    * - nb
      - 104.2
      - 30.7
-     - 99.1
-     - 25.5
+     - 97.9
+     - 24.3
 
-The row floorplan is commit 8a5afe0 and the compact one commit 95c3d05, each
+The row floorplan is commit 8a5afe0 and the compact one commit 904abd0, each
 with the blocks of its own commit (the core's dummy straps excepted, which
 touch none of these nets). Beside 8 pF of mirror gates and the 5 pF Miller
 capacitor on gate and 0.73 pF at each amplifier input, the loop bench, which
@@ -756,7 +757,7 @@ the capacitance on gate, 5% on na and 3% on nb.
 Checks
 ~~~~~~
 
-On commit 95c3d05 ``signoff run signoff/gamlow_layout.toml --only
+On commit 904abd0 ``signoff run signoff/gamlow_layout.toml --only
 drc,lvs,faults`` passed (the planted fault core_q2_base_open caught by LVS),
 and so did DRC and LVS of the six blocks, each on its own, from a
 configuration of kind analog outside the project that lists them.
@@ -766,9 +767,30 @@ rules`` passes LU.b, the wide-line spaces and NoFill. The planted fault did
 not apply to the core script on the commit before this work, so it was
 regenerated for the same slip.
 
-On the new extracted top at tt, ``signoff sim signoff/gamlow.toml startup``
-met every row but the stretch row vref_sigma (6.9 mV): VREF 1.16543 V,
-45.9 uA of supply current, 4.98 us to settle on a 10 us ramp and 1.75%
-overshoot on a 31.6 us ramp. The noise bench gave 0.727 uV/rtHz at 100 Hz and
-19.87 uVrms from 0.5 to 150 Hz. No other bench or corner was run on this
-layout.
+The benches below ran with ``signoff sim signoff/gamlow.toml BENCH --corner tt
+--samples 0`` on the extracted layout. No other corner and no mismatch sample
+was run on the new floorplan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 50 14
+
+   * - Bench
+     - Figures at tt
+     - Commit
+   * - startup
+     - VREF 1.16543 V, 45.9 uA, settled in 4.98 us on a 10 us ramp, at most
+       8.22 us and 1.75% overshoot over the ramp sweep
+     - 904abd0
+   * - noise
+     - 0.727 uV/rtHz at 100 Hz, 19.87 uVrms from 0.5 to 150 Hz
+     - 904abd0
+   * - enable
+     - settled in 7.38 us, 4.95% overshoot, 0.041 nA off, na down to -0.151 V
+     - 904abd0
+   * - psrr
+     - 90.8 dB at 100 Hz
+     - 904abd0
+   * - loop
+     - 58.0 degrees of phase margin
+     - 95c3d05, same blocks
