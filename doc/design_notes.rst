@@ -585,31 +585,31 @@ Metal3 drop beside the block. All ports are on the left edge.
      - in the amplifier's upper-left corner, pins up
      - 36.0 x 14.3
 
-From the top down the channel's rows carry rtop, na, r2 with nb to its
-right, VSS, na_sense, nb_sense, gate, casc, VREF, VDD, on, off, and EN with
-nbias to its right. The leg nets sit next to the upper row, a 6 um VSS track separates them from the sense lines, and a
-4 um VDD track keeps the digital nets at the bottom away from gate, casc and
-VREF. TRIM5 to TRIM0 leave the trim cell straight to their ports, 75 to 90 um
-below VREF's port. EN's port is at the bottom of the channel next to the
-enable. The start-up slides under the mirror, and the amplifier to the right
-if need be, until none of the start-up's risers meets one of the amplifier's
-in the channel. Our first placement had VDD from the start-up and VSS from the
-amplifier on the same stretch of Metal3, which the script's overlap check
-caught before DRC.
+From the top down the channel's rows carry rtop, na, r2 with nb to its right,
+VSS, na_sense, nb_sense, gate, casc, VREF, VDD, on, off, and EN with nbias to
+its right. The leg nets sit next to the upper row, a 6 um VSS track separates
+them from the sense lines, and a 4 um VDD track keeps the digital nets at the
+bottom away from gate, casc and VREF. TRIM5 to TRIM0 leave the trim cell
+straight to their ports, 75 to 90 um below VREF's port. EN's port is at the
+bottom of the channel next to the enable. The start-up slides under the
+mirror, and the amplifier to the right if need be, until none of the
+start-up's risers meets one of the amplifier's in the channel. Our first
+placement had VDD from the start-up and VSS from the amplifier on the same
+stretch of Metal3, which the script's overlap check caught before DRC.
 
-The top is 262.2 x 421.4 um, 110,470 um2 (gamlow.area_um2 of
-``signoff run signoff/gamlow_layout.toml --only drc,lvs`` on commit 904abd0),
-down from 934 x 297 um. The plan's 0.09 mm2 was not reached. The six blocks'
-boxes alone take 87,000 um2, and the channel's 13 rows take another
-10,000 um2. The blocks' shapes are set by their matching. The mirror must stay one
+The top is 262.2 x 421.4 um, 110,470 um2 (gamlow.area_um2 of ``signoff run
+signoff/gamlow_layout.toml --only drc,lvs`` on commit 904abd0), down from 934
+x 297 um. The plan's 0.09 mm2 was not reached. The six blocks' boxes alone
+take 87,000 um2, and the channel's 13 rows take another 10,000 um2. The
+blocks' shapes are set by their matching. The mirror must stay one
 common-centroid row (195 um) and the trim string one row (198 um), so both
-stand on end beside the core, and the core is 220 um tall because of the
-99 um Ra and Rb segments. The amplifier's resistor bank now lies on its side
-beside the capacitors, which took 19 um off its height. Its box is still
-about a third empty, above and beside the bank. Filling that space would mean
-moving the NMOS band there, and its tracks would then have to reach the
-spines through the load row, whose pieces leave only 1 um gaps. That is a
-redraw of the amplifier we have not done.
+stand on end beside the core, and the core is 220 um tall because of the 99 um
+Ra and Rb segments. The amplifier's resistor bank now lies on its side beside
+the capacitors, which took 19 um off its height. Its box is still about a
+third empty, above and beside the bank. Filling that space would mean moving
+the NMOS band there, and its tracks would then have to reach the spines
+through the load row, whose pieces leave only 1 um gaps. That is a redraw of
+the amplifier we have not done.
 
 .. figure:: gamlow_core.png
 
