@@ -76,15 +76,17 @@ def load_gap(index):
     return ROW_X + index * LOAD_PITCH - DEVICE_GAP / 2
 
 
-# The pair sits over the middle of the load row, so that the n1 and o1 spines,
-# which pass between load pieces, cross the pair over its dummies only.
-PAIR_X = load_gap(3) - (len(PAIR_ROW) * PAIR_PITCH - DEVICE_GAP) / 2
+# The pair sits beside the NMOS band, right of every spine, raised so that its
+# channel passes over the NMOS band's to reach the input spines
+TAIL_SPINE = 175.0
+PAIR_X = TAIL_SPINE + 1.5
+PAIR_RAISE = 3.0
 
 # Vertical Metal3 spine of each net; no spine crosses a matched piece
 SPINES = {
     "vss": 2.5, "out": CAP_X + TOP_TAB, "en": 16.0, "en_b": 22.0, "nbias": 28.0, "casc": 34.0,
     "inn": 40.0, "inp": 46.0, "cz": CAP_X + BOTTOM_TAB, "vdd": 54.0,
-    "o1": load_gap(2), "pbias": load_gap(3), "n1": load_gap(4), "rbx": load_gap(5), "tail": 175.0,
+    "o1": load_gap(2), "pbias": load_gap(3), "n1": load_gap(4), "rbx": load_gap(1), "tail": TAIL_SPINE,
 }
 SUPPLIES = ["vss", "vdd"]
 PORTS = ["vdd", "vss", "inp", "inn", "out", "casc", "nbias", "en", "en_b"]
@@ -280,11 +282,12 @@ top = channel(channel_y, bank_terminals, joins=tab_spines) + 1.0
 load_bottom = top + BAND_GAP
 top = band(load_bottom, "nmosHV", "vss", pattern_row(LOAD_ROW, LOAD_PIECE, LOAD_NETS), ROW_X)
 load_area = (ROW_X, load_bottom, ROW_X + len(LOAD_ROW) * LOAD_PITCH - DEVICE_GAP, top)
-top = band(top + BAND_GAP, "nmosHV", "vss", NMOS_ROW, ROW_X)
-top = band(top + BAND_GAP + 0.5, "pmosHV", "vdd", PMOS_ROW, ROW_X)
-pair_bottom = top + 4.0
-top = band(pair_bottom, "pmosHV", "tail", pattern_row(PAIR_ROW, PAIR_PIECE, PAIR_NETS), PAIR_X, top_tap=True)
-pair_area = (PAIR_X, pair_bottom, PAIR_X + len(PAIR_ROW) * PAIR_PITCH - DEVICE_GAP, top)
+nmos_bottom = top + BAND_GAP
+nmos_top = band(nmos_bottom, "nmosHV", "vss", NMOS_ROW, ROW_X)
+pair_bottom = nmos_bottom + PAIR_RAISE
+pair_top = band(pair_bottom, "pmosHV", "tail", pattern_row(PAIR_ROW, PAIR_PIECE, PAIR_NETS), PAIR_X, top_tap=True)
+pair_area = (PAIR_X, pair_bottom, PAIR_X + len(PAIR_ROW) * PAIR_PITCH - DEVICE_GAP, pair_top)
+top = band(max(nmos_top, pair_top) + 4.0, "pmosHV", "vdd", PMOS_ROW, ROW_X)
 
 # Spines and ports along the top edge
 top_edge = top + 1.5 + SUPPLY_PIN
