@@ -61,6 +61,7 @@ EDGE_GAP = 2.5   # array or row edge to the strap centre, less half a strap
 LEFT_RISERS = ["na_sense", "na", "r2"]
 RIGHT_RISERS = ["nb", "nb_sense"]
 RISER = 1.0
+WIDE_RISER = {"r2": 3.0}  # leg 3's current, in series with R2
 RISER_PITCH = 2.5
 
 # Resistor wiring
@@ -69,6 +70,7 @@ TRACK_NEAR = 0.9   # head to the jumper track of the short chain
 TRACK_FAR = 2.0    # head to the jumper track of the long chain
 JUMPER = 0.5
 RISE = 0.6         # Metal1 from a head to its jumper track
+LEG = 2.0          # Metal1 from a head on R1's or R2's leg current path
 
 TIE_WIDTH = 1.0
 PSD_MARGIN = 0.2  # npnG2.c asks this much where a tie joins an npn ring
@@ -95,6 +97,13 @@ def via(bottom, top, x, y, columns=1, rows=2):
     half_y = 0.2 + (rows - 1) * 0.205
     for metal in kit.METALS[first:last + 1]:
         block.rect(metal, x - half_x, y - half_y, x + half_x, y + half_y)
+
+
+def from_head(x, head_y, level, width):
+    """Metal1 from a resistor head out to level, ending at the head's inner edge so
+    that no metal lies over the body."""
+    outward = 1 if level > head_y else -1
+    block.rect("Metal1", x - width / 2, head_y - outward * 0.15, x + width / 2, level + outward * width / 2)
 
 
 def tie(x1, y1, x2, y2, inset=0.0, pitch=0.5):
@@ -159,7 +168,8 @@ rb_line_x = right + 1.0
 strap_left = min(left, core_x - 0.7) - EDGE_GAP - STRAP / 2
 strap_right = max(rb_line_x + 0.5, core_x + (len(CORE_ROW) - 1) * CORE_SEGMENT["pitch"]
                   + CORE_SEGMENT["width"] + 0.7) + EDGE_GAP + STRAP / 2
-riser_x = {net: strap_left - STRAP / 2 - 2.0 - index * RISER_PITCH for index, net in enumerate(LEFT_RISERS)}
+riser_x = {net: strap_left - STRAP / 2 - 2.0 - index * RISER_PITCH - (WIDE_RISER.get(net, RISER) - RISER) / 2
+           for index, net in enumerate(LEFT_RISERS)}
 riser_x.update({net: strap_right + STRAP / 2 + 2.0 + index * RISER_PITCH
                 for index, net in enumerate(RIGHT_RISERS)})
 ring_line_x = left - 1.0
@@ -177,10 +187,13 @@ for index, text in enumerate(ARRAY):
         x, y = centre(row, column)
         block.place(npn, x, y)
         if kind == "D":
-            # collector and base strapped to the emitter on Metal2
-            block.via("Metal1", "Metal2", x, y + COLLECTOR_Y)
-            block.via("Metal1", "Metal2", x, y + BASE_Y)
-            block.rect("Metal2", x - 0.3, y + BASE_Y - 0.15, x + 0.3, y + COLLECTOR_Y + 0.15)
+            # Collector and base out to the first slot as on a Q2, and down to the
+            # emitter rail there, so that no strap crosses the dummy's emitter.
+            slot = x + SLOTS[0]
+            for strip_y in (COLLECTOR_Y, BASE_Y):
+                block.rect("Metal1", slot - 0.2, y + strip_y - 0.12, x, y + strip_y + 0.12)
+                via("Metal1", "Metal2", slot, y + strip_y)
+            wire("Metal2", slot, y + BASE_Y, slot, y + COLLECTOR_Y, 0.4)
             continue
         for (net, slot), strip_y in zip(TERMINALS[kind], (COLLECTOR_Y, BASE_Y)):
             reach = x + slot + (0.2 if slot > 0 else -0.2)
@@ -262,7 +275,7 @@ def draw_row(pattern, cell, size, row_x, row_y, chains, start_side):
             else:
                 track_y = y + outward[side] * track
                 for x in (x1, x2):
-                    wire("Metal1", x, y, x, track_y, RISE)
+                    from_head(x, y, track_y, RISE)
                     via("Metal1", "Metal2", x, track_y)
                 wire("Metal2", x1, track_y, x2, track_y, JUMPER)
             side = other[side]
@@ -283,7 +296,7 @@ def chain(pattern, letter):
 
 def down_to(x, y, level, width=TRACK, columns=2):
     """Metal1 from a head to a Metal2 track, with a via array on the track."""
-    wire("Metal1", x, y, x, level, width)
+    from_head(x, y, level, width)
     via("Metal1", "Metal2", x, level, columns, 2)
 
 
@@ -295,7 +308,7 @@ core = draw_row(CORE_ROW, core_cell, CORE_SEGMENT, core_x, core_y,
                 {"1": (r1, TRACK_NEAR), "L": (r2_left, TRACK_FAR), "R": (r2_right, TRACK_FAR)}, "bottom")
 (x1, y), (x2, _) = core[r2_left[-1]]["bottom"], core[r2_right[0]]["bottom"]
 for x in (x1, x2):
-    down_to(x, y, trunk_a["jumper"])
+    down_to(x, y, trunk_a["jumper"], width=LEG, columns=4)
 wire("Metal2", x1, trunk_a["jumper"], x2, trunk_a["jumper"], TRACK)
 
 # R1's head: the feed on the head's left part, the sense on its own line from the right
@@ -308,13 +321,13 @@ wire("Metal2", feed_x, trunk_a["feed"], riser_x["nb"], trunk_a["feed"], TRACK)
 wire("Metal2", sense_x, trunk_a["nb_sense"], riser_x["nb_sense"], trunk_a["nb_sense"], TRACK)
 
 x, y = core[r1[-1]]["bottom"]
-down_to(x, y, trunk_a["n2"])
+down_to(x, y, trunk_a["n2"], width=LEG, columns=4)
 taps.setdefault(("A", "n2"), []).append(x)
 x, y = core[r2[0]]["bottom"]
-down_to(x, y, trunk_a["feed"])
+down_to(x, y, trunk_a["feed"], width=LEG, columns=4)
 wire("Metal2", x, trunk_a["feed"], riser_x["r2"], trunk_a["feed"], TRACK)
 x, y = core[r2[-1]]["bottom"]
-down_to(x, y, trunk_a["n3"])
+down_to(x, y, trunk_a["n3"], width=LEG, columns=4)
 taps.setdefault(("A", "n3"), []).append(x)
 for position in (0, len(CORE_ROW) - 1):
     x, y = core[position]["bottom"]
@@ -335,7 +348,7 @@ x, y = divider[rb[-1]]["top"]
 dummy_x, _ = divider[len(DIVIDER_ROW) - 1]["top"]
 wire("Metal1", x, y, dummy_x, y, 0.3)
 foot_y = y + TRACK_NEAR
-wire("Metal1", x, y, x, foot_y, RISE)
+from_head(x, y, foot_y, RISE)
 via("Metal1", "Metal3", x, foot_y)
 wire("Metal3", x, foot_y, rb_line_x, foot_y, 0.5)
 _, rail_y = centre(Q3_RAIL, 0)
@@ -363,8 +376,9 @@ starts = {"na": trunk_a["na"], "na_sense": trunk_a["na_sense"], "r2": trunk_a["f
           "nb": trunk_a["feed"], "nb_sense": trunk_a["nb_sense"]}
 for net, x in riser_x.items():
     y = starts[net]
-    via("Metal2", "Metal3", x, y, 2, 2)
-    wire("Metal3", x, y, x, top_edge - PIN / 2, RISER)
+    width = WIDE_RISER.get(net, RISER)
+    via("Metal2", "Metal3", x, y, 2 * int(width), 2)
+    wire("Metal3", x, y, x, top_edge - PIN / 2, width)
     block.pin("Metal3", net.replace("_sense", ""), x - PIN / 2, top_edge - PIN, x + PIN / 2, top_edge)
 block.pin("Metal3", "vss", strap_left - VSS_PIN / 2, top_edge - VSS_PIN, strap_left + VSS_PIN / 2, top_edge)
 block.rect("Metal3", strap_left - STRAP / 2, bar_y, strap_left + STRAP / 2, top_edge - VSS_PIN)
