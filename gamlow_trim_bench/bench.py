@@ -3,7 +3,8 @@
 Run by signoff as a command bench with the corner's header and the reference's
 netlist in $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Each sample runs two decks in
 its own folder under $SIGNOFF_DIR: the taps at code 000000, then the chosen
-code's confirmation and temperature sweep. Exits 1 on any failure.
+code's confirmation and temperature sweep. One more deck, in nominal/, sweeps
+the code at the pin of the die without mismatch. Exits 1 on any failure.
 """
 
 from __future__ import annotations
@@ -15,9 +16,12 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 from gamlow_model.bench import DeckError, mismatch_header, run_deck
-from gamlow_trim_bench.figures import (Nodes, Sample, TrimError, bits, confirm, nearest_code,
-                                       read_confirm, read_sweep, read_taps, summary, tap_nodes)
+from gamlow_trim_bench.figures import (PINS, Codes, Nodes, Sample, TrimError, bits, confirm, nearest_code,
+                                       nominal_taps, read_codes, read_confirm, read_sweep, read_taps,
+                                       start_guess, summary, tap_nodes)
 
 # Trim target. At tt the curve trimmed to 1.1645 V has the smallest deviation
 # from its 27 C value over -40 to 85 C of the codes -4 to 4 (design notes).
@@ -27,7 +31,6 @@ SAMPLES = 30
 WORKERS = 2
 TRIM_TEMP = 27.0
 TRIM_VDD = 3.3
-PINS = ["trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
 
 CIRCUIT = """\
 .include {header}
@@ -38,25 +41,38 @@ Rsup sup vdd 10
 Ren vdd en 10k
 {pins}
 Xdut vdd 0 en vref trim5 trim4 trim3 trim2 trim1 trim0 gamlow
-.nodeset v(xdut.on)={vdd} v(xdut.off)=0 v(xdut.gate)={gate} v(xdut.na)=0.75 v(xdut.nb)=0.75 v(vref)=1.17
+.nodeset v(xdut.on)={vdd} v(xdut.off)=0 v(xdut.gate)={gate} v(xdut.na)=0.75 v(xdut.nb)=0.75
+{guess}
 * ADC reference input, 5 pF
 Xload vref 0 cap_cmim w=57.7u l=57.7u
 """
 
+HELD_PINS = "\n".join(f"V{pin} {pin}_src 0 0\nR{pin} {pin}_src {pin} 10k" for pin in PINS)
 
-def circuit(header: Path, netlist: Path) -> str:
-    pins = "\n".join(f"V{pin} {pin}_src 0 0\nR{pin} {pin}_src {pin} 10k" for pin in PINS)
-    return CIRCUIT.format(header=header, netlist=netlist, vdd=TRIM_VDD, gate=TRIM_VDD - 1.3, pins=pins)
+# The swept value plus 64 is never negative and has the code's own six low
+# bits; the extra half rounds it to a whole code.
+SWEPT_PINS = "Vcode code 0 -32\n" + "\n".join(
+    f"B{pin} {pin}_src 0 v=v(sup)*(floor(floor(v(code)+64.5)/{1 << bit})-2*floor(floor(v(code)+64.5)/{2 << bit}))"
+    f"\nR{pin} {pin}_src {pin} 10k"
+    for bit, pin in zip(range(5, -1, -1), PINS))
 
 
-def saved(nodes: Nodes, taps: bool) -> str:
-    names = [nodes.vref, nodes.na, nodes.nb] + (list(nodes.taps) if taps else [])
+def circuit(header: Path, netlist: Path, pins: str, guess: list[tuple[str, float]]) -> str:
+    # Every .nodeset slows each iteration, so only the string's ends and VREF
+    # are guessed. Without them gmin stepping often met a singular matrix.
+    line = ".nodeset " + " ".join(f"v({node})={volts:.6g}" for node, volts in guess)
+    return CIRCUIT.format(header=header, netlist=netlist, vdd=TRIM_VDD, gate=TRIM_VDD - 1.3, pins=pins, guess=line)
+
+
+def saved(nodes: Nodes, taps: bool, pins: bool = False) -> str:
+    names = [nodes.vref, nodes.na, nodes.nb] + (list(PINS) if pins else []) + (list(nodes.taps) if taps else [])
     return " ".join(f"v({name})" for name in names)
 
 
 def taps_deck(header: Path, netlist: Path, nodes: Nodes) -> str:
+    guess = start_guess(nodes, nominal_taps(VTRIM), 0)
     return f"""Gamlow trim: every tap at code 000000, 27 C and 3.3 V
-{circuit(header, netlist)}
+{circuit(header, netlist, HELD_PINS, guess)}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -67,12 +83,28 @@ wrdata taps.dat {saved(nodes, True)}
 """
 
 
-def trim_deck(header: Path, netlist: Path, nodes: Nodes, code: int, vdd: float) -> str:
+def codes_deck(header: Path, netlist: Path, nodes: Nodes) -> str:
+    guess = start_guess(nodes, nominal_taps(VTRIM), -32)
+    return f"""Gamlow trim: VREF at the pin at every code, 27 C and 3.3 V
+{circuit(header, netlist, SWEPT_PINS, guess)}
+.control
+set wr_singlescale
+set wr_vecnames
+option temp={TRIM_TEMP:g}
+dc vcode -32 31 1
+wrdata codes.dat {saved(nodes, True, pins=True)}
+.endc
+.end
+"""
+
+
+def trim_deck(header: Path, netlist: Path, nodes: Nodes, code: int, vdd: float, taps: np.ndarray) -> str:
     levels = bits(code)
     at_trim = "\n".join(f"alter v{pin} dc={TRIM_VDD * level:g}" for pin, level in zip(PINS, levels))
     at_corner = "\n".join(f"alter v{pin} dc={vdd * level:g}" for pin, level in zip(PINS, levels))
+    guess = start_guess(nodes, taps, code)
     return f"""Gamlow trim: code {code} at the pin, then over temperature
-{circuit(header, netlist)}
+{circuit(header, netlist, HELD_PINS, guess)}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -90,15 +122,25 @@ wrdata sweep.dat {saved(nodes, False)}
 """
 
 
-def run_sample(index: int, header: Path, netlist: Path, nodes: Nodes, folder: Path, vdd: float) -> Sample:
+def run_codes(header: Path, netlist: Path, nodes: Nodes, folder: Path) -> Codes:
+    run_deck(folder, "codes", codes_deck(header, netlist, nodes))
+    return read_codes(str(folder / "codes.dat"), nodes, TRIM_VDD)
+
+
+def run_taps(index: int, header: Path, netlist: Path, nodes: Nodes, folder: Path) -> tuple[Path, np.ndarray]:
     sample = folder / f"sample_{index}"
     seeded = mismatch_header(header, sample, seed=index)
     run_deck(sample, "taps", taps_deck(seeded, netlist, nodes))
-    taps = read_taps(str(sample / "taps.dat"), nodes)
-    code = nearest_code(taps, VTRIM)
-    run_deck(sample, "trim", trim_deck(seeded, netlist, nodes, code, vdd))
+    return seeded, read_taps(str(sample / "taps.dat"), nodes)
+
+
+def run_trim(index: int, seeded: Path, taps: np.ndarray, codes: Codes, netlist: Path, nodes: Nodes,
+             folder: Path, vdd: float) -> Sample:
+    sample = folder / f"sample_{index}"
+    code = nearest_code(taps, VTRIM, codes.tree)
+    run_deck(sample, "trim", trim_deck(seeded, netlist, nodes, code, vdd, taps))
     confirmed = read_confirm(str(sample / "confirm.dat"), nodes)
-    confirm(taps, code, confirmed)
+    confirm(taps, code, confirmed, codes.tree)
     temps, vref = read_sweep(str(sample / "sweep.dat"), nodes)
     return Sample(taps=taps, code=code, confirmed=confirmed, temps=temps, vref=vref)
 
@@ -120,17 +162,29 @@ def environment(args: argparse.Namespace) -> tuple[Path, Path, Path, float]:
 def run(args: argparse.Namespace) -> list[tuple[str, float]]:
     header, netlist, folder, vdd = environment(args)
     nodes = tap_nodes(netlist.read_text(encoding="utf-8", errors="replace"))
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = [pool.submit(run_sample, index, header, netlist, nodes, folder, vdd)
-                for index in range(1, args.samples + 1)]
-        samples = [job.result() for job in jobs]
+    pool = ThreadPoolExecutor(max_workers=WORKERS)
+    try:
+        # The code sweep is the longest deck, so it goes first
+        nominal = pool.submit(run_codes, header, netlist, nodes, folder / "nominal")
+        tapped = [pool.submit(run_taps, index, header, netlist, nodes, folder)
+                  for index in range(1, args.samples + 1)]
+        codes = nominal.result()
+        trims = [pool.submit(run_trim, index, *job.result(), codes, netlist, nodes, folder, vdd)
+                 for index, job in enumerate(tapped, start=1)]
+        samples = [job.result() for job in trims]
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
 
+    out_of_order = [code for code, tap in zip(range(-32, 32), codes.tree) if tap != code + 32]
     lines = [f"sample {index}: code {s.code:+d}, VREF {s.confirmed:.6f} V at 27 C, "
              f"{s.vref.min():.6f} to {s.vref.max():.6f} V over temperature"
              for index, s in enumerate(samples, start=1)]
+    lines.append(f"no mismatch: VREF {codes.vref[32]:.6f} V at code 0, {codes.vref[0]:.6f} V at -32, "
+                 f"{codes.vref[-1]:.6f} V at 31; codes not reading tap code + 32: "
+                 + (" ".join(f"{code:+d}" for code in out_of_order) or "none"))
     (folder / "codes.txt").write_text("\n".join(lines) + "\n", encoding="utf-8")
     print("codes by sample: " + " ".join(f"{s.code:+d}" for s in samples))
-    return summary(samples, VTRIM)
+    return summary(samples, codes, VTRIM)
 
 
 def main(argv: list[str] | None = None) -> int:

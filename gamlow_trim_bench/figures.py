@@ -14,6 +14,9 @@ MIDDLE = 32                # tap of code 000000
 LOOP_LIMIT_MV = 1.0        # |na - nb| of a running reference
 VREF_ALIVE = 0.5           # V
 SWEEP_ENDS = (85.0, -40.0)  # C
+PIN_MATCH = 1e-4           # V between the pin and the tap it reads
+STEP_GUESS = 1.4e-3        # V a tap, for starting guesses only
+PINS = ("trim5", "trim4", "trim3", "trim2", "trim1", "trim0")
 
 
 class TrimError(Exception):
@@ -22,12 +25,13 @@ class TrimError(Exception):
 
 @dataclass(frozen=True)
 class Nodes:
-    """The node names of the taps, VREF and the amplifier inputs in a bench deck."""
+    """The node names of the taps, the string's top, VREF and the amplifier inputs in a bench deck."""
 
     taps: tuple[str, ...]
     vref: str = "vref"
     na: str = "xdut.na"
     nb: str = "xdut.nb"
+    top: str = "xdut.rtop"
 
 
 @dataclass(frozen=True)
@@ -41,11 +45,22 @@ class Sample:
     vref: np.ndarray
 
 
+@dataclass(frozen=True)
+class Codes:
+    """VREF at the pin at every code, -32 to 31, on the die without mismatch.
+
+    tree holds, for each code, the index of the tap whose voltage the pin reads."""
+
+    vref: np.ndarray
+    tree: np.ndarray
+
+
 def tap_nodes(netlist: str) -> Nodes:
     """Tap node names in a deck that places gamlow as xdut, from the netlist it includes.
 
     The schematic keeps the trim cell as a subcircuit (xdut.xtrim.t12); the flat
-    extraction names the same nets xtrim_t12 inside gamlow. Tap 0 is the top's r2."""
+    extraction names the same nets xtrim_t12 inside gamlow. Tap 0 is the top's r2,
+    and rtop, above the last segment, takes a starting guess."""
     body = subcircuit(netlist, "gamlow")
     if re.search(r"^\s*x\S*\s.*\bgamlow_trim\s*$", body, re.I | re.M):
         trim = subcircuit(netlist, "gamlow_trim")
@@ -56,8 +71,8 @@ def tap_nodes(netlist: str) -> Nodes:
         tokens = set(body.lower().split())
         missing = [f"xtrim_t{i}" for i in range(1, TAPS) if f"xtrim_t{i}" not in tokens]
         prefix = "xdut.xtrim_t"
-    if "r2" not in set(body.lower().split()):
-        missing.insert(0, "r2")
+    top = set(body.lower().split())
+    missing = [net for net in ("r2", "rtop") if net not in top] + missing
     if missing:
         shown = " ".join(missing[:8]) + (" ..." if len(missing) > 8 else "")
         raise TrimError(f"netlist has no tap net {shown} ({len(missing)} missing)")
@@ -130,13 +145,47 @@ def read_sweep(path: str, nodes: Nodes) -> tuple[np.ndarray, np.ndarray]:
     return temps, vref
 
 
-def nearest_code(taps: np.ndarray, vtrim: float) -> int:
-    return int(np.argmin(np.abs(taps - vtrim))) - MIDDLE
+def read_codes(path: str, nodes: Nodes, vdd: float) -> Codes:
+    """VREF at the pin over the code sweep, and the tap that each code reaches.
+
+    Every point must run with its loop closed and carry its code's bits on the
+    pins, and the pin must read one of the string's taps at that point."""
+    table = read(path)
+    codes = table.scale
+    if len(codes) != TAPS or np.max(np.abs(codes - np.arange(-MIDDLE, MIDDLE))) > 1e-6:
+        raise TrimError(f"{path}: {len(codes)} codes from {codes[0]:g}, -32 to 31 expected")
+    vref = value(table, nodes.vref)
+    check_running(path, vref, value(table, nodes.na), value(table, nodes.nb))
+
+    levels = np.column_stack([value(table, pin) for pin in PINS]) / vdd
+    wanted = np.array([bits(int(code)) for code in np.round(codes)])
+    wrong = np.abs(levels - wanted) > 0.1
+    if np.any(wrong):
+        row = int(np.argmax(np.any(wrong, axis=1)))
+        raise TrimError(f"{path}: pins at code {codes[row]:g} read {np.round(levels[row], 2).tolist()} of VDD")
+
+    taps = np.column_stack([value(table, tap) for tap in nodes.taps])
+    tree = np.argmin(np.abs(taps - vref[:, None]), axis=1)
+    miss = np.abs(taps[np.arange(TAPS), tree] - vref)
+    if np.max(miss) > PIN_MATCH:
+        row = int(np.argmax(miss))
+        raise TrimError(f"{path}: VREF {vref[row]:.6f} V at code {codes[row]:g} is no tap's voltage")
+    if tree[MIDDLE] != MIDDLE:
+        raise TrimError(f"{path}: code 0 reads tap {tree[MIDDLE]}, not tap {MIDDLE}")
+    return Codes(vref=vref, tree=tree)
 
 
-def confirm(taps: np.ndarray, code: int, vref: float, tolerance: float = 1e-4) -> None:
+def nearest_code(taps: np.ndarray, vtrim: float, tree: np.ndarray | None = None) -> int:
+    """The code whose VREF lies nearest vtrim, each code reading its tap through tree."""
+    reached = taps if tree is None else taps[tree]
+    return int(np.argmin(np.abs(reached - vtrim))) - MIDDLE
+
+
+def confirm(taps: np.ndarray, code: int, vref: float, tree: np.ndarray | None = None,
+            tolerance: float = PIN_MATCH) -> None:
     """The pin must read the tap that the code selects."""
-    expected = taps[code + MIDDLE]
+    tap = code + MIDDLE if tree is None else int(tree[code + MIDDLE])
+    expected = taps[tap]
     if abs(vref - expected) > tolerance:
         raise TrimError(f"code {code}: VREF {vref:.6f} V at the pin, but its tap read {expected:.6f} V")
 
@@ -149,16 +198,28 @@ def bits(code: int) -> list[int]:
     return [(word >> bit) & 1 for bit in range(5, -1, -1)]
 
 
-def summary(samples: list[Sample], vtrim: float) -> list[tuple[str, float]]:
-    """Figures over all samples, each worst case taken over the samples."""
+def nominal_taps(vtrim: float) -> np.ndarray:
+    return vtrim + STEP_GUESS * (np.arange(TAPS) - MIDDLE)
+
+
+def start_guess(nodes: Nodes, taps: np.ndarray, code: int) -> list[tuple[str, float]]:
+    """Node voltages to start an operating point from: both ends of the string, and VREF at the code's tap."""
+    return [(nodes.taps[0], taps[0]), (nodes.top, 2 * taps[-1] - taps[-2]), (nodes.vref, taps[code + MIDDLE])]
+
+
+def summary(samples: list[Sample], codes: Codes, vtrim: float) -> list[tuple[str, float]]:
+    """Figures over all samples, each worst case taken over the samples.
+
+    Steps are those of every sample's string and those at the pin of the die
+    without mismatch, code after code."""
     if not samples:
         raise TrimError("no samples")
-    steps = [np.diff(sample.taps) for sample in samples]
+    steps = [np.diff(sample.taps) for sample in samples] + [np.diff(codes.vref)]
     middle = [sample.taps[MIDDLE] for sample in samples]
     low = [100 * (sample.taps[0] / m - 1) for sample, m in zip(samples, middle)]
     high = [100 * (sample.taps[-1] / m - 1) for sample, m in zip(samples, middle)]
     errors = [100 * np.max(np.abs(sample.vref - vtrim)) / vtrim for sample in samples]
-    codes = [sample.code for sample in samples]
+    chosen = [sample.code for sample in samples]
     return [
         ("trimmed_error_pct", max(errors)),
         ("step_max_pct", 100 * max(np.max(np.abs(step)) for step in steps) / vtrim),
@@ -167,6 +228,8 @@ def summary(samples: list[Sample], vtrim: float) -> list[tuple[str, float]]:
         ("range_high_pct", min(high)),
         ("nonmonotonic_steps", float(sum(int(np.sum(step <= 0)) for step in steps))),
         ("vtrim", vtrim),
-        ("code_min", float(min(codes))),
-        ("code_max", float(max(codes))),
+        ("code_min", float(min(chosen))),
+        ("code_max", float(max(chosen))),
+        ("vref_code0_mean", float(np.mean(middle))),
+        ("vref_code0_nominal", float(codes.vref[MIDDLE])),
     ]
