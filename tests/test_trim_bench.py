@@ -13,8 +13,9 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from gamlow_trim_bench import bench  # noqa: E402
-from gamlow_trim_bench.figures import (Nodes, Sample, TrimError, bits, nearest_code,  # noqa: E402
-                                       read_taps, summary, tap_nodes)
+from gamlow_trim_bench.figures import (Codes, Nodes, Sample, TrimError, bits, confirm,  # noqa: E402
+                                       nearest_code, read_codes, read_taps, start_guess, summary,
+                                       tap_nodes)
 from measure_cli import CASES, in_process  # noqa: E402
 
 VTRIM = 1.1645
@@ -25,21 +26,30 @@ def taps(first, step):
     return first + step * np.arange(64)
 
 
-def fake_bench(monkeypatch, tmp_path, samples):
-    """Run bench.main with each sample's decks answered by the named case files."""
+def flat_netlist(ports="VDD VSS EN VREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0"):
+    return (f".subckt gamlow {ports}\nR64 rtop xtrim_t63 1k\n"
+            + "".join(f"R{i} xtrim_t{i} r2 1k\n" for i in range(1, 64)) + ".ends gamlow\n")
+
+
+def fake_bench(monkeypatch, tmp_path, samples, codes="trim_codes_a.txt"):
+    """Run bench.main with each sample's decks, and the code sweep, answered by the named case files."""
     header = tmp_path / "header.spice"
     header.write_text(".option seed=1\n")
     netlist = tmp_path / "gamlow.spice"
-    netlist.write_text(".subckt gamlow VDD VSS EN VREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0\n"
-                       + "".join(f"R{i} xtrim_t{i} r2 1k\n" for i in range(1, 64)) + ".ends gamlow\n")
+    netlist.write_text(flat_netlist())
 
     def run_deck(folder, name, text):
+        if name == "codes":
+            assert folder.name == "nominal"
+            folder.mkdir(parents=True, exist_ok=True)
+            shutil.copy(CASES / codes, folder / "codes.dat")
+            return ""
         index = int(folder.name.split("_")[1])
         files = samples[index - 1]
         if name == "taps":
             shutil.copy(CASES / files[0], folder / "taps.dat")
         else:
-            assert f"code {files[3]} " in text
+            assert f"code {files[3]} " in text, text.splitlines()[0]
             shutil.copy(CASES / files[1], folder / "confirm.dat")
             shutil.copy(CASES / files[2], folder / "sweep.dat")
         return ""
@@ -90,6 +100,58 @@ def test_known_figures_in_both_orders(monkeypatch, tmp_path, order):
                                                   rel=1e-4)
     assert (got["code_min"], got["code_max"]) == (0, 4)
     assert got["vtrim"] == VTRIM
+    # VREF at code 000000: a reads 1.1648 V and b 1.164 V; the die without mismatch is a
+    assert got["vref_code0_mean"] == pytest.approx((1.12 + 32 * 1.4e-3 + 1.11 + 32 * 1.5e-3) / 2, rel=1e-6)
+    assert got["vref_code0_nominal"] == pytest.approx(1.12 + 32 * 1.4e-3, rel=1e-6)
+
+
+# The crossed tree reads tap 36 at code 2, so b is trimmed to code 2
+CROSSED_B = SAMPLE_B[:3] + (2,)
+
+
+@pytest.mark.parametrize("order", [(SAMPLE_A, CROSSED_B), (CROSSED_B, SAMPLE_A)])
+def test_crossed_bit_lines_are_counted_at_the_pin(monkeypatch, tmp_path, order):
+    result = fake_bench(monkeypatch, tmp_path, list(order), codes="trim_codes_crossed.txt")
+    assert result.returncode == 0, result.stderr
+    got = printed(result.stdout)
+
+    # eight groups of eight codes read taps 0 1 4 5 2 3 6 7, one step back in
+    # each, and b's own string adds one
+    assert got["nonmonotonic_steps"] == 9
+    # from 5 to 2 the pin falls by three of a's 1.4 mV steps
+    assert got["step_max_pct"] == pytest.approx(100 * 3 * 1.4e-3 / VTRIM, rel=1e-4)
+    assert got["trimmed_error_pct"] == pytest.approx(100 * 2e-3 / VTRIM, rel=1e-4)
+    assert (got["code_min"], got["code_max"]) == (0, 2)
+
+
+@pytest.mark.parametrize("codes_case", ["trim_codes_open.txt", "trim_codes_pins.txt", "trim_codes_between.txt",
+                                        "trim_codes_middle.txt", "trim_codes_short.txt",
+                                        "trim_codes_garbled.txt", "no_such_file.txt"])
+def test_bench_fails_on_a_bad_code_sweep(monkeypatch, tmp_path, codes_case):
+    result = fake_bench(monkeypatch, tmp_path, [SAMPLE_A], codes=codes_case)
+    assert result.returncode == 1
+    assert "trim: error:" in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_code_sweep_readings():
+    a = taps(1.12, 1.4e-3)
+    sound = read_codes(str(CASES / "trim_codes_a.txt"), FLAT, 3.3)
+    assert list(sound.tree) == list(range(64))
+    assert sound.vref == pytest.approx(a)
+
+    crossed = read_codes(str(CASES / "trim_codes_crossed.txt"), FLAT, 3.3)
+    assert list(crossed.tree[:8]) == [0, 1, 4, 5, 2, 3, 6, 7]
+    assert list(crossed.tree[32:40]) == [32, 33, 36, 37, 34, 35, 38, 39]
+
+    for case, words in [("trim_codes_open.txt", "not running"), ("trim_codes_pins.txt", "pins at code -7"),
+                        ("trim_codes_between.txt", "code 12 is no tap"),
+                        ("trim_codes_middle.txt", "code 0 reads tap 33"), ("trim_codes_short.txt", "63 codes")]:
+        with pytest.raises(TrimError, match=words):
+            read_codes(str(CASES / case), FLAT, 3.3)
+    # at a 3.6 V supply the 3.3 V bits read as neither level
+    with pytest.raises(TrimError, match="pins at code -32"):
+        read_codes(str(CASES / "trim_codes_a.txt"), FLAT, 5.0)
 
 
 @pytest.mark.parametrize("taps_case", ["trim_taps_open.txt", "trim_taps_missing.txt",
@@ -133,17 +195,50 @@ def test_nearest_code_and_bits():
         bits(32)
 
 
+def test_codes_through_a_crossed_tree():
+    line = taps(1.12, 1.4e-3)
+    crossed = np.array([tap & ~0b110 | (tap & 0b010) << 1 | (tap & 0b100) >> 1 for tap in range(64)])
+    # tap 36 is nearest 1.171 V and code 2 reads it
+    assert nearest_code(line, 1.171) == 4
+    assert nearest_code(line, 1.171, crossed) == 2
+    confirm(line, 2, line[36], crossed)
+    with pytest.raises(TrimError, match="at the pin"):
+        confirm(line, 2, line[34], crossed)
+    with pytest.raises(TrimError, match="at the pin"):
+        confirm(line, 4, line[36] + 2e-4)
+
+
+def test_start_guess():
+    line = taps(1.12, 1.4e-3)
+    assert start_guess(FLAT, line, 5) == [("xdut.r2", 1.12), ("xdut.rtop", pytest.approx(1.12 + 64 * 1.4e-3)),
+                                          ("vref", line[37])]
+    assert start_guess(FLAT, line, -32)[2] == ("vref", 1.12)
+
+
 def test_summary_picks_the_worst_sample_in_both_orders():
+    sound = Codes(vref=taps(1.12, 1.4e-3), tree=np.arange(64))
     flat = np.full(51, VTRIM)
     low = Sample(taps=taps(1.10, 1.5e-3), code=0, confirmed=VTRIM, temps=np.zeros(51), vref=flat + 1e-3)
     high = Sample(taps=taps(1.13, 1.2e-3), code=1, confirmed=VTRIM, temps=np.zeros(51), vref=flat - 3e-3)
     for order in ([low, high], [high, low]):
-        got = dict(summary(order, VTRIM))
+        got = dict(summary(order, sound, VTRIM))
         assert got["trimmed_error_pct"] == pytest.approx(100 * 3e-3 / VTRIM)
         assert got["step_max_pct"] == pytest.approx(100 * 1.5e-3 / VTRIM)
         assert got["range_low_pct"] == pytest.approx(100 * (1.13 / (1.13 + 32 * 1.2e-3) - 1))
         assert got["range_high_pct"] == pytest.approx(100 * ((1.13 + 63 * 1.2e-3) / (1.13 + 32 * 1.2e-3) - 1))
         assert got["nonmonotonic_steps"] == 0
+        assert got["vref_code0_mean"] == pytest.approx((1.10 + 32 * 1.5e-3 + 1.13 + 32 * 1.2e-3) / 2)
+        assert got["vref_code0_nominal"] == pytest.approx(1.12 + 32 * 1.4e-3)
+
+
+def test_summary_counts_a_flat_step_at_the_pin():
+    line = taps(1.12, 1.4e-3)
+    stuck = line.copy()
+    stuck[41] = stuck[40]
+    one = Sample(taps=line, code=0, confirmed=VTRIM, temps=np.zeros(3), vref=np.full(3, VTRIM))
+    got = dict(summary([one], Codes(vref=stuck, tree=np.arange(64)), VTRIM))
+    assert got["nonmonotonic_steps"] == 1
+    assert got["step_max_pct"] == pytest.approx(100 * 2.8e-3 / VTRIM)
 
 
 def test_tap_names_of_the_schematic_and_the_extraction():
@@ -153,9 +248,11 @@ def test_tap_names_of_the_schematic_and_the_extraction():
     assert nodes.taps[12] == "xdut.xtrim.t12"
     assert len(nodes.taps) == 64
 
-    flat = ".subckt gamlow VDD VSS EN VREF\n" + "".join(f"X{i} xtrim_t{i} r2 a 1k\n" for i in range(1, 64))
-    assert tap_nodes(flat + ".ends\n").taps[63] == "xdut.xtrim_t63"
+    flat = flat_netlist("VDD VSS EN VREF")
+    assert tap_nodes(flat).taps[63] == "xdut.xtrim_t63"
     with pytest.raises(TrimError, match="xtrim_t40"):
-        tap_nodes(flat.replace("xtrim_t40 ", "xtrim_tx ") + ".ends\n")
+        tap_nodes(flat.replace("xtrim_t40 ", "xtrim_tx "))
+    with pytest.raises(TrimError, match="rtop"):
+        tap_nodes(flat.replace("rtop ", "top "))
     with pytest.raises(TrimError, match="no subcircuit gamlow"):
         tap_nodes(".subckt other a b\n.ends\n")

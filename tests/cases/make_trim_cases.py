@@ -1,7 +1,8 @@
 """Generate the trim bench's test inputs in tests/cases/ (trim_*.txt).
 
 They mimic the bench's wrdata files: the taps at code 000000, the confirming
-operating point and the temperature sweep. Regenerate with
+operating point, the temperature sweep and the code sweep at the pin.
+Regenerate with
 
     python3 tests/cases/make_trim_cases.py
 
@@ -16,6 +17,8 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 TAP_NAMES = ["v(xdut.r2)"] + [f"v(xdut.xtrim_t{i})" for i in range(1, 64)]
 LOOP = ["v(vref)", "v(xdut.na)", "v(xdut.nb)"]
+PINS = [f"v(trim{bit})" for bit in range(5, -1, -1)]
+VDD = 3.3
 
 
 def wrdata(names, rows) -> str:
@@ -38,6 +41,32 @@ def sweep_file(points, gap_at=None) -> str:
         nb = 0.75 + (0.003 if index == gap_at else 0.0)
         rows.append([temp, vref, 0.75, nb])
     return wrdata(["temp-sweep"] + LOOP, rows)
+
+
+def code_bits(code):
+    word = code % 64
+    return [(word >> bit) & 1 for bit in range(5, -1, -1)]
+
+
+def swap_bits_1_2(tap):
+    return tap & ~0b110 | (tap & 0b010) << 1 | (tap & 0b100) >> 1
+
+
+def codes_file(values, tree=lambda tap: tap, nb_at=None, pins_at=None, vref_at=None, codes=range(-32, 32)):
+    """The code sweep: VREF at the pin reads tap tree(code + 32); the string
+    holds still. nb_at opens the loop at one code, pins_at puts TRIM0 at mid
+    supply at one code, vref_at puts VREF between two taps at one code."""
+    rows = []
+    for code in codes:
+        vref = values[tree(code + 32)]
+        if code == vref_at:
+            vref += 0.0007
+        pins = [VDD * level for level in code_bits(code)]
+        if code == pins_at:
+            pins[-1] = VDD / 2
+        nb = 0.75 + (0.003 if code == nb_at else 0.0)
+        rows.append([float(code), vref, 0.75, nb] + pins + values)
+    return wrdata(["v-sweep"] + LOOP + PINS + TAP_NAMES, rows)
 
 
 def cases() -> dict[str, str]:
@@ -65,6 +94,19 @@ def cases() -> dict[str, str]:
     out["trim_sweep_b.txt"] = sweep_file([(t, 1.1645 - 0.5e-3 - 1.5e-3 * (85 - t) / 125) for t in temps])
     out["trim_sweep_open.txt"] = sweep_file([(t, 1.1645) for t in temps], gap_at=20)
     out["trim_sweep_short.txt"] = sweep_file([(t, 1.1645) for t in temps if t >= -20])
+
+    # code sweeps on sample a's string: a sound tree, one with the lines of bits
+    # 1 and 2 crossed, and readings that must stop the bench
+    out["trim_codes_a.txt"] = codes_file(a)
+    out["trim_codes_crossed.txt"] = codes_file(a, tree=swap_bits_1_2)
+    out["trim_codes_open.txt"] = codes_file(a, nb_at=5)
+    out["trim_codes_pins.txt"] = codes_file(a, pins_at=-7)
+    out["trim_codes_between.txt"] = codes_file(a, vref_at=12)
+    out["trim_codes_middle.txt"] = codes_file(a, tree=lambda tap: tap ^ 1)
+    out["trim_codes_short.txt"] = codes_file(a, codes=range(-32, 31))
+    garbled = codes_file(a).splitlines()
+    garbled[20] = garbled[20].replace(f"{a[19]: .8e}", " 1.14x6e+00", 1)
+    out["trim_codes_garbled.txt"] = "\n".join(garbled) + "\n"
     return out
 
 
