@@ -3,7 +3,7 @@
 Run by signoff as a command bench with the corner's header and the reference's
 netlist in $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Each sample runs two decks in
 its own folder under $SIGNOFF_DIR: the taps at code 000000, then the chosen
-code's confirmation and temperature sweep. One more deck, in nominal/, sweeps
+code's confirmation and temperature sweeps. One more deck, in nominal/, sweeps
 the code at the pin of the die without mismatch. Exits 1 on any failure.
 """
 
@@ -31,6 +31,11 @@ SAMPLES = 30
 WORKERS = 2
 TRIM_TEMP = 27.0
 TRIM_VDD = 3.3
+
+# The temperature sweeps start here and run out to 85 and to -40 C, each
+# point from the last. A sweep that started at 85 C found no operating point
+# for one sample at slow on the extraction, and one from -40 C failed before.
+SWEEP_FROM = 25.0
 
 CIRCUIT = """\
 .include {header}
@@ -112,11 +117,13 @@ set wr_vecnames
 dc temp {TRIM_TEMP:g} {TRIM_TEMP:g} 1
 wrdata confirm.dat {saved(nodes, False)}
 
-* Swept down from the hot end, at the corner's supply
+* Out from 25 C to each end, at the corner's supply
 alter vsup dc={vdd:g}
 {at_corner}
-dc temp 85 -40 -2.5
-wrdata sweep.dat {saved(nodes, False)}
+dc temp {SWEEP_FROM:g} 85 2.5
+wrdata hot.dat {saved(nodes, False)}
+dc temp {SWEEP_FROM:g} -40 -2.5
+wrdata cold.dat {saved(nodes, False)}
 .endc
 .end
 """
@@ -141,7 +148,7 @@ def run_trim(index: int, seeded: Path, taps: np.ndarray, codes: Codes, netlist: 
     run_deck(sample, "trim", trim_deck(seeded, netlist, nodes, code, vdd, taps))
     confirmed = read_confirm(str(sample / "confirm.dat"), nodes)
     confirm(taps, code, confirmed, codes.tree)
-    temps, vref = read_sweep(str(sample / "sweep.dat"), nodes)
+    temps, vref = read_sweep([str(sample / "hot.dat"), str(sample / "cold.dat")], nodes)
     return Sample(taps=taps, code=code, confirmed=confirmed, temps=temps, vref=vref)
 
 

@@ -134,14 +134,18 @@ def read_confirm(path: str, nodes: Nodes) -> float:
     return float(vref[0])
 
 
-def read_sweep(path: str, nodes: Nodes) -> tuple[np.ndarray, np.ndarray]:
-    """The trimmed VREF over temperature; the sweep must reach both ends of the range."""
-    table = read(path)
-    temps = table.scale
-    vref = value(table, nodes.vref)
-    check_running(path, vref, value(table, nodes.na), value(table, nodes.nb))
+def read_sweep(paths: list[str], nodes: Nodes) -> tuple[np.ndarray, np.ndarray]:
+    """The trimmed VREF over temperature, from sweeps that must reach both ends of the range together."""
+    temps, vref = [], []
+    for path in paths:
+        table = read(path)
+        values = value(table, nodes.vref)
+        check_running(path, values, value(table, nodes.na), value(table, nodes.nb))
+        temps.append(table.scale)
+        vref.append(values)
+    temps, vref = np.concatenate(temps), np.concatenate(vref)
     if max(temps) < SWEEP_ENDS[0] - 1e-6 or min(temps) > SWEEP_ENDS[1] + 1e-6:
-        raise TrimError(f"{path}: sweep covers {min(temps):g} to {max(temps):g} C")
+        raise TrimError(f"{' and '.join(paths)}: sweeps cover {min(temps):g} to {max(temps):g} C")
     return temps, vref
 
 

@@ -14,8 +14,8 @@ if str(ROOT) not in sys.path:
 
 from gamlow_trim_bench import bench  # noqa: E402
 from gamlow_trim_bench.figures import (Codes, Nodes, Sample, TrimError, bits, confirm,  # noqa: E402
-                                       nearest_code, read_codes, read_taps, start_guess, summary,
-                                       tap_nodes)
+                                       nearest_code, read_codes, read_sweep, read_taps, start_guess,
+                                       summary, tap_nodes)
 from measure_cli import CASES, in_process  # noqa: E402
 
 VTRIM = 1.1645
@@ -51,7 +51,8 @@ def fake_bench(monkeypatch, tmp_path, samples, codes="trim_codes_a.txt"):
         else:
             assert f"code {files[3]} " in text, text.splitlines()[0]
             shutil.copy(CASES / files[1], folder / "confirm.dat")
-            shutil.copy(CASES / files[2], folder / "sweep.dat")
+            shutil.copy(CASES / files[2][0], folder / "hot.dat")
+            shutil.copy(CASES / files[2][1], folder / "cold.dat")
         return ""
 
     def mismatch_header(path, folder, seed):
@@ -70,8 +71,8 @@ def printed(stdout):
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in stdout.splitlines() if " = " in line}
 
 
-SAMPLE_A = ("trim_taps_a.txt", "trim_confirm_a.txt", "trim_sweep_a.txt", 0)
-SAMPLE_B = ("trim_taps_b.txt", "trim_confirm_b.txt", "trim_sweep_b.txt", 4)
+SAMPLE_A = ("trim_taps_a.txt", "trim_confirm_a.txt", ("trim_hot_a.txt", "trim_cold_a.txt"), 0)
+SAMPLE_B = ("trim_taps_b.txt", "trim_confirm_b.txt", ("trim_hot_b.txt", "trim_cold_b.txt"), 4)
 
 
 def test_case_files_match_their_generator(tmp_path):
@@ -163,14 +164,23 @@ def test_bench_fails_on_a_bad_tap_reading(monkeypatch, tmp_path, taps_case):
     assert " = " not in result.stdout
 
 
-@pytest.mark.parametrize("sweep_case", ["trim_sweep_open.txt", "trim_sweep_short.txt"])
-def test_bench_fails_on_an_open_or_short_sweep(monkeypatch, tmp_path, sweep_case):
-    result = fake_bench(monkeypatch, tmp_path, [SAMPLE_A[:2] + (sweep_case, 0)])
+@pytest.mark.parametrize("sweeps", [("trim_hot_open.txt", "trim_cold_a.txt"), ("trim_hot_a.txt", "trim_cold_short.txt"),
+                                    ("trim_hot_a.txt", "trim_hot_a.txt"), ("trim_hot_a.txt", "no_such_file.txt")])
+def test_bench_fails_on_an_open_or_short_sweep(monkeypatch, tmp_path, sweeps):
+    result = fake_bench(monkeypatch, tmp_path, [SAMPLE_A[:2] + (sweeps, 0)])
     assert result.returncode == 1
+    assert "trim: error:" in result.stderr
+
+
+def test_sweeps_out_of_25_c_are_joined():
+    temps, vref = read_sweep([str(CASES / "trim_hot_b.txt"), str(CASES / "trim_cold_b.txt")], FLAT)
+    assert (len(temps), min(temps), max(temps)) == (52, -40, 85)
+    assert vref[np.argmax(temps)] == pytest.approx(1.1645 - 0.5e-3)
+    assert vref[np.argmin(temps)] == pytest.approx(1.1645 - 2e-3)
 
 
 def test_bench_fails_when_the_pin_disagrees_with_the_tap(monkeypatch, tmp_path):
-    result = fake_bench(monkeypatch, tmp_path, [("trim_taps_a.txt", "trim_confirm_b.txt", "trim_sweep_a.txt", 0)])
+    result = fake_bench(monkeypatch, tmp_path, [("trim_taps_a.txt", "trim_confirm_b.txt", SAMPLE_A[2], 0)])
     assert result.returncode == 1
     assert "at the pin" in result.stderr
 

@@ -1,7 +1,7 @@
 """Generate the trim bench's test inputs in tests/cases/ (trim_*.txt).
 
 They mimic the bench's wrdata files: the taps at code 000000, the confirming
-operating point, the temperature sweep and the code sweep at the pin.
+operating point, the temperature sweeps and the code sweep at the pin.
 Regenerate with
 
     python3 tests/cases/make_trim_cases.py
@@ -87,13 +87,16 @@ def cases() -> dict[str, str]:
     out["trim_confirm_a.txt"] = wrdata(["temp-sweep"] + LOOP, [[27.0, a[32], 0.75, 0.75]])
     out["trim_confirm_b.txt"] = wrdata(["temp-sweep"] + LOOP, [[27.0, b[36], 0.75, 0.75]])
 
-    # sweeps from 85 down to -40 C: a peaks 1 mV above 1.1645 V at 27 C, b lies
-    # 2 mV below it at -40 C and 0.5 mV below at 85 C
-    temps = [85 - 2.5 * i for i in range(51)]
-    out["trim_sweep_a.txt"] = sweep_file([(t, 1.1655 - 1e-3 * ((t - 27) / 67) ** 2) for t in temps])
-    out["trim_sweep_b.txt"] = sweep_file([(t, 1.1645 - 0.5e-3 - 1.5e-3 * (85 - t) / 125) for t in temps])
-    out["trim_sweep_open.txt"] = sweep_file([(t, 1.1645) for t in temps], gap_at=20)
-    out["trim_sweep_short.txt"] = sweep_file([(t, 1.1645) for t in temps if t >= -20])
+    # sweeps out from 25 C to 85 and to -40 C: a peaks near 1 mV above 1.1645 V
+    # at 25 C, b lies 2 mV below it at -40 C and 0.5 mV below at 85 C
+    hot = [25 + 2.5 * i for i in range(25)]
+    cold = [25 - 2.5 * i for i in range(27)]
+    for name, curve in (("a", lambda t: 1.1655 - 1e-3 * ((t - 27) / 67) ** 2),
+                        ("b", lambda t: 1.1645 - 0.5e-3 - 1.5e-3 * (85 - t) / 125)):
+        out[f"trim_hot_{name}.txt"] = sweep_file([(t, curve(t)) for t in hot])
+        out[f"trim_cold_{name}.txt"] = sweep_file([(t, curve(t)) for t in cold])
+    out["trim_hot_open.txt"] = sweep_file([(t, 1.1645) for t in hot], gap_at=10)
+    out["trim_cold_short.txt"] = sweep_file([(t, 1.1645) for t in cold if t >= -20])
 
     # code sweeps on sample a's string: a sound tree, one with the lines of bits
     # 1 and 2 crossed, and readings that must stop the bench
