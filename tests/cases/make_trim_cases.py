@@ -1,7 +1,8 @@
 """Generate the trim bench's test inputs in tests/cases/ (trim_*.txt).
 
 They mimic the bench's wrdata files: the taps at code 000000, the confirming
-operating point and the temperature sweep. Regenerate with
+operating point, the temperature sweeps and the code sweep at the pin.
+Regenerate with
 
     python3 tests/cases/make_trim_cases.py
 
@@ -16,6 +17,8 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 TAP_NAMES = ["v(xdut.r2)"] + [f"v(xdut.xtrim_t{i})" for i in range(1, 64)]
 LOOP = ["v(vref)", "v(xdut.na)", "v(xdut.nb)"]
+PINS = [f"v(trim{bit})" for bit in range(5, -1, -1)]
+VDD = 3.3
 
 
 def wrdata(names, rows) -> str:
@@ -40,6 +43,32 @@ def sweep_file(points, gap_at=None) -> str:
     return wrdata(["temp-sweep"] + LOOP, rows)
 
 
+def code_bits(code):
+    word = code % 64
+    return [(word >> bit) & 1 for bit in range(5, -1, -1)]
+
+
+def swap_bits_1_2(tap):
+    return tap & ~0b110 | (tap & 0b010) << 1 | (tap & 0b100) >> 1
+
+
+def codes_file(values, tree=lambda tap: tap, nb_at=None, pins_at=None, vref_at=None, codes=range(-32, 32)):
+    """The code sweep: VREF at the pin reads tap tree(code + 32); the string
+    holds still. nb_at opens the loop at one code, pins_at puts TRIM0 at mid
+    supply at one code, vref_at puts VREF between two taps at one code."""
+    rows = []
+    for code in codes:
+        vref = values[tree(code + 32)]
+        if code == vref_at:
+            vref += 0.0007
+        pins = [VDD * level for level in code_bits(code)]
+        if code == pins_at:
+            pins[-1] = VDD / 2
+        nb = 0.75 + (0.003 if code == nb_at else 0.0)
+        rows.append([float(code), vref, 0.75, nb] + pins + values)
+    return wrdata(["v-sweep"] + LOOP + PINS + TAP_NAMES, rows)
+
+
 def cases() -> dict[str, str]:
     out = {}
     # sample a: 1.4 mV steps from 1.12 V; sample b: 1.5 mV steps from 1.11 V
@@ -58,13 +87,29 @@ def cases() -> dict[str, str]:
     out["trim_confirm_a.txt"] = wrdata(["temp-sweep"] + LOOP, [[27.0, a[32], 0.75, 0.75]])
     out["trim_confirm_b.txt"] = wrdata(["temp-sweep"] + LOOP, [[27.0, b[36], 0.75, 0.75]])
 
-    # sweeps from 85 down to -40 C: a peaks 1 mV above 1.1645 V at 27 C, b lies
-    # 2 mV below it at -40 C and 0.5 mV below at 85 C
-    temps = [85 - 2.5 * i for i in range(51)]
-    out["trim_sweep_a.txt"] = sweep_file([(t, 1.1655 - 1e-3 * ((t - 27) / 67) ** 2) for t in temps])
-    out["trim_sweep_b.txt"] = sweep_file([(t, 1.1645 - 0.5e-3 - 1.5e-3 * (85 - t) / 125) for t in temps])
-    out["trim_sweep_open.txt"] = sweep_file([(t, 1.1645) for t in temps], gap_at=20)
-    out["trim_sweep_short.txt"] = sweep_file([(t, 1.1645) for t in temps if t >= -20])
+    # sweeps out from 25 C to 85 and to -40 C: a peaks near 1 mV above 1.1645 V
+    # at 25 C, b lies 2 mV below it at -40 C and 0.5 mV below at 85 C
+    hot = [25 + 2.5 * i for i in range(25)]
+    cold = [25 - 2.5 * i for i in range(27)]
+    for name, curve in (("a", lambda t: 1.1655 - 1e-3 * ((t - 27) / 67) ** 2),
+                        ("b", lambda t: 1.1645 - 0.5e-3 - 1.5e-3 * (85 - t) / 125)):
+        out[f"trim_hot_{name}.txt"] = sweep_file([(t, curve(t)) for t in hot])
+        out[f"trim_cold_{name}.txt"] = sweep_file([(t, curve(t)) for t in cold])
+    out["trim_hot_open.txt"] = sweep_file([(t, 1.1645) for t in hot], gap_at=10)
+    out["trim_cold_short.txt"] = sweep_file([(t, 1.1645) for t in cold if t >= -20])
+
+    # code sweeps on sample a's string: a sound tree, one with the lines of bits
+    # 1 and 2 crossed, and readings that must stop the bench
+    out["trim_codes_a.txt"] = codes_file(a)
+    out["trim_codes_crossed.txt"] = codes_file(a, tree=swap_bits_1_2)
+    out["trim_codes_open.txt"] = codes_file(a, nb_at=5)
+    out["trim_codes_pins.txt"] = codes_file(a, pins_at=-7)
+    out["trim_codes_between.txt"] = codes_file(a, vref_at=12)
+    out["trim_codes_middle.txt"] = codes_file(a, tree=lambda tap: tap ^ 1)
+    out["trim_codes_short.txt"] = codes_file(a, codes=range(-32, 31))
+    garbled = codes_file(a).splitlines()
+    garbled[20] = garbled[20].replace(f"{a[19]: .8e}", " 1.14x6e+00", 1)
+    out["trim_codes_garbled.txt"] = "\n".join(garbled) + "\n"
     return out
 
 
