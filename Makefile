@@ -70,7 +70,7 @@ plots: extracted
 			--out $(PLOT_RUNS)/model_$$corner || exit 1; \
 	done
 	$(PYTHON) scripts/plots.py $(PLOT_RUNS) doc
-	$(PYTHON) scripts/plot_layout.py build/gds/gamlow.gds doc/gamlow_layout.png 600x980
+	$(PYTHON) scripts/plot_layout.py build/gds/gamlow.gds doc/gamlow_layout.png 600x900
 	$(PYTHON) scripts/plot_layout.py build/gds/gamlow_core.gds doc/gamlow_core.png 450x1000
 
 crossings: gds

@@ -436,7 +436,7 @@ in the layout configuration.
    * - gamlow
      - trim cell, core and mirror above the amplifier, one Metal4 track a net
        in a channel between them
-     - 262.2 x 421.4
+     - 267.8 x 396.3
    * - gamlow_core
      - Q1, Q2, Q3 and 30 dummy npn13G2 instances in a 7 x 10 array (Q1 and Q3
        about the centre, Q2 around them, dummies as the ring); R1 and R2
@@ -452,7 +452,7 @@ in the layout configuration.
        common-centroid with dummies; 8 uA second stage; 5 pF Miller capacitor
        with an 80 kOhm nulling resistor; supply feedforward into the load
        diode; rhigh bias, cascode bias and disable clamps
-     - 256.1 x 160.2
+     - 265.3 x 135.1
    * - gamlow_startup
      - mirror-current sense, bias pull-down and a kick into na
      - 53.5 x 14.3

@@ -580,7 +580,7 @@ Metal3 drop beside the block. All ports are on the left edge.
      - 53.5 x 14.3
    * - gamlow_amp
      - flipped left to right, pins up
-     - 256.1 x 160.2
+     - 265.3 x 135.1
    * - gamlow_enable
      - in the amplifier's upper-left corner, pins up
      - 36.0 x 14.3
@@ -597,19 +597,25 @@ start-up's risers meets one of the amplifier's in the channel. Our first
 placement had VDD from the start-up and VSS from the amplifier on the same
 stretch of Metal3, which the script's overlap check caught before DRC.
 
-The top is 262.2 x 421.4 um, 110,470 um2 (gamlow.area_um2 of ``signoff run
-signoff/gamlow_layout.toml --only drc,lvs`` on commit 904abd0), down from 934
+The top is 267.8 x 396.3 um, 106,130 um2 (gamlow.area_um2 of ``signoff run
+signoff/gamlow_layout.toml --only drc,lvs`` on commit 6a342be), down from 934
 x 297 um. The plan's 0.09 mm2 was not reached. The six blocks' boxes alone
-take 87,000 um2, and the channel's 13 rows take another 10,000 um2. The
+take 81,900 um2, and the channel's 13 rows take another 10,200 um2. The
 blocks' shapes are set by their matching. The mirror must stay one
 common-centroid row (195 um) and the trim string one row (198 um), so both
 stand on end beside the core, and the core is 220 um tall because of the 99 um
-Ra and Rb segments. The amplifier's resistor bank now lies on its side beside
-the capacitors, which took 19 um off its height. Its box is still about a
-third empty, above and beside the bank. Filling that space would mean moving
-the NMOS band there, and its tracks would then have to reach the spines
-through the load row, whose pieces leave only 1 um gaps. That is a redraw of
-the amplifier we have not done.
+Ra and Rb segments.
+
+Two changes to the amplifier took 44 um off its height. Its resistor bank now
+lies on its side beside the capacitors, and its input pair sits beside the
+NMOS band instead of above the PMOS band. The pair stands right of every spine
+and 3 um higher than the NMOS band, so that its input tracks pass over the
+NMOS band's channel to the input spines, and rbx moved to the load row's one
+free gap to keep its spine off the pair. No spine crosses a pair piece now,
+where the n1 and o1 spines used to cross its dummies. The amplifier's box
+still has room above and beside the bank. Using it would mean bringing more
+spines through the load row, whose pieces leave only 1 um gaps, and we have
+not done that.
 
 .. figure:: gamlow_core.png
 
@@ -680,26 +686,26 @@ These changes brought the two extractions together.
    * - tt
      - 1.16543
      - 1.16561
-     - 0.183
+     - 0.182
      - 10.63
      - 11.19
      - 0.57
    * - slow
      - 1.17161
      - 1.17178
-     - 0.170
+     - 0.169
      - 27.76
      - 28.70
      - 0.93
    * - fast
      - 1.16189
      - 1.16209
-     - 0.199
+     - 0.198
      - 10.62
-     - 9.85
-     - -0.77
+     - 9.86
+     - -0.76
 
-The table is from ``make wiring`` on commit 904abd0. A first run of it on
+The table is from ``make wiring`` on commit 6a342be. A first run of it on
 commit 95c3d05, with the same blocks and the channel's rows not yet shared,
 gave nearly the same tt and fast rows, but at slow a box coefficient
 1.39 ppm/C above the C-only one. Its RC sweep dropped
@@ -734,20 +740,20 @@ blocks.
    * - gate
      - 338.1
      - 42.4
-     - 331.1
-     - 36.5
+     - 331.5
+     - 38.2
    * - na
      - 132.8
      - 53.0
-     - 123.8
-     - 44.0
+     - 132.5
+     - 43.4
    * - nb
      - 104.2
      - 30.7
-     - 97.9
-     - 24.3
+     - 115.7
+     - 25.7
 
-The row floorplan is commit 8a5afe0 and the compact one commit 904abd0, each
+The row floorplan is commit 8a5afe0 and the compact one commit 6a342be, each
 with the blocks of its own commit (the core's dummy straps excepted, which
 touch none of these nets). Beside 8 pF of mirror gates and the 5 pF Miller
 capacitor on gate and 0.73 pF at each amplifier input, the loop bench, which
@@ -757,7 +763,7 @@ the capacitance on gate, 5% on na and 3% on nb.
 Checks
 ~~~~~~
 
-On commit 904abd0 ``signoff run signoff/gamlow_layout.toml --only
+On commit 6a342be ``signoff run signoff/gamlow_layout.toml --only
 drc,lvs,faults`` passed (the planted fault core_q2_base_open caught by LVS),
 and so did DRC and LVS of the six blocks, each on its own, from a
 configuration of kind analog outside the project that lists them.
@@ -767,30 +773,50 @@ rules`` passes LU.b, the wide-line spaces and NoFill. The planted fault did
 not apply to the core script on the commit before this work, so it was
 regenerated for the same slip.
 
-The benches below ran with ``signoff sim signoff/gamlow.toml BENCH --corner tt
---samples 0`` on the extracted layout. No other corner and no mismatch sample
-was run on the new floorplan.
+The benches below ran with ``signoff sim signoff/gamlow.toml BENCH --corner
+CORNER --samples 0`` on the extracted layout of commit 6a342be. No mismatch
+sample was run on the new floorplan.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 50 14
+   :widths: 14 10 56
 
    * - Bench
-     - Figures at tt
-     - Commit
+     - Corner
+     - Figures
    * - startup
+     - tt
      - VREF 1.16543 V, 45.9 uA, settled in 4.98 us on a 10 us ramp, at most
-       8.22 us and 1.75% overshoot over the ramp sweep
-     - 904abd0
+       8.22 us and 1.74% overshoot over the ramp sweep
    * - noise
-     - 0.727 uV/rtHz at 100 Hz, 19.87 uVrms from 0.5 to 150 Hz
-     - 904abd0
+     - tt, fast
+     - 0.727 and 0.823 uV/rtHz at 100 Hz, 19.87 and 22.76 uVrms from 0.5 to
+       150 Hz
    * - enable
-     - settled in 7.38 us, 4.95% overshoot, 0.041 nA off, na down to -0.151 V
-     - 904abd0
+     - tt, slow
+     - settled in 7.39 and 13.49 us, 4.85 and 4.59% overshoot, na down to
+       -0.148 and -0.006 V
    * - psrr
-     - 90.8 dB at 100 Hz
-     - 904abd0
+     - tt, fast
+     - 90.8 and 72.3 dB at 100 Hz
    * - loop
-     - 58.0 degrees of phase margin
-     - 95c3d05, same blocks
+     - tt, fast
+     - 57.8 and 55.6 degrees of phase margin
+   * - startup_slow
+     - slow
+     - settled at once on the 1 ms ramp
+
+Operating points at slow
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The noise and psrr benches found no operating point at slow, and neither did
+the loop bench on this layout. Gmin stepping and source stepping failed, the
+transient operating point stopped on a too small time step, and ngspice
+warned of a singular matrix at the joints of R1 and R2. The noise and psrr
+benches fail the same way on the layout of commit 8a5afe0, before this work.
+The loop bench passed there (56.7 degrees), but its DC netlist is the same
+device for device as ours, and with the devices of our core's extraction
+listed in reverse order it passes too (56.7 degrees). So whether the
+operating point at slow converges depends on the order of the netlist, and
+the layout cannot settle it. The tempco bench, which sweeps down from 85 C,
+converged at every corner in the wiring runs.

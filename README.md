@@ -21,7 +21,7 @@ The core combines a 1:8 emitter-area ratio with a 4:1 branch-current ratio, so R
  VSS ──┴───────────────┴───────────────┴──────────────────┴────────────
 ```
 
-Every block is its own drawn cell, made by a KLayout Python script in layout/ from the kit's PCells. The top cell `gamlow` (262 x 421 um) has the trim cell, the core and the mirror side by side above the amplifier, wired over one channel between them, with every port on the left edge.
+Every block is its own drawn cell, made by a KLayout Python script in layout/ from the kit's PCells. The top cell `gamlow` (268 x 396 um) has the trim cell, the core and the mirror side by side above the amplifier, wired over one channel between them, with every port on the left edge.
 
 ![Drawn reference](doc/gamlow_layout.png)
 
