@@ -102,8 +102,9 @@ wire("Metal1", gap_x(0), y, x, y)
 tap_point[0] = (gap_x(0), y)
 top_x, top_y = head(SEGMENTS - 1, "bottom")
 top_riser = gap_x(SEGMENTS)
-wire("Metal1", top_x, top_y, top_riser, top_y)
-via_m1_m3(top_riser, top_y)
+block.rect("Metal1", top_x - SEGMENT["w"] / 2 + 0.02, top_y + JOINT["bottom"], top_riser + 0.2, top_y + 0.15)
+block.via("Metal1", "Metal3", top_riser, top_y - 0.35, 1, 2)
+block.rect("Metal2", top_riser - 0.25, top_y - 0.8, top_riser + 0.25, top_y + 0.1)  # M2.d area
 
 # Substrate ties below and above the tree, joined at the left
 tree_left = gap_x(0) - 4.0
@@ -225,7 +226,7 @@ wire("Metal1", link_x, upper_tie_y + 0.3, link_x, row.RAIL_BOTTOM + 0.5)
 block.rect("Metal1", link_x - 0.15, row.RAIL_BOTTOM, BUFFER_X, row.RAIL_BOTTOM + row.RAIL_HEIGHT)
 
 # Ports along the top edge
-for port, x, y, width in (("vref", vref_riser, upper_tie_y - 0.8, WIRE), ("top", top_riser, top_y, WIRE),
+for port, x, y, width in (("vref", vref_riser, upper_tie_y - 0.8, WIRE), ("top", top_riser, top_y, 1.0),
                           ("bottom", bottom_riser, RETURN_Y, BOTTOM_RISER)):
     wire("Metal3", x, y, x, top_edge - PIN / 2, width)
     block.pin("Metal3", port, x - PIN / 2, top_edge - PIN, x + PIN / 2, top_edge)
