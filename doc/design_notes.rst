@@ -667,7 +667,8 @@ These changes brought the two extractions together.
 - The trim cell's bottom pin now sits at the string's own end, left of the
   tree, on a 2 um line with via arrays and a 3.2 um riser, and the cell stands
   with that end at the channel.
-- The string's head-to-head joints are 1 um deep instead of 0.3 um.
+- The string's head-to-head joints are 1 um deep instead of 0.3 um, and its
+  top end leaves on 1 um Metal1, a two-cut via stack and a 1 um riser.
 - r2 runs on a 3 um riser in the core, 2 um drops and a 4 um Metal4 track.
 - The heads at R1's and R2's ends and at R2's jumper go down on 2 um Metal1
   with four-column via arrays.
@@ -705,7 +706,7 @@ These changes brought the two extractions together.
      - 9.86
      - -0.76
 
-The table is from ``make wiring`` on commit 6a342be. A first run of it on
+The table is from ``make wiring`` on commit bd91009. A first run of it on
 commit 95c3d05, with the same blocks and the channel's rows not yet shared,
 gave nearly the same tt and fast rows, but at slow a box coefficient
 1.39 ppm/C above the C-only one. Its RC sweep dropped
@@ -763,7 +764,7 @@ the capacitance on gate, 5% on na and 3% on nb.
 Checks
 ~~~~~~
 
-On commit 6a342be ``signoff run signoff/gamlow_layout.toml --only
+On commit bd91009 ``signoff run signoff/gamlow_layout.toml --only
 drc,lvs,faults`` passed (the planted fault core_q2_base_open caught by LVS),
 and so did DRC and LVS of the six blocks, each on its own, from a
 configuration of kind analog outside the project that lists them.
@@ -774,7 +775,8 @@ not apply to the core script on the commit before this work, so it was
 regenerated for the same slip.
 
 The benches below ran with ``signoff sim signoff/gamlow.toml BENCH --corner
-CORNER --samples 0`` on the extracted layout of commit 6a342be. No mismatch
+CORNER --samples 0`` on the extracted layout of commit 6a342be, which differs
+from the final one only in the trim string's top connection. No mismatch
 sample was run on the new floorplan.
 
 .. list-table::
