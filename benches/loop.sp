@@ -43,8 +43,12 @@ Xenable vdd 0 en on off gate vref gamlow_enable
 * Starting guess for the enable buffer, the mirror gates, the core and the
 * trim string's ends. Without it gmin stepping stalls in the inverters and the
 * loop at slow, and the string, tied to VREF only through the tap tree, stalls
-* it at the crossing of slow devices and 3.6 V.
-.nodeset v(on)={vdd} v(off)=0 v(gate)={vdd-1.3} v(na)=0.75 v(nb)=0.75 v(vref)=1.17 v(rtop)=1.21 v(r2)=1.13
+* it at the crossing of slow devices and 3.6 V. With the blocks extracted one by
+* one, slow found no operating point until the amplifier's bias and inner nodes
+* had guesses too.
+.nodeset v(on)={vdd} v(off)=0 v(gate)={vdd-1.25} v(aout)={vdd-1.25} v(na)=0.75 v(nb)=0.75 v(vref)=1.17
++ v(rtop)=1.21 v(r2)=1.13 v(casc)={vdd-1.48} v(nbias)=0.88 v(xamp.pbias)={vdd-1.03}
++ v(xamp.tail)=1.62 v(xamp.n1)=0.87 v(xamp.o1)=0.87
 
 * Probe: zero volts and zero amps at DC. One run injects a voltage in
 * series, the other a current into the gate node (Middlebrook's double injection).
