@@ -3,8 +3,9 @@
 Run by signoff as a command bench with the corner's header and the reference's
 netlist in $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Each sample runs two decks in
 its own folder under $SIGNOFF_DIR: the taps at code 000000, then the chosen
-code's confirmation and temperature sweeps. One more deck, in nominal/, sweeps
-the code at the pin of the die without mismatch. Exits 1 on any failure.
+code's confirmation and temperature sweeps. One more deck, in nominal/, steps
+the code through its range at the pin of the die without mismatch. Exits 1 on
+any failure.
 """
 
 from __future__ import annotations
@@ -19,9 +20,9 @@ from pathlib import Path
 import numpy as np
 
 from gamlow_model.bench import DeckError, mismatch_header, run_deck
-from gamlow_trim_bench.figures import (PINS, Codes, Nodes, Sample, TrimError, bits, confirm, nearest_code,
-                                       nominal_taps, read_codes, read_confirm, read_sweep, read_taps,
-                                       start_guess, summary, tap_nodes)
+from gamlow_trim_bench.figures import (CODE_HOLD, MIDDLE, PINS, TAPS, Codes, Nodes, Sample, TrimError, bits,
+                                       confirm, nearest_code, nominal_taps, read_codes, read_confirm, read_sweep,
+                                       read_taps, start_guess, summary, tap_nodes)
 
 # Trim target. At tt the curve trimmed to 1.1645 V has the smallest deviation
 # from its 27 C value over -40 to 85 C of the codes -4 to 4 (design notes).
@@ -54,12 +55,21 @@ Xload vref 0 cap_cmim w=57.7u l=57.7u
 
 HELD_PINS = "\n".join(f"V{pin} {pin}_src 0 0\nR{pin} {pin}_src {pin} 10k" for pin in PINS)
 
-# The swept value plus 64 is never negative and has the code's own six low
-# bits; the extra half rounds it to a whole code.
-SWEPT_PINS = "Vcode code 0 -32\n" + "\n".join(
-    f"B{pin} {pin}_src 0 v=v(sup)*(floor(floor(v(code)+64.5)/{1 << bit})-2*floor(floor(v(code)+64.5)/{2 << bit}))"
-    f"\nR{pin} {pin}_src {pin} 10k"
-    for bit, pin in zip(range(5, -1, -1), PINS))
+
+
+def swept_pins(vdd: float) -> str:
+    """TRIM pins through the codes -32 to 31, each held for CODE_HOLD with 10 ns edges."""
+    lines = []
+    for index, pin in enumerate(PINS):
+        points = [(0.0, bits(-MIDDLE)[index])]
+        for step in range(1, TAPS):
+            before, after = bits(step - MIDDLE - 1)[index], bits(step - MIDDLE)[index]
+            if before != after:
+                edge = (step + 0.2) * CODE_HOLD
+                points += [(edge, before), (edge + 10e-9, after)]
+        pwl = " ".join(f"{time:.6g} {vdd * level:g}" for time, level in points)
+        lines.append(f"V{pin} {pin}_src 0 pwl({pwl})\nR{pin} {pin}_src {pin} 10k")
+    return "\n".join(lines)
 
 
 def circuit(header: Path, netlist: Path, pins: str, guess: list[tuple[str, float]]) -> str:
@@ -89,15 +99,20 @@ wrdata taps.dat {saved(nodes, True)}
 
 
 def codes_deck(header: Path, netlist: Path, nodes: Nodes) -> str:
-    guess = start_guess(nodes, nominal_taps(VTRIM), -32)
+    # A transient, because a DC sweep of the code needed gmin stepping at most
+    # codes at fast on the extraction and found no operating point at one
+    guess = start_guess(nodes, nominal_taps(VTRIM), -MIDDLE)
+    vectors = saved(nodes, True, pins=True)
     return f"""Gamlow trim: VREF at the pin at every code, 27 C and 3.3 V
-{circuit(header, netlist, SWEPT_PINS, guess)}
+{circuit(header, netlist, swept_pins(TRIM_VDD), guess)}
 .control
 set wr_singlescale
 set wr_vecnames
 option temp={TRIM_TEMP:g}
-dc vcode -32 31 1
-wrdata codes.dat {saved(nodes, True, pins=True)}
+save {vectors}
+tran {CODE_HOLD:g} {TAPS * CODE_HOLD:g} 0 50n
+linearize {vectors}
+wrdata codes.dat {vectors}
 .endc
 .end
 """

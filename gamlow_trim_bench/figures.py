@@ -17,6 +17,7 @@ SWEEP_ENDS = (85.0, -40.0)  # C
 PIN_MATCH = 1e-4           # V between the pin and the tap it reads
 STEP_GUESS = 1.4e-3        # V a tap, for starting guesses only
 PINS = ("trim5", "trim4", "trim3", "trim2", "trim1", "trim0")
+CODE_HOLD = 2e-6           # s each code is held in the code sweep, read at its end
 
 
 class TrimError(Exception):
@@ -47,9 +48,10 @@ class Sample:
 
 @dataclass(frozen=True)
 class Codes:
-    """VREF at the pin at every code, -32 to 31, on the die without mismatch.
+    """VREF at every code, -32 to 31, on the die without mismatch.
 
-    tree holds, for each code, the index of the tap whose voltage the pin reads."""
+    tree holds, for each code, the index of the tap whose voltage the pin reads,
+    and vref that tap's settled voltage."""
 
     vref: np.ndarray
     tree: np.ndarray
@@ -150,33 +152,39 @@ def read_sweep(paths: list[str], nodes: Nodes) -> tuple[np.ndarray, np.ndarray]:
 
 
 def read_codes(path: str, nodes: Nodes, vdd: float) -> Codes:
-    """VREF at the pin over the code sweep, and the tap that each code reaches.
+    """The tap that each code reaches at the pin, from the code sweep.
 
-    Every point must run with its loop closed and carry its code's bits on the
-    pins, and the pin must read one of the string's taps at that point."""
+    The sweep holds code -32 from the start and each later code for CODE_HOLD,
+    and is read at the end of each hold. Every reading must come from a running
+    reference with its loop closed and carry its code's bits on the pins, and the
+    pin must read one of the string's taps at that instant. A code's VREF is its
+    tap's median over the readings, which the switching kicks of the string
+    leave out."""
     table = read(path)
-    codes = table.scale
-    if len(codes) != TAPS or np.max(np.abs(codes - np.arange(-MIDDLE, MIDDLE))) > 1e-6:
-        raise TrimError(f"{path}: {len(codes)} codes from {codes[0]:g}, -32 to 31 expected")
-    vref = value(table, nodes.vref)
-    check_running(path, vref, value(table, nodes.na), value(table, nodes.nb))
+    times = table.scale
+    if len(times) != TAPS + 1 or np.max(np.abs(times - CODE_HOLD * np.arange(TAPS + 1))) > 1e-3 * CODE_HOLD:
+        raise TrimError(f"{path}: {len(times)} readings to {times[-1]:.3g} s, "
+                        f"{TAPS + 1} every {CODE_HOLD:g} s expected")
+    codes = np.arange(-MIDDLE, MIDDLE)
+    vref = value(table, nodes.vref)[1:]
+    check_running(path, vref, value(table, nodes.na)[1:], value(table, nodes.nb)[1:])
 
-    levels = np.column_stack([value(table, pin) for pin in PINS]) / vdd
-    wanted = np.array([bits(int(code)) for code in np.round(codes)])
+    levels = np.column_stack([value(table, pin)[1:] for pin in PINS]) / vdd
+    wanted = np.array([bits(int(code)) for code in codes])
     wrong = np.abs(levels - wanted) > 0.1
     if np.any(wrong):
         row = int(np.argmax(np.any(wrong, axis=1)))
-        raise TrimError(f"{path}: pins at code {codes[row]:g} read {np.round(levels[row], 2).tolist()} of VDD")
+        raise TrimError(f"{path}: pins at code {codes[row]} read {np.round(levels[row], 2).tolist()} of VDD")
 
-    taps = np.column_stack([value(table, tap) for tap in nodes.taps])
+    taps = np.column_stack([value(table, tap)[1:] for tap in nodes.taps])
     tree = np.argmin(np.abs(taps - vref[:, None]), axis=1)
     miss = np.abs(taps[np.arange(TAPS), tree] - vref)
     if np.max(miss) > PIN_MATCH:
         row = int(np.argmax(miss))
-        raise TrimError(f"{path}: VREF {vref[row]:.6f} V at code {codes[row]:g} is no tap's voltage")
+        raise TrimError(f"{path}: VREF {vref[row]:.6f} V at code {codes[row]} is no tap's voltage")
     if tree[MIDDLE] != MIDDLE:
         raise TrimError(f"{path}: code 0 reads tap {tree[MIDDLE]}, not tap {MIDDLE}")
-    return Codes(vref=vref, tree=tree)
+    return Codes(vref=np.median(taps, axis=0)[tree], tree=tree)
 
 
 def nearest_code(taps: np.ndarray, vtrim: float, tree: np.ndarray | None = None) -> int:

@@ -141,13 +141,19 @@ def test_code_sweep_readings():
     assert list(sound.tree) == list(range(64))
     assert sound.vref == pytest.approx(a)
 
+    # the string's kicks move pin and taps together, so neither the tree nor the
+    # settled steps of 1.4 mV see them
+    kicked = read_codes(str(CASES / "trim_codes_kicked.txt"), FLAT, 3.3)
+    assert list(kicked.tree) == list(range(64))
+    assert np.diff(kicked.vref) == pytest.approx(np.full(63, 1.4e-3))
+
     crossed = read_codes(str(CASES / "trim_codes_crossed.txt"), FLAT, 3.3)
     assert list(crossed.tree[:8]) == [0, 1, 4, 5, 2, 3, 6, 7]
     assert list(crossed.tree[32:40]) == [32, 33, 36, 37, 34, 35, 38, 39]
 
     for case, words in [("trim_codes_open.txt", "not running"), ("trim_codes_pins.txt", "pins at code -7"),
                         ("trim_codes_between.txt", "code 12 is no tap"),
-                        ("trim_codes_middle.txt", "code 0 reads tap 33"), ("trim_codes_short.txt", "63 codes")]:
+                        ("trim_codes_middle.txt", "code 0 reads tap 33"), ("trim_codes_short.txt", "64 readings")]:
         with pytest.raises(TrimError, match=words):
             read_codes(str(CASES / case), FLAT, 3.3)
     # at a 3.6 V supply the 3.3 V bits read as neither level

@@ -52,21 +52,25 @@ def swap_bits_1_2(tap):
     return tap & ~0b110 | (tap & 0b010) << 1 | (tap & 0b100) >> 1
 
 
-def codes_file(values, tree=lambda tap: tap, nb_at=None, pins_at=None, vref_at=None, codes=range(-32, 32)):
-    """The code sweep: VREF at the pin reads tap tree(code + 32); the string
-    holds still. nb_at opens the loop at one code, pins_at puts TRIM0 at mid
-    supply at one code, vref_at puts VREF between two taps at one code."""
+def codes_file(values, tree=lambda tap: tap, nb_at=None, pins_at=None, vref_at=None, kick=0.0, readings=65):
+    """The code sweep, read every 2 us from its start: code -32 at 0 and 2 us,
+    then one code more at each reading. VREF at the pin reads tap tree(code + 32)
+    of a string that a kick lifts by kick volts at every odd code. nb_at opens the
+    loop at one code, pins_at puts TRIM0 at mid supply at one code, vref_at puts
+    VREF between two taps at one code."""
     rows = []
-    for code in codes:
-        vref = values[tree(code + 32)]
+    for index in range(readings):
+        code = max(index - 33, -32)
+        string = [v + (kick if code % 2 else 0.0) for v in values]
+        vref = string[tree(code + 32)]
         if code == vref_at:
             vref += 0.0007
         pins = [VDD * level for level in code_bits(code)]
         if code == pins_at:
             pins[-1] = VDD / 2
         nb = 0.75 + (0.003 if code == nb_at else 0.0)
-        rows.append([float(code), vref, 0.75, nb] + pins + values)
-    return wrdata(["v-sweep"] + LOOP + PINS + TAP_NAMES, rows)
+        rows.append([2e-6 * index, vref, 0.75, nb] + pins + string)
+    return wrdata(["time"] + LOOP + PINS + TAP_NAMES, rows)
 
 
 def cases() -> dict[str, str]:
@@ -101,14 +105,15 @@ def cases() -> dict[str, str]:
     # code sweeps on sample a's string: a sound tree, one with the lines of bits
     # 1 and 2 crossed, and readings that must stop the bench
     out["trim_codes_a.txt"] = codes_file(a)
+    out["trim_codes_kicked.txt"] = codes_file(a, kick=0.0005)
     out["trim_codes_crossed.txt"] = codes_file(a, tree=swap_bits_1_2)
     out["trim_codes_open.txt"] = codes_file(a, nb_at=5)
     out["trim_codes_pins.txt"] = codes_file(a, pins_at=-7)
     out["trim_codes_between.txt"] = codes_file(a, vref_at=12)
     out["trim_codes_middle.txt"] = codes_file(a, tree=lambda tap: tap ^ 1)
-    out["trim_codes_short.txt"] = codes_file(a, codes=range(-32, 31))
+    out["trim_codes_short.txt"] = codes_file(a, readings=64)
     garbled = codes_file(a).splitlines()
-    garbled[20] = garbled[20].replace(f"{a[19]: .8e}", " 1.14x6e+00", 1)
+    garbled[21] = garbled[21].replace(f"{a[19]: .8e}", " 1.14x6e+00", 1)
     out["trim_codes_garbled.txt"] = "\n".join(garbled) + "\n"
     return out
 
