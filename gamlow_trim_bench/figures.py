@@ -51,7 +51,7 @@ class Codes:
     """VREF at every code, -32 to 31, on the die without mismatch.
 
     tree holds, for each code, the index of the tap whose voltage the pin reads,
-    and vref that tap's settled voltage."""
+    and vref that tap's voltage at the operating point."""
 
     vref: np.ndarray
     tree: np.ndarray
@@ -158,8 +158,8 @@ def read_codes(path: str, nodes: Nodes, vdd: float) -> Codes:
     and is read at the end of each hold. Every reading must come from a running
     reference with its loop closed and carry its code's bits on the pins, and the
     pin must read one of the string's taps at that instant. A code's VREF is its
-    tap's median over the readings, which the switching kicks of the string
-    leave out."""
+    tap's voltage at the operating point the sweep starts from, so the string's
+    kicks at each code change leave it out."""
     table = read(path)
     times = table.scale
     if len(times) != TAPS + 1 or np.max(np.abs(times - CODE_HOLD * np.arange(TAPS + 1))) > 1e-3 * CODE_HOLD:
@@ -184,7 +184,8 @@ def read_codes(path: str, nodes: Nodes, vdd: float) -> Codes:
         raise TrimError(f"{path}: VREF {vref[row]:.6f} V at code {codes[row]} is no tap's voltage")
     if tree[MIDDLE] != MIDDLE:
         raise TrimError(f"{path}: code 0 reads tap {tree[MIDDLE]}, not tap {MIDDLE}")
-    return Codes(vref=np.median(taps, axis=0)[tree], tree=tree)
+    settled = np.array([value(table, tap)[0] for tap in nodes.taps])
+    return Codes(vref=settled[tree], tree=tree)
 
 
 def nearest_code(taps: np.ndarray, vtrim: float, tree: np.ndarray | None = None) -> int:

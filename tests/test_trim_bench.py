@@ -141,11 +141,11 @@ def test_code_sweep_readings():
     assert list(sound.tree) == list(range(64))
     assert sound.vref == pytest.approx(a)
 
-    # the string's kicks move pin and taps together, so neither the tree nor the
-    # settled steps of 1.4 mV see them
+    # the string's kicks move pin and taps together, so the tree does not see
+    # them, and VREF comes from the unkicked operating point at the start
     kicked = read_codes(str(CASES / "trim_codes_kicked.txt"), FLAT, 3.3)
     assert list(kicked.tree) == list(range(64))
-    assert np.diff(kicked.vref) == pytest.approx(np.full(63, 1.4e-3))
+    assert kicked.vref == pytest.approx(a, abs=1e-9)
 
     crossed = read_codes(str(CASES / "trim_codes_crossed.txt"), FLAT, 3.3)
     assert list(crossed.tree[:8]) == [0, 1, 4, 5, 2, 3, 6, 7]
