@@ -33,16 +33,11 @@ WORKERS = 2
 TRIM_TEMP = 27.0
 TRIM_VDD = 3.3
 
-# The temperature sweeps start here and run out to 85 and to -40 C, each
-# point from the last. A sweep that started at 85 C found no operating point
-# for one sample at slow on the extraction, and one from -40 C failed before.
-SWEEP_FROM = 25.0
-
 CIRCUIT = """\
 .include {header}
 .include {netlist}
 
-Vsup sup 0 {vdd}
+{supply}
 Rsup sup vdd 10
 Ren vdd en 10k
 {pins}
@@ -54,6 +49,18 @@ Xload vref 0 cap_cmim w=57.7u l=57.7u
 """
 
 HELD_PINS = "\n".join(f"V{pin} {pin}_src 0 0\nR{pin} {pin}_src {pin} 10k" for pin in PINS)
+
+# The temperature sweeps run out from 25 C to each end at the corner's supply,
+# each point from the last. A sweep that had to find its first point at the
+# corner's supply failed for some samples at slow on the extraction, from
+# 85 C and from 25 C alike, while every start at 3.3 V has held. So each sweep
+# starts 7.5 C inside 25 C at 3.3 V and takes the supply to the corner's in its
+# first three steps, through temper. ramp picks the side that ramps, and its
+# 1000 holds 3.3 V for the operating point at 27 C.
+RAMP = 7.5
+RAMPED_SUPPLY = """\
+Vramp ramp 0 1000
+Bsup sup 0 v={vdd:g}+({rise:g})*min(max(v(ramp)*(temper-25)/{ramp:g}, 0), 1)"""
 
 
 
@@ -72,11 +79,13 @@ def swept_pins(vdd: float) -> str:
     return "\n".join(lines)
 
 
-def circuit(header: Path, netlist: Path, pins: str, guess: list[tuple[str, float]]) -> str:
+def circuit(header: Path, netlist: Path, pins: str, guess: list[tuple[str, float]],
+            supply: str = f"Vsup sup 0 {TRIM_VDD:g}") -> str:
     # Every .nodeset slows each iteration, so only the string's ends and VREF
     # are guessed. Without them gmin stepping often met a singular matrix.
     line = ".nodeset " + " ".join(f"v({node})={volts:.6g}" for node, volts in guess)
-    return CIRCUIT.format(header=header, netlist=netlist, vdd=TRIM_VDD, gate=TRIM_VDD - 1.3, pins=pins, guess=line)
+    return CIRCUIT.format(header=header, netlist=netlist, supply=supply, vdd=TRIM_VDD, gate=TRIM_VDD - 1.3,
+                          pins=pins, guess=line)
 
 
 def saved(nodes: Nodes, taps: bool, pins: bool = False) -> str:
@@ -119,26 +128,25 @@ wrdata codes.dat {vectors}
 
 
 def trim_deck(header: Path, netlist: Path, nodes: Nodes, code: int, vdd: float, taps: np.ndarray) -> str:
-    levels = bits(code)
-    at_trim = "\n".join(f"alter v{pin} dc={TRIM_VDD * level:g}" for pin, level in zip(PINS, levels))
-    at_corner = "\n".join(f"alter v{pin} dc={vdd * level:g}" for pin, level in zip(PINS, levels))
+    pins = "\n".join(f"B{pin} {pin}_src 0 v=v(sup)*{level}\nR{pin} {pin}_src {pin} 10k"
+                     for pin, level in zip(PINS, bits(code)))
+    supply = RAMPED_SUPPLY.format(vdd=vdd, rise=TRIM_VDD - vdd, ramp=RAMP)
     guess = start_guess(nodes, taps, code)
+    sweep = saved(nodes, False) + " v(sup)"
     return f"""Gamlow trim: code {code} at the pin, then over temperature
-{circuit(header, netlist, HELD_PINS, guess)}
+{circuit(header, netlist, pins, guess, supply)}
 .control
 set wr_singlescale
 set wr_vecnames
-{at_trim}
 dc temp {TRIM_TEMP:g} {TRIM_TEMP:g} 1
 wrdata confirm.dat {saved(nodes, False)}
 
-* Out from 25 C to each end, at the corner's supply
-alter vsup dc={vdd:g}
-{at_corner}
-dc temp {SWEEP_FROM:g} 85 2.5
-wrdata hot.dat {saved(nodes, False)}
-dc temp {SWEEP_FROM:g} -40 -2.5
-wrdata cold.dat {saved(nodes, False)}
+alter vramp dc=-1
+dc temp {25 - RAMP:g} 85 2.5
+wrdata hot.dat {sweep}
+alter vramp dc=1
+dc temp {25 + RAMP:g} -40 -2.5
+wrdata cold.dat {sweep}
 .endc
 .end
 """
@@ -163,7 +171,7 @@ def run_trim(index: int, seeded: Path, taps: np.ndarray, codes: Codes, netlist: 
     run_deck(sample, "trim", trim_deck(seeded, netlist, nodes, code, vdd, taps))
     confirmed = read_confirm(str(sample / "confirm.dat"), nodes)
     confirm(taps, code, confirmed, codes.tree)
-    temps, vref = read_sweep([str(sample / "hot.dat"), str(sample / "cold.dat")], nodes)
+    temps, vref = read_sweep([str(sample / "hot.dat"), str(sample / "cold.dat")], nodes, vdd)
     return Sample(taps=taps, code=code, confirmed=confirmed, temps=temps, vref=vref)
 
 

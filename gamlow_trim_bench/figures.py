@@ -136,18 +136,22 @@ def read_confirm(path: str, nodes: Nodes) -> float:
     return float(vref[0])
 
 
-def read_sweep(paths: list[str], nodes: Nodes) -> tuple[np.ndarray, np.ndarray]:
-    """The trimmed VREF over temperature, from sweeps that must reach both ends of the range together."""
+def read_sweep(paths: list[str], nodes: Nodes, vdd: float) -> tuple[np.ndarray, np.ndarray]:
+    """The trimmed VREF over temperature at the corner's supply, from sweeps
+    that must run throughout and together reach both ends of the range. Points
+    where the supply still ramps towards the corner's are left out."""
     temps, vref = [], []
     for path in paths:
         table = read(path)
         values = value(table, nodes.vref)
         check_running(path, values, value(table, nodes.na), value(table, nodes.nb))
-        temps.append(table.scale)
-        vref.append(values)
+        at_corner = np.abs(value(table, "sup") - vdd) < 1e-6
+        temps.append(table.scale[at_corner])
+        vref.append(values[at_corner])
     temps, vref = np.concatenate(temps), np.concatenate(vref)
-    if max(temps) < SWEEP_ENDS[0] - 1e-6 or min(temps) > SWEEP_ENDS[1] + 1e-6:
-        raise TrimError(f"{' and '.join(paths)}: sweeps cover {min(temps):g} to {max(temps):g} C")
+    if not len(temps) or max(temps) < SWEEP_ENDS[0] - 1e-6 or min(temps) > SWEEP_ENDS[1] + 1e-6:
+        shown = f"{min(temps):g} to {max(temps):g} C" if len(temps) else "nothing"
+        raise TrimError(f"{' and '.join(paths)}: sweeps cover {shown} at {vdd:g} V")
     return temps, vref
 
 

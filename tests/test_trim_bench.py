@@ -63,7 +63,7 @@ def fake_bench(monkeypatch, tmp_path, samples, codes="trim_codes_a.txt"):
     monkeypatch.setattr(bench, "mismatch_header", mismatch_header)
     monkeypatch.setattr(bench, "VTRIM", VTRIM)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    monkeypatch.setenv("SIGNOFF_VDD", "2.7")
     return in_process(bench.main, "--header", header, "--netlist", netlist, "--samples", len(samples))
 
 
@@ -170,7 +170,8 @@ def test_bench_fails_on_a_bad_tap_reading(monkeypatch, tmp_path, taps_case):
     assert " = " not in result.stdout
 
 
-@pytest.mark.parametrize("sweeps", [("trim_hot_open.txt", "trim_cold_a.txt"), ("trim_hot_a.txt", "trim_cold_short.txt"),
+@pytest.mark.parametrize("sweeps", [("trim_hot_open.txt", "trim_cold_a.txt"), ("trim_hot_a.txt", "trim_cold_open_ramp.txt"),
+                                    ("trim_hot_a.txt", "trim_cold_short.txt"), ("trim_hot_stuck.txt", "trim_cold_a.txt"),
                                     ("trim_hot_a.txt", "trim_hot_a.txt"), ("trim_hot_a.txt", "no_such_file.txt")])
 def test_bench_fails_on_an_open_or_short_sweep(monkeypatch, tmp_path, sweeps):
     result = fake_bench(monkeypatch, tmp_path, [SAMPLE_A[:2] + (sweeps, 0)])
@@ -178,11 +179,16 @@ def test_bench_fails_on_an_open_or_short_sweep(monkeypatch, tmp_path, sweeps):
     assert "trim: error:" in result.stderr
 
 
-def test_sweeps_out_of_25_c_are_joined():
-    temps, vref = read_sweep([str(CASES / "trim_hot_b.txt"), str(CASES / "trim_cold_b.txt")], FLAT)
+def test_sweeps_out_of_25_c_are_joined_at_the_corner_supply():
+    paths = [str(CASES / "trim_hot_b.txt"), str(CASES / "trim_cold_b.txt")]
+    temps, vref = read_sweep(paths, FLAT, 2.7)
+    # the three ramp points of each sweep, 5 mV off, are left out
     assert (len(temps), min(temps), max(temps)) == (52, -40, 85)
+    assert max(vref) < 1.1645
     assert vref[np.argmax(temps)] == pytest.approx(1.1645 - 0.5e-3)
     assert vref[np.argmin(temps)] == pytest.approx(1.1645 - 2e-3)
+    with pytest.raises(TrimError, match="at 3.6 V"):
+        read_sweep(paths, FLAT, 3.6)
 
 
 def test_bench_fails_when_the_pin_disagrees_with_the_tap(monkeypatch, tmp_path):

@@ -36,11 +36,19 @@ def taps_file(values, na=0.75, nb=0.75, names=TAP_NAMES) -> str:
 
 
 def sweep_file(points, gap_at=None) -> str:
+    """A temperature sweep of (temp, VREF, supply) points; gap_at opens the loop at one point."""
     rows = []
-    for index, (temp, vref) in enumerate(points):
+    for index, (temp, vref, supply) in enumerate(points):
         nb = 0.75 + (0.003 if index == gap_at else 0.0)
-        rows.append([temp, vref, 0.75, nb])
-    return wrdata(["temp-sweep"] + LOOP, rows)
+        rows.append([temp, vref, 0.75, nb, supply])
+    return wrdata(["temp-sweep"] + LOOP + ["v(sup)"], rows)
+
+
+def ramped(temps, curve, start, vdd=2.7):
+    """The sweep's first three points take the supply from 3.3 V to vdd, with
+    VREF 5 mV off its curve there; the rest sit at vdd on the curve."""
+    ramp = [(start + (temps[1] - temps[0]) * i, 1.1645 + 5e-3, 3.3 - (3.3 - vdd) * i / 3) for i in range(3)]
+    return ramp + [(t, curve(t), vdd) for t in temps]
 
 
 def code_bits(code):
@@ -73,6 +81,10 @@ def codes_file(values, tree=lambda tap: tap, nb_at=None, pins_at=None, vref_at=N
     return wrdata(["time"] + LOOP + PINS + TAP_NAMES, rows)
 
 
+def flat(temp):
+    return 1.1645
+
+
 def cases() -> dict[str, str]:
     out = {}
     # sample a: 1.4 mV steps from 1.12 V; sample b: 1.5 mV steps from 1.11 V
@@ -91,16 +103,19 @@ def cases() -> dict[str, str]:
     out["trim_confirm_a.txt"] = wrdata(["temp-sweep"] + LOOP, [[27.0, a[32], 0.75, 0.75]])
     out["trim_confirm_b.txt"] = wrdata(["temp-sweep"] + LOOP, [[27.0, b[36], 0.75, 0.75]])
 
-    # sweeps out from 25 C to 85 and to -40 C: a peaks near 1 mV above 1.1645 V
-    # at 25 C, b lies 2 mV below it at -40 C and 0.5 mV below at 85 C
+    # sweeps out from 25 C to 85 and to -40 C at 2.7 V, each after a ramp of
+    # the supply from 3.3 V: a peaks near 1 mV above 1.1645 V at 25 C, b lies
+    # 2 mV below it at -40 C and 0.5 mV below at 85 C
     hot = [25 + 2.5 * i for i in range(25)]
     cold = [25 - 2.5 * i for i in range(27)]
     for name, curve in (("a", lambda t: 1.1655 - 1e-3 * ((t - 27) / 67) ** 2),
                         ("b", lambda t: 1.1645 - 0.5e-3 - 1.5e-3 * (85 - t) / 125)):
-        out[f"trim_hot_{name}.txt"] = sweep_file([(t, curve(t)) for t in hot])
-        out[f"trim_cold_{name}.txt"] = sweep_file([(t, curve(t)) for t in cold])
-    out["trim_hot_open.txt"] = sweep_file([(t, 1.1645) for t in hot], gap_at=10)
-    out["trim_cold_short.txt"] = sweep_file([(t, 1.1645) for t in cold if t >= -20])
+        out[f"trim_hot_{name}.txt"] = sweep_file(ramped(hot, curve, 17.5))
+        out[f"trim_cold_{name}.txt"] = sweep_file(ramped(cold, curve, 32.5))
+    out["trim_hot_open.txt"] = sweep_file(ramped(hot, flat, 17.5), gap_at=13)
+    out["trim_cold_open_ramp.txt"] = sweep_file(ramped(cold, flat, 32.5), gap_at=1)
+    out["trim_cold_short.txt"] = sweep_file(ramped([t for t in cold if t >= -20], flat, 32.5))
+    out["trim_hot_stuck.txt"] = sweep_file([(t, v, 3.3) for t, v, _ in ramped(hot, flat, 17.5)])
 
     # code sweeps on sample a's string: a sound tree, one with the lines of bits
     # 1 and 2 crossed, and readings that must stop the bench
