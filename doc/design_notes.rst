@@ -859,3 +859,13 @@ listed in reverse order it passes too (56.7 degrees). So whether the
 operating point at slow converges depends on the order of the netlist, and
 the layout cannot settle it. The tempco bench, which sweeps down from 85 C,
 converged at every corner in the wiring runs.
+
+The trim string was the cause. Its two ends are tied to VREF only through
+the tap tree's switches, which conduct little until the loop runs, and the
+benches' node sets gave VREF alone. With guesses for the string's top and
+bottom (rtop and r2) the noise, supply rejection and margins benches converge
+at every corner and crossing on the schematic and at slow on the extraction.
+The loop bench, with the blocks extracted one by one, needed guesses for the
+amplifier's bias and inner nodes as well (casc, nbias, pbias, the tail, n1 and
+o1, at values read from the flat extraction's operating point at slow), and
+then gives 59.2 degrees at slow.
