@@ -2,6 +2,10 @@ Kit device noise checks for the switches and poly resistors of Gamlow
 * A fully-on switch must give its channel's thermal noise 4kT/gds, not a
 * negative one, and rppd must give 4kTR plus flicker noise under current.
 
+* ngspice's .noise does not run with KLU, the solver that the sign-off
+* configuration chooses for the long transients, so this deck keeps Sparse
+.option sparse
+
 Vg g 0 {vdd}
 Vin in 0 0 ac 1
 Xsw d g 0 0 sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

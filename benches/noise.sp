@@ -1,6 +1,10 @@
 Gamlow output noise
 .include $ROOT/cells/gamlow.sp
 
+* ngspice's .noise does not run with KLU, the solver that the sign-off
+* configuration chooses for the long transients, so this deck keeps Sparse
+.option sparse
+
 Vsup sup 0 {vdd} ac 1
 Rsup sup vdd 10
 Ren vdd en 10k

@@ -3,6 +3,10 @@ Gamlow output noise by device group at 100 Hz, on the schematic
 * --schematic (make noise-breakdown) and no row uses it.
 .include $ROOT/cells/gamlow.sp
 
+* ngspice's .noise does not run with KLU, the solver that the sign-off
+* configuration chooses for the long transients, so this deck keeps Sparse
+.option sparse
+
 Vsup sup 0 {vdd} ac 1
 Rsup sup vdd 10
 Ren vdd en 10k

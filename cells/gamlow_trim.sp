@@ -33,7 +33,7 @@ XP5B b5_b b5 vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 
 * Trim string, t0 (bottom) to t63 and one segment more to top
 * 2 x 1.875 um rppd is 277.4 Ohm at tt, so 32 segments from bottom to t32
-* equal two of the core's 1 x 17 um segments and code 0 keeps R2/R1 = 4.5.
+* equal two of the core's 4.44 kOhm segments and code 0 keeps R2/R1 = 4.5.
 * 1.4 mV a step at 5 uA, 0.12% of VREF.
 XR0 bottom t1 vss rppd w=2u l=1.875u
 XR1 t1 t2 vss rppd w=2u l=1.875u

@@ -24,9 +24,11 @@ from gamlow_trim_bench.figures import (CODE_HOLD, MIDDLE, PINS, TAPS, Codes, Nod
                                        confirm, nearest_code, nominal_taps, read_codes, read_confirm, read_sweep,
                                        read_taps, start_guess, summary, tap_nodes)
 
-# Trim target. At tt the curve trimmed to 1.1645 V has the smallest deviation
-# from its 27 C value over -40 to 85 C of the codes -4 to 4 (design notes).
-VTRIM = 1.1645
+# Trim target. At tt the curves of codes -2 and -1, at 1.1625 and 1.1640 V at
+# 27 C, vary least over -40 to 85 C of the codes -4 to 4, and of the targets
+# 1.1630, 1.1635 and 1.1645 V this one gave the smallest worst trimmed error
+# over tt, slow and fast (design notes).
+VTRIM = 1.1635
 
 SAMPLES = 30
 WORKERS = 2
@@ -81,8 +83,9 @@ def swept_pins(vdd: float) -> str:
 
 def circuit(header: Path, netlist: Path, pins: str, guess: list[tuple[str, float]],
             supply: str = f"Vsup sup 0 {TRIM_VDD:g}") -> str:
-    # Every .nodeset slows each iteration, so only the string's ends and VREF
-    # are guessed. Without them gmin stepping often met a singular matrix.
+    # Without guesses for the string's ends gmin stepping often met a singular
+    # matrix, and with KLU one sample at tt found no operating point at the
+    # start of its cold sweep until the amplifier's nodes were guessed too.
     line = ".nodeset " + " ".join(f"v({node})={volts:.6g}" for node, volts in guess)
     return CIRCUIT.format(header=header, netlist=netlist, supply=supply, vdd=TRIM_VDD, gate=TRIM_VDD - 1.3,
                           pins=pins, guess=line)

@@ -16,6 +16,10 @@ VREF_ALIVE = 0.5           # V
 SWEEP_ENDS = (85.0, -40.0)  # C
 PIN_MATCH = 1e-4           # V between the pin and the tap it reads
 STEP_GUESS = 1.4e-3        # V a tap, for starting guesses only
+# The amplifier's bias and inner nodes at 3.3 V, where every operating point of
+# the bench is found: casc, nbias, pbias, the tail, n1 and o1 (the loop bench's
+# guesses at 3.3 V, read from the flat extraction's operating point)
+AMP_GUESS = (("casc", 1.82), ("nbias", 0.88), ("pbias", 2.27), ("tail", 1.62), ("n1", 0.87), ("o1", 0.87))
 PINS = ("trim5", "trim4", "trim3", "trim2", "trim1", "trim0")
 CODE_HOLD = 2e-6           # s each code is held in the code sweep, read at its end
 
@@ -33,6 +37,7 @@ class Nodes:
     na: str = "xdut.na"
     nb: str = "xdut.nb"
     top: str = "xdut.rtop"
+    amp: str = "xdut.xamp."
 
 
 @dataclass(frozen=True)
@@ -68,17 +73,17 @@ def tap_nodes(netlist: str) -> Nodes:
         trim = subcircuit(netlist, "gamlow_trim")
         tokens = set(trim.lower().split())
         missing = [f"t{i}" for i in range(1, TAPS) if f"t{i}" not in tokens]
-        prefix = "xdut.xtrim.t"
+        prefix, amp = "xdut.xtrim.t", "xdut.xamp."
     else:
         tokens = set(body.lower().split())
         missing = [f"xtrim_t{i}" for i in range(1, TAPS) if f"xtrim_t{i}" not in tokens]
-        prefix = "xdut.xtrim_t"
+        prefix, amp = "xdut.xtrim_t", "xdut.xamp_"
     top = set(body.lower().split())
     missing = [net for net in ("r2", "rtop") if net not in top] + missing
     if missing:
         shown = " ".join(missing[:8]) + (" ..." if len(missing) > 8 else "")
         raise TrimError(f"netlist has no tap net {shown} ({len(missing)} missing)")
-    return Nodes(taps=("xdut.r2",) + tuple(f"{prefix}{i}" for i in range(1, TAPS)))
+    return Nodes(taps=("xdut.r2",) + tuple(f"{prefix}{i}" for i in range(1, TAPS)), amp=amp)
 
 
 def subcircuit(netlist: str, name: str) -> str:
@@ -220,8 +225,10 @@ def nominal_taps(vtrim: float) -> np.ndarray:
 
 
 def start_guess(nodes: Nodes, taps: np.ndarray, code: int) -> list[tuple[str, float]]:
-    """Node voltages to start an operating point from: both ends of the string, and VREF at the code's tap."""
-    return [(nodes.taps[0], taps[0]), (nodes.top, 2 * taps[-1] - taps[-2]), (nodes.vref, taps[code + MIDDLE])]
+    """Node voltages to start an operating point from: both ends of the string, VREF at the code's tap,
+    and the amplifier's bias and inner nodes."""
+    amp = [(f"xdut.{name}" if name in ("casc", "nbias") else nodes.amp + name, volts) for name, volts in AMP_GUESS]
+    return [(nodes.taps[0], taps[0]), (nodes.top, 2 * taps[-1] - taps[-2]), (nodes.vref, taps[code + MIDDLE])] + amp
 
 
 def summary(samples: list[Sample], codes: Codes, vtrim: float) -> list[tuple[str, float]]:

@@ -19,7 +19,7 @@ from gamlow_trim_bench.figures import (Codes, Nodes, Sample, TrimError, bits, co
 from measure_cli import CASES, in_process  # noqa: E402
 
 VTRIM = 1.1645
-FLAT = Nodes(taps=("xdut.r2",) + tuple(f"xdut.xtrim_t{i}" for i in range(1, 64)))
+FLAT = Nodes(taps=("xdut.r2",) + tuple(f"xdut.xtrim_t{i}" for i in range(1, 64)), amp="xdut.xamp_")
 
 
 def taps(first, step):
@@ -232,9 +232,14 @@ def test_codes_through_a_crossed_tree():
 
 def test_start_guess():
     line = taps(1.12, 1.4e-3)
-    assert start_guess(FLAT, line, 5) == [("xdut.r2", 1.12), ("xdut.rtop", pytest.approx(1.12 + 64 * 1.4e-3)),
-                                          ("vref", line[37])]
+    guess = start_guess(FLAT, line, 5)
+    assert guess[:3] == [("xdut.r2", 1.12), ("xdut.rtop", pytest.approx(1.12 + 64 * 1.4e-3)), ("vref", line[37])]
     assert start_guess(FLAT, line, -32)[2] == ("vref", 1.12)
+    # the amplifier's nodes by the flat extraction's names, the top's nets as they are
+    named = dict(guess[3:])
+    assert named["xdut.xamp_tail"] == 1.62 and named["xdut.xamp_pbias"] == 2.27
+    assert named["xdut.casc"] == 1.82 and named["xdut.nbias"] == 0.88
+    assert "xdut.xamp_casc" not in named
 
 
 def test_summary_picks_the_worst_sample_in_both_orders():
@@ -269,9 +274,11 @@ def test_tap_names_of_the_schematic_and_the_extraction():
     assert nodes.taps[0] == "xdut.r2"
     assert nodes.taps[12] == "xdut.xtrim.t12"
     assert len(nodes.taps) == 64
+    assert nodes.amp == "xdut.xamp."
 
     flat = flat_netlist("VDD VSS EN VREF")
     assert tap_nodes(flat).taps[63] == "xdut.xtrim_t63"
+    assert tap_nodes(flat).amp == "xdut.xamp_"
     with pytest.raises(TrimError, match="xtrim_t40"):
         tap_nodes(flat.replace("xtrim_t40 ", "xtrim_tx "))
     with pytest.raises(TrimError, match="rtop"):

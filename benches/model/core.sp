@@ -3,6 +3,10 @@ Gamlow model: bipolar core with an ideal loop
 .include ${netlist}
 .include ${root}/benches/model/core_loop.sp
 
+* ngspice's .noise does not run with KLU, the solver that the sign-off
+* configuration chooses for the long transients, so this deck keeps Sparse
+.option sparse
+
 Vdd vdd 0 ${vdd}
 Xloop na nb vref top vdd core_loop
 .nodeset v(na)=0.75 v(nb)=0.75 v(xloop.iu_set)=5 v(xloop.iu)=5

@@ -3,6 +3,10 @@ Gamlow model: amplifier offset and noise, mirror ratios and leg noise
 .include ${netlist}
 .include ${root}/benches/model/loop_blocks.sp
 
+* ngspice's .noise does not run with KLU, the solver that the sign-off
+* configuration chooses for the long transients, so this deck keeps Sparse
+.option sparse
+
 Vdd vdd 0 ${vdd}
 Vac ac_in 0 dc 0 ac 1
 
