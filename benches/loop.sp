@@ -5,6 +5,11 @@ Gamlow loop gain, broken at the mirror gates
 * own extractions, without the top level's wiring.
 .include $ROOT/cells/gamlow.sp
 
+* Sparse: with KLU, the solver that the sign-off configuration chooses for
+* the long transients, this deck's operating point at slow settled off the
+* running point (VREF 1.1847 V, na - nb 1.4 mV); its analyses are short
+.option sparse
+
 Vsup sup 0 {vdd}
 Rsup sup vdd 10
 Ren vdd en 10k

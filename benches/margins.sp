@@ -3,6 +3,9 @@ Gamlow saturation margins at the operating point, on the schematic
 * --schematic (make margins) and no row uses it.
 .include $ROOT/cells/gamlow.sp
 
+* Sparse, the solver of the runs that made the margins table in the design notes
+.option sparse
+
 Vsup sup 0 {vdd}
 Rsup sup vdd 10
 Ren vdd en 10k

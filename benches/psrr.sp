@@ -1,6 +1,11 @@
 Gamlow supply rejection
 .include $ROOT/cells/gamlow.sp
 
+* Sparse: with KLU, the solver that the sign-off configuration chooses for
+* the long transients, this deck's operating point at slow settled off the
+* running point (VREF 1.1847 V, na - nb 1.4 mV); its analyses are short
+.option sparse
+
 Vsup sup 0 {vdd} ac 1
 Rsup sup vdd 10
 Ren vdd en 10k
