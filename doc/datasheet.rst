@@ -4,8 +4,10 @@ Gamlow low-noise bandgap reference
 Gamlow is a bandgap voltage reference hard block on IHP SG13G2. It sets the
 full scale of a biopotential ADC in a wearable ECG and EEG chip and drives the
 ADC's 5 pF reference input. Its main figure is the output noise density at
-100 Hz, inside the signal band. It runs from 2.7 to 3.6 V over -40 to 85 C and
-has no trim, so every figure here is untrimmed.
+100 Hz, inside the signal band. It runs from 2.7 to 3.6 V over -40 to 85 C.
+A six-bit code on TRIM5 to TRIM0, set once at test, trims VREF in steps of
+about 0.12%. Every figure in the electrical characteristics is untrimmed, at
+code 000000, and the trim section gives the trimmed accuracy.
 
 The bipolar core combines a 1:8 emitter-area ratio with a 4:1 branch-current
 ratio. Q1 is one unit carrying four units of current and Q2 is eight units
@@ -60,6 +62,10 @@ Pins
    * - VREF
      - output
      - about 1.165 V for a capacitive load with no DC current
+   * - TRIM5 to TRIM0
+     - input
+     - trim code, two's complement from -32 to +31 with TRIM5 the sign bit;
+       static CMOS levels on VDD, 000000 is the untrimmed design
 
 Operating conditions
 --------------------
@@ -96,9 +102,14 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure comes from ``make signoff`` on commit 7302290 on 2026-12-25
-(``signoff run`` of both configurations, both SIGNOFF PASS), unless the source
-says otherwise. "Extracted layout" means the C-only extraction of each drawn
+Every figure comes from the sign-off of the sources of commit 104cd89 on
+2026-12-25, unless the source says otherwise: ``signoff run
+signoff/gamlow.toml`` on commit cfba5fb, whose sources differ only in the
+solver option of the supply rejection, loop and margins decks, with the supply
+rejection and phase margin rows from ``signoff sim`` of those two benches on
+104cd89, because on cfba5fb they found no operating point at slow; and
+``signoff run signoff/gamlow_layout.toml`` on 104cd89 (SIGNOFF PASS).
+"Extracted layout" means the C-only extraction of each drawn
 cell, with selft=0 put back on the npn13G2 instances of the core and the top.
 Benches that place ``gamlow`` simulate its flat extraction, and the loop and
 model benches simulate the extracted blocks. The corners are tt (3.3 V, 27 C),
@@ -120,80 +131,80 @@ fixed-seed mismatch samples at each corner.
      - Source
    * - Output noise density (uV/rtHz)
      - 100 Hz, from .noise
-     - 0.618
-     - 0.730
-     - 0.827
+     - 0.614
+     - 0.721
+     - 0.817
      - at most 1.5
      - extracted layout; also on the whole drawn reference in the layout
        configuration
    * - Output noise (uVrms)
      - 0.5 to 150 Hz
-     - 16.6
-     - 19.9
-     - 22.8
+     - 16.5
+     - 19.7
+     - 22.6
      - at most 20 (stretch), missed at fast
      - extracted layout
    * - VREF (V)
      - no mismatch
-     - 1.1602
+     - 1.1603
      - 1.1654
-     - 1.1685
+     - 1.1684
      - 1.10 to 1.25 at tt
      - extracted layout
    * - VREF (V)
      - 30 mismatch samples at each corner
-     - 1.1397
+     - 1.1411
      - 1.1654
-     - 1.1795
+     - 1.1770
      - 1.067 to 1.2875
      - extracted layout
    * - VREF from typical (%)
      - corners and mismatch
-     - -2.21
+     - -2.09
      -
-     - +1.21
+     - +1.00
      - within 3
      - extracted layout
    * - VREF sigma (mV)
      - 30 mismatch samples
-     - 6.12
-     - 7.75
-     - 9.17
+     - 4.67
+     - 5.93
+     - 7.07
      - at most 4 at tt (stretch), missed
      - extracted layout
    * - Temperature coefficient (ppm/C)
      - box method, -40 to 85 C
-     - 7.6
-     - 13.6
-     - 33.5
+     - 10.6
+     - 10.6
+     - 27.7
      - at most 50
      - extracted layout
    * - Supply rejection (dB)
      - 100 Hz
-     - 72.4
-     - 91.1
-     - 91.1
+     - 87.3
+     - 89.2
+     - 89.6
      - at least 50
      - extracted layout
    * - Supply rejection (dB)
      - 1 kHz
-     - 70.6
-     - 75.0
-     - 75.0
+     - 67.3
+     - 69.2
+     - 69.8
      - none
      - extracted layout
    * - Supply rejection (dB)
      - 10 kHz
-     - 46.6
-     - 52.5
-     - 54.3
+     - 44.9
+     - 48.4
+     - 49.5
      - none
      - extracted layout
    * - Settling time (us)
      - to 1%, from VDD at 2.7 V, 10 us ramp
      - 4.6
+     - 4.8
      - 4.9
-     - 6.7
      - at most 20
      - extracted layout
    * - Settling time (us)
@@ -206,37 +217,44 @@ fixed-seed mismatch samples at each corner.
    * - Settling time (us)
      - ramps of 10, 31.6, 100, 316 us and 1 ms
      - 0
-     - 8.2
-     - 9.6
+     - 8.1
+     - 9.5
      - at most 20 (project row)
      - extracted layout
    * - Settling time (us)
      - to 1%, from EN rising, steady supply
-     - 6.0
-     - 7.5
-     - 14.9
+     - 5.5
+     - 8.1
+     - 13.3
      - at most 20
      - extracted layout
    * - Settling time (us)
      - EN rising, 30 mismatch samples
-     - 5.95
-     - 7.5
-     - 15.5
+     - 5.5
+     - 8.1
+     - 13.5
      - at most 20 (project row)
      - extracted layout
    * - Overshoot (%)
-     - power-up, 10 us ramp
-     - 0.4
-     - 0.4
-     - 6.5
+     - power-up, ramps of 10 us to 1 ms
+     - 0.02
+     - 0.92
+     - 4.20
      - at most 10 (project row)
      - extracted layout
    * - Overshoot (%)
      - EN rising
-     - 1.6
-     - 7.2
-     - 7.2
+     - 2.3
+     - 3.3
+     - 3.6
      - at most 10 (project row)
+     - extracted layout
+   * - Lowest of na and nb (V)
+     - power-up with EN low, two EN rises and a fall
+     - -0.014
+     - -0.012
+     - -0.010
+     - at least -0.2 (project row)
      - extracted layout
    * - Supply current (uA)
      - EN high, settled
@@ -247,9 +265,9 @@ fixed-seed mismatch samples at each corner.
      - extracted layout
    * - Supply current (nA)
      - EN at VSS
-     - 0.010
-     - 0.018
-     - 0.51
+     - 0.031
+     - 0.044
+     - 0.73
      - at most 200 at fast
      - extracted layout
    * - Supply current (nA)
@@ -261,36 +279,190 @@ fixed-seed mismatch samples at each corner.
      - extracted layout
    * - Loop phase margin (degrees)
      - amplifier through mirror and core
-     - 55.2
-     - 57.4
-     - 57.4
+     - 56.9
+     - 59.9
+     - 59.9
      - at least 45
      - extracted blocks
    * - Output noise density (uV/rtHz)
      - 100 Hz, model
-     - 0.636
-     - 0.729
-     - 0.826
+     - 0.613
+     - 0.720
+     - 0.815
      - none
      - model, fed by the extracted blocks
    * - Model against transistors (%)
      - 100 Hz noise density
-     - 0.11
-     - 0.11
-     - 2.82
+     - 0.15
+     - 0.16
+     - 0.21
      - at most 15 at tt; project row at every corner
      - model and extracted layout
    * - Area (mm2)
-     - drawn top cell, 647.7 x 224.6 um
+     - drawn top cell, 267.8 x 403.2 um
      -
-     - 0.1455
+     - 0.1080
      -
      - none
      - layout
 
+
 The supply current row of the specification binds at tt alone. At fast it is
 66.2 uA, and 58.2 uA at the hot corner with 2.7 V (Gamlow at the crossing
 corners), because the unit current is PTAT.
+
+Trim
+----
+
+TRIM5 to TRIM0 select a tap on a string of 64 equal segments at the top of R2,
+so the code moves the PTAT term (R2/R1) VT ln 32 alone. The code is two's
+complement, TRIM5 the sign bit, and 000000 is the untrimmed design of the
+electrical characteristics:
+
+.. code-block:: text
+
+   code = -32 TRIM5 + 16 TRIM4 + 8 TRIM3 + 4 TRIM2 + 2 TRIM1 + TRIM0
+   VREF(code) = VREF(000000) + code x step,   step = Rseg x I3, about 1.43 mV
+
+**Procedure.** Trim each die once, at 27 C and 3.3 V with EN high, to VTRIM =
+1.1635 V:
+
+1. With TRIM at 000000, measure VREF0 at the pin.
+2. Set code = round((VTRIM - VREF0) / (0.00123 VREF0)), limited to -32 to +31,
+   and write its six bits.
+3. Measure VREF at that code and at the codes one above and one below, and
+   keep the one nearest VTRIM.
+
+A resistor string is monotonic, so the last step needs at most one move.
+Program the chosen word into the one-time memory that drives the TRIM pins.
+They are static CMOS inputs on VDD and draw no current.
+
+The trim bench trims 30 fixed-seed mismatch samples at each corner's process
+in the same way: one operating point at 27 C and 3.3 V reads every tap, the
+code nearest VTRIM is confirmed at the pin, and the trimmed die is swept from
+85 C to -40 C at the corner's supply. The model predicts the same figure from
+its block parameters (see Model of errors and noise). Figures from ``signoff run signoff/gamlow.toml`` on commit cfba5fb (its
+trim and model benches are unchanged in 104cd89).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 14 20
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+     - Source
+   * - Trimmed error (%), bench
+     - 0.177
+     - 0.176
+     - 0.193
+     - at most 0.25 (project row)
+     - extracted layout
+   * - Trimmed error (%), model
+     - 0.208
+     - 0.182
+     - 0.180
+     - none
+     - model, fed by the extracted blocks
+   * - Largest step (%), bench
+     - 0.130
+     - 0.129
+     - 0.131
+     - at most 0.15 (project row)
+     - extracted layout
+   * - Step (%), model
+     - 0.123
+     - 0.121
+     - 0.125
+     - none
+     - model
+   * - Range down, least of 30 samples (%)
+     - -3.89
+     - -3.83
+     - -3.95
+     - at most -3.4 (project row)
+     - extracted layout
+   * - Range up, least of 30 samples (%)
+     - +3.75
+     - +3.70
+     - +3.81
+     - at least +3.3 (project row)
+     - extracted layout
+   * - Range (%), model
+     - -3.94 to +3.82
+     - -3.88 to +3.76
+     - -4.01 to +3.89
+     - none
+     - model
+   * - Steps that do not rise
+     - 0
+     - 0
+     - 0
+     - none allowed (project row)
+     - extracted layout
+   * - Codes chosen, bench
+     - -9 to +10
+     - -13 to +6
+     - -6 to +13
+     - -32 to +31
+     - extracted layout
+   * - Codes chosen, model
+     - -15 to +4
+     - -20 to 0
+     - -12 to +6
+     - -32 to +31
+     - model
+   * - VREF at 000000, 27 C, 3.3 V, no mismatch (V)
+     - 1.16541
+     - 1.17161
+     - 1.16186
+     - none
+     - extracted layout
+
+Trimmed error is the largest distance of VREF from VTRIM over -40 to 85 C and
+the 30 samples, in percent of VTRIM. Range and step are in percent of VREF at
+code 000000, from every sample's taps and from a code sweep at the pin of the
+die without mismatch. The benches run with TRIM held at a code through 10 kOhm
+from VDD, and at both ends of the range (-32 and +31) power-up and the EN rise
+keep the limits of the untrimmed rows:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 12
+
+   * - Figure, at codes -32 and +31
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - Settling time, power-up on a 10 us ramp (us)
+     - 4.75, 4.91
+     - 4.76, 5.07
+     - 4.59, 4.69
+     - at most 20
+   * - Overshoot, power-up on a 10 us ramp (%)
+     - 0.19, 0.14
+     - 0.77, 0.42
+     - 4.51, 3.86
+     - at most 10
+   * - Settling time, worse EN rise (us)
+     - 8.06, 8.10
+     - 13.27, 13.37
+     - 5.56, 5.49
+     - at most 20
+   * - Overshoot, worse EN rise (%)
+     - 3.74, 2.93
+     - 3.82, 3.32
+     - 2.81, 1.78
+     - at most 10
+
+The model predicts the trimmed error within 0.03% of the bench at every
+corner, but chooses codes about four to six lower. Its 30 samples of the core
+alone have a mean VREF 4.8 mV above the nominal at tt, where the bench's 30
+samples of the whole reference lie 0.24 mV below it; the two draw different
+samples, and we have not found whether more lies behind the difference.
 
 Model of errors and noise
 -------------------------
@@ -303,9 +475,14 @@ Ra, Rb, VBE3 and Q3's current gain, and the core's own noise), the amplifier
 and the mirror at the core's operating point (the offset in the loop, each
 leg's ratio and current noise, the amplifier's input-referred noise), and 30
 mismatch samples of each block. It then runs the whole reference's .noise and
-compares. The start-up and enable blocks are left out of the model. The table gives the model against the transistors from the same
-sign-off run. The transistors' VREF and noise come from the noise bench, the
-box coefficient from tempco and the spread from startup's 30 samples.
+compares. For the trim it reads one step of the string from a deck of the trim
+cell, trims each sample at 27 C to VTRIM, and carries the sample's non-PTAT
+terms (the VBE multiplier's ratio and the amplifier's offset) and the
+quantisation over temperature along the nominal curve. The start-up and enable
+blocks are left out of the model. The table gives the model against the
+transistors from the same sign-off run. The transistors' VREF and noise come
+from the noise bench, the box coefficient from tempco, the spread from
+startup's 30 samples and the trimmed error from the trim bench.
 
 .. list-table::
    :header-rows: 1
@@ -319,48 +496,56 @@ box coefficient from tempco and the spread from startup's 30 samples.
      - fast model
      - fast extracted
    * - VREF (V)
-     - 1.1654
-     - 1.1654
-     - 1.1685
-     - 1.1685
-     - 1.1602
-     - 1.1602
+     - 1.16541
+     - 1.16541
+     - 1.16843
+     - 1.16845
+     - 1.16036
+     - 1.16034
    * - Box coefficient (ppm/C)
-     - 12.9
-     - 13.6
-     - 33.3
-     - 33.5
-     - 7.8
-     - 7.6
+     - 10.5
+     - 10.6
+     - 27.7
+     - 27.7
+     - 11.0
+     - 11.2
    * - Sigma of VREF, 30 samples (mV)
-     - 7.44
-     - 7.75
-     - 5.83
-     - 6.12
-     - 8.87
-     - 9.17
+     - 6.61
+     - 5.93
+     - 5.22
+     - 4.67
+     - 7.85
+     - 7.07
    * - Noise at 100 Hz (uV/rtHz)
-     - 0.729
-     - 0.730
-     - 0.636
-     - 0.618
-     - 0.826
-     - 0.827
+     - 0.720
+     - 0.721
+     - 0.613
+     - 0.614
+     - 0.815
+     - 0.817
    * - Noise 0.5 to 150 Hz (uVrms)
-     - 19.9
-     - 19.9
-     - 17.1
-     - 16.6
-     - 22.8
-     - 22.8
+     - 19.7
+     - 19.7
+     - 16.5
+     - 16.5
+     - 22.6
+     - 22.6
+   * - Trimmed error (%)
+     - 0.208
+     - 0.177
+     - 0.182
+     - 0.176
+     - 0.180
+     - 0.193
 
-The model's spectrum lies within 0.2% of the transistors' from 0.1 Hz to
-10 kHz at tt and fast, and 1 to 3% above it at slow. The model's sigma is the
-root sum of squares of the core's spread (7.30 mV at tt), the mirror ratios'
-(0.56 mV) and the amplifier offset's (1.41 mV); the two sigmas draw different
-samples, so they agree only to within the spread of a 30-sample estimate
-(about 13%). The model's gains at tt are 4.89 V/V from the amplifier's offset
-and 0.130, -0.579 and 0.450 V per unit ratio error of legs 1, 2 and 3.
+The model's spectrum lies within 0.3% of the transistors' from 0.1 Hz to
+10 kHz at every corner. The model's sigma is the root sum of squares of the
+core's spread (6.42 mV at tt), the mirror ratios' (0.56 mV) and the amplifier
+offset's (1.52 mV); the two sigmas draw different samples, so they agree only
+to within the spread of a 30-sample estimate (about 13%), and the model's lies
+10 to 12% above the transistors' at every corner. The model's gains at tt are
+4.89 V/V from the amplifier's offset and 0.130, -0.579 and 0.450 V per unit
+ratio error of legs 1, 2 and 3.
 
 Share of each source in the output noise at 100 Hz, from the model at tt:
 
@@ -371,15 +556,15 @@ Share of each source in the output noise at 100 Hz, from the model at tt:
    * - Source
      - nV/rtHz at VREF
    * - amplifier, referred to its input
-     - 606
+     - 599
    * - mirror leg 2
-     - 299
+     - 300
    * - mirror leg 3
-     - 232
+     - 233
    * - R1, Q1 and Q2 (between the amplifier's inputs)
-     - 118
+     - 100
    * - R2, Ra, Rb and Q3
-     - 76
+     - 72
    * - mirror leg 1
      - 34
 
@@ -387,7 +572,7 @@ Typical performance
 -------------------
 
 The plots were made by ``make plots`` from bench runs of the extracted layout
-on the sources of commit 7302290; the dashed noise curves are the model's.
+on the sources of commit 104cd89; the dashed noise curves are the model's.
 
 .. figure:: vref_temperature.png
 
@@ -420,7 +605,8 @@ mirror side by side above the amplifier, with the start-up below the mirror
 and the enable in the amplifier's spare corner, and wires them over one
 routing channel between the rows. Every port is on the left edge, the TRIM
 pins and EN apart from VREF. The drawn reference passes the kit's DRC and LVS
-in the layout configuration.
+in the layout configuration. The top takes 0.108 mm2 (gamlow.area_um2 of the
+layout configuration's run on commit 104cd89).
 
 .. figure:: gamlow_layout.png
 
@@ -436,7 +622,7 @@ in the layout configuration.
    * - gamlow
      - trim cell, core and mirror above the amplifier, one Metal4 track a net
        in a channel between them
-     - 267.8 x 396.3
+     - 267.8 x 403.2
    * - gamlow_core
      - Q1, Q2, Q3 and 30 dummy npn13G2 instances in a 7 x 10 array (Q1 and Q3
        about the centre, Q2 around them, dummies as the ring); R1 and R2
@@ -448,11 +634,11 @@ in the layout configuration.
        its 20/1 um cascode
      - 195.2 x 54.6
    * - gamlow_amp
-     - PMOS input pair of 80/7 um and NMOS load of 12/40 um, each
-       common-centroid with dummies; 8 uA second stage; 5 pF Miller capacitor
+     - PMOS input pair of 80/7 um and NMOS load of 24/40 um, each
+       common-centroid with dummies; 7 uA second stage; 5 pF Miller capacitor
        with an 80 kOhm nulling resistor; supply feedforward into the load
        diode; rhigh bias, cascode bias and disable clamps
-     - 265.3 x 135.1
+     - 265.3 x 142.0
    * - gamlow_startup
      - mirror-current sense, bias pull-down and a kick into na
      - 53.5 x 14.3
@@ -467,27 +653,35 @@ in the layout configuration.
 Application notes
 -----------------
 
-**Load.** VREF is the top of R2 above the VBE multiplier, fed by a mirror leg.
-Its DC source resistance is 87 kOhm at tt (79 to 95 kOhm over the corners, from
-the model's parameters: R2 of 80 kOhm plus the multiplier), so any DC current
-drawn from VREF lowers it by that resistance times the current. A load of
-100 nA takes 8.7 mV (0.75%) off VREF. The load must draw no DC current, and
-leakage on the VREF net must stay in the low nanoamps. The figures here hold
-for the 5 pF reference input; a larger capacitor adds a pole at
-1/(2 pi 87 kOhm C) and slows settling.
+**Load.** VREF is the root of the trim cell's tap tree, on a tap of the string
+above R2 and the VBE multiplier, fed by a mirror leg. Its DC source resistance
+at code 000000 is 103 kOhm at tt and 95 to 117 kOhm over the corners (VREF's
+drop under a 100 nA load at the operating point of the flat extraction, the
+supply rejection bench's circuit with ``signoff sim`` decks on commit 104cd89):
+R2 of 80 kOhm, the multiplier and the six switches in series. Any DC current
+drawn from VREF lowers it by that resistance times the current; 100 nA takes
+10.3 mV (0.88%) off VREF at tt. The load must draw no DC current, and leakage
+on the VREF net must stay in the low nanoamps. The figures here hold for the
+5 pF reference input; a larger capacitor adds a pole at 1/(2 pi 103 kOhm C) and
+slows settling.
 
 **Enable.** EN is a CMOS input for full-swing levels. With EN at VSS the
-reference draws 0.51 nA at most (fast). EN between the rails is not an off
+reference draws 0.73 nA at most (fast). EN between the rails is not an off
 state to rely on: at 0.3 VDD the reference stays off, with VREF pulled to VSS,
 but the EN buffer conducts and the supply current is 0.27 to 3.5 uA over the
 corners. Drive EN from a logic output on the same VDD.
 
 **Start-up and supply ramps.** A three-transistor start-up kicks na until
 mirror current appears and then releases. On ramps of 10 us to 1 ms VREF is
-within 1% of final at most 9.6 us after VDD passes 2.7 V, with an overshoot of
-at most 6.5%. After EN rises on a steady supply it settles within 14.9 us
-(15.5 us over the mismatch samples), with an overshoot of at most 7.2%. Faster
-ramps than 10 us and non-monotonic supplies were not simulated.
+within 1% of final at most 9.5 us after VDD passes 2.7 V, with an overshoot of
+at most 4.2%. After EN rises on a steady supply it settles within 13.3 us
+(13.5 us over the mismatch samples), with an overshoot of at most 3.6%. At
+trim codes -32 and +31 the same limits hold (trim section). Faster ramps than
+10 us and non-monotonic supplies were not simulated.
+
+**Trim pins.** TRIM5 to TRIM0 each drive two gates of a bit buffer inside the
+block and draw no DC current at full CMOS levels. Hold them static from the
+one-time memory; the benches drive them through 10 kOhm from VDD or VSS.
 
 **Bipolar model range.** The npn13G2 card states a fitted VBE range of 0.65 to
 0.96 V. From the model bench's core runs of the extracted core, Q2's instances

@@ -5,7 +5,7 @@ These notes keep what went wrong while the first transistor-level circuit was
 built, why, and what we changed. Figures are from the schematic, run with
 ``signoff sim`` at one corner unless a note says otherwise.
 
-Until commit 3c5de67 the top netlist carried estimated wire loads (the Cw_
+Until commit 3c5de67 the top netlist carried estimated wire loads (the ``Cw_``
 capacitors in cells/gamlow.sp), so the schematic figures of the notes up to the
 one on kit device noise include them. They left cells/gamlow.sp in commit
 86acd74, which also brought the supply feedforward, so the variant table of the
@@ -869,3 +869,181 @@ The loop bench, with the blocks extracted one by one, needed guesses for the
 amplifier's bias and inner nodes as well (casc, nbias, pbias, the tail, n1 and
 o1, at values read from the flat extraction's operating point at slow), and
 then gives 59.2 degrees at slow.
+
+Trim
+----
+
+Trim cell
+~~~~~~~~~
+
+gamlow_trim holds R2's upper part as a string of 64 equal segments of
+2 x 1.875 um rppd (277 Ohm at tt) with a dummy at each end, a six-level tree of
+126 sg13_hv NMOS switches of 1/0.5 um, and the six bit buffers. The core's
+fixed R2 went from 18 to 16 segments, and the 32 string segments below the
+middle tap t32 make up the two it lost, so code 000000 keeps R2/R1 = 4.5.
+Mirror leg 3 feeds the string's top and VREF is the tree's root. No DC current
+flows in the tree, so the switches' resistance (about 4.3 kOhm each at slow, 26
+kOhm for six in series) adds only to VREF's output resistance and its white
+noise. TRIM5 passes one more inverter than the other bits, so that 000000
+selects t32 and a blank word gives the untrimmed design.
+
+The trim bench at code 000000 reads 1.16541 V at the pin of the die without
+mismatch at tt, the untrimmed VREF of the startup and tempco benches to the
+last digit (sign-off run of commit cfba5fb).
+
+Target
+~~~~~~
+
+VTRIM is the one value that every die is trimmed to at 27 C and 3.3 V. A
+trimmed curve passes through VTRIM at 27 C, so its error over temperature is
+its own bow plus what the code cannot reach. The tempco bench run at codes -4
+to 4 (``signoff sim ... tempco --samples 0 --at code=...`` on the extracted
+layout of commit c41710a) gives the bow of each code's curve at tt, in mV from
+its 27 C value:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 18 18
+
+   * - Code
+     - VREF at 27 C (V)
+     - Highest (mV)
+     - Lowest (mV)
+   * - -4
+     - 1.15966
+     - +0.217
+     - -1.749
+   * - -3
+     - 1.16110
+     - +0.103
+     - -1.469
+   * - -2
+     - 1.16253
+     - +0.030
+     - -1.188
+   * - -1
+     - 1.16397
+     - +0.001
+     - -1.201
+   * - 0
+     - 1.16541
+     - +0.015
+     - -1.524
+   * - 1
+     - 1.16684
+     - +0.075
+     - -1.848
+   * - 2
+     - 1.16828
+     - +0.180
+     - -2.171
+
+The flattest curves at tt lie between 1.1625 and 1.1640 V at 27 C. At slow
+the bow shrinks towards the lower codes down to -4, and at fast it is least at
+codes 1 and 2 (1.1633 and 1.1648 V at 27 C). The run at slow and code -2
+found no operating point (Sparse solver, before the change below); the tempco
+bench is signed off at code 000000 alone. The first target, 1.1645 V, was set
+on an earlier layout. The trim bench with its 30 samples at each corner then
+chose between three targets (worst trimmed error in %, ``signoff sim ... trim``
+on the extracted layout of commit cfba5fb with VTRIM edited):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 14 14
+
+   * - VTRIM (V)
+     - tt
+     - slow
+     - fast
+     - Worst
+   * - 1.1645
+     - 0.187
+     - 0.239
+     - 0.188
+     - 0.239
+   * - 1.1635
+     - 0.177
+     - 0.176
+     - 0.193
+     - 0.193
+   * - 1.1630
+     - 0.214
+     - 0.203
+     - 0.212
+     - 0.214
+
+VTRIM is now 1.1635 V. The worst error moves by up to 0.04% for half a
+millivolt of target, because each sample's error holds half a step of
+quantisation, and which sample lands worst changes with the target. The design's
+aim of 0.15% is not reached: the worst samples carry the VBE multiplier's
+ratio error and the share (1 - T/300 K) of the amplifier's offset that a PTAT
+trim cannot remove, beside the curve's own bow of about 0.1%.
+
+Trim bench operating points
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every operating point of the trim bench is found at 27 C and 3.3 V, and each
+temperature sweep then runs out from 25 C and takes the supply to the corner's
+over its first three steps. The bench checks that na - nb is under 1 mV at the
+trim point, so an open loop or a false operating point never chooses a code.
+After the change to KLU below, sample 23 at tt, trimmed to code -9 with VTRIM
+at 1.1635 V, found no operating point at the start of its cold sweep, and the
+same deck with Sparse did. With guesses for the amplifier's bias and inner nodes
+(casc, nbias, pbias, the tail, n1 and o1, the values of the loop bench at
+3.3 V) beside the string's ends and VREF, the deck runs with KLU, and so do all
+90 samples at the three corners.
+
+Sigma of VREF after the wider resistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The core's segments went from 1 x 17 um to 2 x 34.07 um (R1 and R2) and from
+0.5 x 50 um to 1 x 99.1 um (Ra and Rb), four times the area at the same values.
+The model's sigma of VREF at tt on the extracted blocks went from 7.44 mV (core
+7.30 mV, sign-off run of 7302290) to 6.61 mV (core 6.42 mV, model bench
+``signoff sim`` at tt on the sources of commit cfba5fb less its VTRIM), and
+the startup bench's 30 samples at tt from 7.75 to 5.93 mV (sign-off run of
+commit cfba5fb). vref_sigma,
+a stretch row of at most 4 mV, is still missed.
+
+CPU time
+~~~~~~~~
+
+The trim cell's 150 transistors and 66 resistors made the flat extraction of
+the top 3282 equations, and each factorisation of the matrix dearer. A flat
+run of the startup bench at tt (10 us ramp), timed alone with ngspice's user
+time:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14
+
+   * - Deck
+     - Time points
+     - Sparse (s)
+     - KLU (s)
+   * - commit 117ed98, before the review: no trim cell, run to 50 us after
+       the ramp
+     - 1281
+     - 5.0
+     - 2.4
+   * - commit cfba5fb: trim cell, run to 200 us after the ramp (the repaired
+       settle measure), time step at most 50 ns
+     - 4290
+     - 113.5
+     - 14.3
+
+With Sparse, ngspice's own timing of a 100 us enable run spent 18 of its 23 s
+of transient analysis factoring the matrix. KLU factored the same matrix in
+0.5 s and gave the same figures: on the enable bench at tt and code -32 the
+settle time (8.06276 us) and overshoot (3.74156%) agree to the last digit and
+the off current within 0.2% (0.04419 and 0.04425 nA); supply rejection
+(89.18688 dB) and phase margin (59.9459 degrees) at tt agree to the last digit,
+and so does the trim bench at tt (0.187137%). ngspice does not run .noise with
+KLU, so the noise decks (the noise bench, the model's core and loop decks, and
+the design benches device_noise and noise_breakdown) select Sparse with their
+own option line. A larger time step was tried first: 250 ns instead of 50 ns cut
+the enable run by two and a half times but moved its overshoot at tt and code -32
+from 3.74 to 4.36%, so the step stayed at 50 ns.
+
+The trim bench at tt took 5 min 15 s with Sparse and two workers, and 2 min
+22 s with KLU. The README gives the wall time of the whole CI run.

@@ -329,3 +329,200 @@ commit 7302290 unless the row names another run.
      - Caught: noise_100hz fails with the fault (2.57 uV/rtHz at tt) and
        passes without it. The model gave 2.56 uV/rtHz on the patched copy,
        with the amplifier's share up from 0.61 to 2.53 uV/rtHz.
+
+Findings on the drawn reference
+-------------------------------
+
+The drawn reference was read as at a design review once it signed off: its
+netlists, benches and waveforms, operating points at every corner, every
+layout script and a render of every cell, with estimates of the core's wiring
+resistance. None of these faults showed in DRC, LVS or a row. Results are from
+the sign-off run named in the README unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 20 22 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - D1
+     - The mirror units had no saturation margin at slow (0 mV of Vds -
+       Vdsat in legs 2 and 3), because the cascode bias runs on the
+       resistor-set current, which is least at 2.7 V and -40 C. Supply
+       rejection at 100 Hz fell from 91 to 78 dB.
+     - serious
+     - XCB1 at 1/20 um instead of 2/20 um. The amplifier's load went from
+       12 to 24 um wide, because the same bench showed the input pair at
+       73 mV at fast.
+     - ``make margins`` on the schematic at the three corners and the four
+       crossings, table in the design notes; psrr at every corner.
+     - At least 139 mV on every listed device everywhere (mirror units at
+       slow). psrr_100hz at slow is back to 87.3 dB, beside 89.2 at tt and
+       89.6 at fast.
+   * - D2
+     - EN edges drove na and nb below VSS (-0.62 V at slow when EN fell).
+     - moderate
+     - en_b clamps XCL3 and XCL4 hold na and nb at VSS while off.
+     - enable prints the lowest na and nb; project row amp_inputs_above_vss
+       at least -0.2 V at every corner.
+     - Lowest input -0.012, -0.014 and -0.010 V at tt, slow and fast, against
+       -0.62 V before.
+   * - D3
+     - A reader that sorts the frequencies and leaves the densities in file
+       order passed every noise test.
+     - moderate
+     - Descending 1/f and f^-1.15 cases with their known answers.
+     - tests/test_measure_noise.py; the mutant, run on a scratch copy of
+       commit 1302998.
+     - The mutant fails both descending cases; the measure passes all 25
+       tests.
+   * - D4
+     - --schematic runs had no wire loads while the notes said they had.
+     - moderate
+     - The design notes now say which runs had wire loads and that every
+       schematic run since commit 86acd74 has none.
+     - The notes' opening paragraph.
+     - Done in text. Wire capacitance is seen only on the extracted layout.
+   * - D5
+     - The overshoot row held only the 10 us ramp, and ramps of 31.6 and
+       100 us overshot 8.6 to 9.6% at fast.
+     - moderate
+     - overshoot_startup runs the ramp sweep of settle_ramp_sweep.
+     - overshoot_startup at 10 us to 1 ms at every corner.
+     - At most 0.92, 1.27 and 4.20% at tt, slow and fast (fast on the 10 us
+       ramp), under the 5% aim; fast's 31.6 and 100 us ramps now give 0.88
+       and 0.29%.
+   * - D6
+     - The settle measure took its final value at T_END, so a slow drift at
+       the end of a run could never fail.
+     - moderate
+     - The band's centre is read 150 us after T_END in startup and enable.
+     - Known-answer tests of a slow drift, with an early and a late T_END,
+       and a test showing that a centre at T_END hides it.
+     - Tests pass; startup and enable hold at every corner.
+   * - D7
+     - The core's whole ground return left through single cuts and a 0.3 um
+       line, and the substrate ring shared it.
+     - serious
+     - Every emitter rail runs between two 3 um straps that return to the
+       core's one VSS point, and Rb's foot sits on Q3's emitter rail. Leg
+       3's whole path to R2 has wide lines and via arrays, because the trim
+       string's 0.3 um return line alone had put 0.56 mV on VREF.
+     - ``make wiring``: VREF and box coefficient from the RC extraction of
+       the top beside the C-only one at tt, slow and fast.
+     - RC against C-only: VREF 0.180, 0.168 and 0.194 mV higher and the box
+       coefficient 0.56, 0.93 and -0.76 ppm/C apart at tt, slow and fast
+       (``make wiring`` on the final sources), within 0.3 mV and 1 ppm/C.
+       The table and the path to it are in the design notes.
+   * - D8
+     - Leg currents flowed between the devices and the amplifier's sense
+       points.
+     - serious
+     - Kelvin feed and sense pins for na and nb; the amplifier and start-up
+       take the sense lines; VREF taken where no leg current flows.
+     - the run of D7.
+     - As D7.
+   * - D9
+     - Pin risers ran along two of R1's segments and one of R2's.
+     - moderate
+     - Resistor risers stop at the heads, the dummies strap out at the
+       column slot as the active instances do, and nothing crosses the trim
+       string or, at the top, the core.
+     - Every matched segment and instance compared with the rest of its group
+       by a script run outside the project; the core's render in the design
+       notes.
+     - Only the reach of Metal1 and Metal2 strips towards their own column
+       line differs between Q1, Q2 and Q3; every resistor segment of a group
+       is covered alike.
+   * - D10
+     - No NoFill over any matched device.
+     - moderate
+     - NoFill with a margin over the core, mirror, input pair and load.
+     - layout/rules.py checks that every device of those groups lies inside
+       a NoFill shape on every filled layer; tests draw a case inside and one
+       outside.
+     - NOFILL passes on the top (160 devices in 4 groups); both tests
+       pass.
+   * - D11
+     - The top wasted 56% of its box, and all ports sat at one corner with EN
+       between VSS and VREF.
+     - moderate
+     - Two rows over one channel: trim cell, core and mirror on end above
+       the amplifier, the small cells beside them, ports on the left edge,
+       VDD and VSS on 4 and 6 um tracks, EN and TRIM below VDD and away from
+       VREF and the sense lines.
+     - area_um2 and the layout figure; routing capacitance of gate, na and
+       nb in the design notes.
+     - 267.8 x 396.3 um (0.106 mm2) against 934 x 297 um; routing adds 38,
+       43 and 26 fF on gate, na and nb.
+   * - D12
+     - Comments contradicted the operating point, and two netlist tests were
+       weak.
+     - minor
+     - Comments matched to the margins bench's operating point; the 4:1:1
+       test counts the mirror's own devices; the junction test checks areas
+       against W.
+     - tests/test_netlists.py
+     - Tests pass.
+
+Findings on the trim plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 20 22 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - T4
+     - The tap tree makes every bench that places gamlow dearer, and a trim
+       bench of 64 operating points a sample would take CI far past 30
+       minutes.
+     - serious
+     - The trim bench reads every tap from one operating point a sample and
+       the code sweep as one transient; ngspice's KLU solver for every
+       transient and operating point outside the noise, supply rejection
+       and loop decks.
+     - The CPU table in the design notes; the CI wall time in the README.
+     - A flat startup run at tt takes 14.3 s with KLU against 113.5 s with
+       Sparse (5.0 s before the trim cell and the longer settle run), with the
+       same figures. The whole CI run took @@CI.
+   * - T5
+     - The planned floorplan did not fit the cells.
+     - serious
+     - About 270 x 330 um with the new cells.
+     - area_um2
+     - 267.8 x 396.3 um, 0.106 mm2: the plan's 0.09 mm2 is not reached. The
+       mirror and the trim string must each stay one row, so both stand on
+       end beside the 220 um core; the reasons are in the design notes.
+   * - T6
+     - With code 32 as nominal, a blank OTP word gives VREF 3.49% low.
+     - moderate
+     - Two's-complement code with the sign bit inverted inside, so 000000 is
+       the middle tap.
+     - The trim bench's VREF at code 000000 at the pin of the die without
+       mismatch, against the untrimmed VREF of the tempco bench at 27 C.
+     - 1.16541, 1.17161 and 1.16186 V at tt, slow and fast (27 C, 3.3 V),
+       the tempco bench's VREF at 27 C to within 10 uV at every corner.
+   * - T8
+     - The trim bench could pick a code from a false operating point, and a
+       sweep from -40 C has failed at slow.
+     - moderate
+     - Loop closure (na - nb under 1 mV) checked at the trim point, and the
+       sweeps start at 3.3 V near 25 C, where every operating point has been
+       found, and take the supply to the corner's over their first three
+       steps.
+     - tests/test_trim_bench.py: an open loop and a missing or garbled tap
+       reading fail the bench.
+     - The tests pass, and all 90 samples were trimmed at the three corners.
+       Sample 23 at tt found no operating point at the start of a sweep with
+       KLU until the bench guessed the amplifier's nodes as well (design
+       notes).

@@ -1,6 +1,6 @@
 # Gamlow
 
-Gamlow is a low-noise bandgap voltage reference hard block on IHP SG13G2. It sets the full scale of the biopotential ADC in a wearable ECG and EEG chip, runs from 2.7 to 3.6 V over -40 to 85 C, and drives the ADC's 5 pF reference input. Its main figure is output noise density at 100 Hz. There is no trim, so every figure is untrimmed.
+Gamlow is a low-noise bandgap voltage reference hard block on IHP SG13G2. It sets the full scale of the biopotential ADC in a wearable ECG and EEG chip, runs from 2.7 to 3.6 V over -40 to 85 C, and drives the ADC's 5 pF reference input. Its main figure is output noise density at 100 Hz. A six-bit code on TRIM5 to TRIM0, set once at test, trims VREF to VTRIM = 1.1635 V in steps of about 0.12%; every figure except the trim rows is untrimmed, at code 000000.
 
 The core combines a 1:8 emitter-area ratio with a 4:1 branch-current ratio, so R1 sees VT ln 32. Q3 in the output leg is a VBE multiplier (k = 1 + Ra/Rb = 1.125), so VREF = k VBE3 + (R2/R1) VT ln 32 with R2/R1 = 4.5, and the amplifier's offset and noise reach VREF multiplied by about five rather than eight. Pins, operating conditions, every figure with its source, the model, the plots, the layout and the application notes are in the datasheet, [Gamlow low-noise bandgap reference](doc/datasheet.rst).
 
@@ -21,37 +21,44 @@ The core combines a 1:8 emitter-area ratio with a 4:1 branch-current ratio, so R
  VSS ──┴───────────────┴───────────────┴──────────────────┴────────────
 ```
 
-Every block is its own drawn cell, made by a KLayout Python script in layout/ from the kit's PCells. The top cell `gamlow` (268 x 396 um) has the trim cell, the core and the mirror side by side above the amplifier, wired over one channel between them, with every port on the left edge.
+Every block is its own drawn cell, made by a KLayout Python script in layout/ from the kit's PCells. The top cell `gamlow` (268 x 403 um) has the trim cell, the core and the mirror side by side above the amplifier, wired over one channel between them, with every port on the left edge.
 
 ![Drawn reference](doc/gamlow_layout.png)
 
 ## Results
 
-Every transistor figure below comes from the extracted layout, and the model row from the Python model fed by simulations of the extracted blocks. They were made by `make signoff` on commit 7302290 on 2026-12-25, which ran `signoff run signoff/gamlow.toml` and `signoff run signoff/gamlow_layout.toml` (both SIGNOFF PASS, the second with DRC, LVS and the noise row on the whole drawn reference) in 9 minutes 19 seconds on 8 cores. The corners are tt (3.3 V, 27 C), slow (ss, wcs passives and bipolars, 2.7 V, -40 C) and fast (ff, bcs, 3.6 V, 85 C). Mismatch rows use 30 fixed-seed samples at each corner. The column "first circuit" gives the schematic figure (with estimated wire loads) at the worst corner of the first transistor-level circuit (sign-off run of commit aafcda7), before the repairs recorded in [Gamlow design notes](doc/design_notes.rst). The whole CI run (.ci/run on a clean clone of commit dcb2735 with an empty HOME: installs, 163 tests, GDS, rule script and both sign-offs with the three planted faults) took 9 minutes 34 seconds on 8 cores.
+Every transistor figure below comes from the extracted layout, and the model rows from the Python model fed by simulations of the extracted blocks. They were made on 2026-12-25 from the sources of commit 104cd89: `signoff run signoff/gamlow.toml` on commit cfba5fb, whose sources differ only in the solver option of the supply rejection, loop and margins decks, gave every row but psrr_100hz and phase_margin, which found no operating point at slow there and come from `signoff sim` of those two benches at each corner on 104cd89; `signoff run signoff/gamlow_layout.toml` on 104cd89 (SIGNOFF PASS) ran DRC, LVS, the noise row on the whole drawn reference and the layout fault. The corners are tt (3.3 V, 27 C), slow (ss, wcs passives and bipolars, 2.7 V, -40 C) and fast (ff, bcs, 3.6 V, 85 C). Mismatch rows use 30 fixed-seed samples at each corner, and every row runs with TRIM held at 000000 unless it names codes. The column "first circuit" gives the schematic figure (with estimated wire loads) at the worst corner of the first transistor-level circuit (sign-off run of commit aafcda7), before the repairs recorded in [Gamlow design notes](doc/design_notes.rst). @@CI
 
 | Row | Limit | tt | slow | fast | Source | First circuit | Status |
 |---|---|---|---|---|---|---|---|
-| noise_100hz (uV/rtHz) | at most 1.5 | 0.730 | 0.618 | 0.827 | extracted layout, run of 7302290 | 1.32 | met in both configurations |
-| noise_integrated, 0.5 to 150 Hz (uVrms) | at most 20, stretch | 19.9 | 16.6 | 22.8 | extracted layout, run of 7302290 | 36.0 | unmet at fast, pending |
-| vref_typical (V) | 1.10 to 1.25, tt | 1.1654 | | | extracted layout, run of 7302290 | 1.1655 | met |
-| vref_high, vref_low (V) | 1.067 to 1.2875 | 1.1654 | 1.1685 | 1.1602 | extracted layout, run of 7302290 | 1.1603 | met |
-| vref_mismatch_high, _low, 30 samples (V) | 1.067 to 1.2875 | 1.1488 to 1.1786 | 1.1565 to 1.1795 | 1.1397 to 1.1759 | extracted layout, run of 7302290 | 1.1432 | met |
-| vref_sigma, 30 samples (mV) | at most 4, stretch | 7.7 | | | extracted layout, run of 7302290 | 7.2 | unmet, pending |
-| tempco, box -40 to 85 C (ppm/C) | at most 50 | 13.6 | 33.5 | 7.6 | extracted layout, run of 7302290 | 33.5 | met |
-| psrr_100hz (dB) | at least 50 | 91.1 | 78.4 | 72.4 | extracted layout, run of 7302290 | 60.1 | met |
-| settle_ramp_10us (us) | at most 20 | 4.9 | 6.7 | 4.6 | extracted layout, run of 7302290 | 12.4 | met |
-| settle_ramp_1ms (us) | at most 20 | 0 | 0 | 0 | extracted layout, run of 7302290 | 0 | met |
-| settle_enable (us) | at most 20 | 7.5 | 14.9 | 6.0 | extracted layout, run of 7302290 | 14.0 | met |
-| supply_current (uA) | at most 50, tt | 45.9 | | | extracted layout, run of 7302290 | 40.7 | met (row at tt only) |
-| off_current (nA) | at most 200 | 0.018 | 0.010 | 0.51 | extracted layout, run of 7302290 | 1.1 | met |
-| phase_margin (deg) | at least 45 | 57.4 | 55.8 | 55.2 | extracted layout, run of 7302290 | 54.8 | met |
-| model_noise_agreement (%) | at most 15, tt | 0.11 | 2.8 | 0.14 | model against extracted layout, run of 7302290 | | met (project row at slow and fast) |
-| overshoot_startup, 10 us ramp (%), project row | at most 10 | 0.4 | 2.5 | 6.5 | extracted layout, run of 7302290 | 50.6 | met |
-| overshoot_enable, worse EN rise (%), project row | at most 10 | 7.2 | 6.9 | 1.6 | extracted layout, run of 7302290 | | met |
-| settle_ramp_sweep, ramps of 10 us to 1 ms (us), project row | at most 20 | 0 to 8.2 | 0 to 6.7 | 0 to 9.6 | extracted layout, run of 7302290 | | met |
-| settle_enable_mismatch, 30 samples (us), project row | at most 20 | 7.5 to 7.6 | 13.6 to 15.5 | 6.0 | extracted layout, run of 7302290 | 14.4 | met |
+| noise_100hz (uV/rtHz) | at most 1.5 | 0.721 | 0.614 | 0.817 | extracted layout | 1.32 | met in both configurations |
+| noise_integrated, 0.5 to 150 Hz (uVrms) | at most 20, stretch | 19.7 | 16.5 | 22.6 | extracted layout | 36.0 | unmet at fast, pending |
+| vref_typical (V) | 1.10 to 1.25, tt | 1.1654 | | | extracted layout | 1.1655 | met |
+| vref_high, vref_low (V) | 1.067 to 1.2875 | 1.1654 | 1.1684 | 1.1603 | extracted layout | 1.1603 | met |
+| vref_mismatch_high, _low, 30 samples (V) | 1.067 to 1.2875 | 1.1491 to 1.1764 | 1.1555 to 1.1770 | 1.1411 to 1.1735 | extracted layout | 1.1432 | met |
+| vref_sigma, 30 samples (mV) | at most 4, stretch | 5.93 | | | extracted layout | 7.2 | unmet, pending |
+| tempco, box -40 to 85 C (ppm/C) | at most 50 | 10.6 | 27.7 | 11.2 | extracted layout | 33.5 | met |
+| psrr_100hz (dB) | at least 50 | 89.2 | 87.3 | 89.6 | extracted layout, `signoff sim` on 104cd89 | 60.1 | met |
+| settle_ramp_10us (us) | at most 20 | 4.8 | 4.9 | 4.6 | extracted layout | 12.4 | met |
+| settle_ramp_1ms (us) | at most 20 | 0 | 0 | 0 | extracted layout | 0 | met |
+| settle_enable (us) | at most 20 | 8.1 | 13.3 | 5.5 | extracted layout | 14.0 | met |
+| supply_current (uA) | at most 50, tt | 45.9 | | | extracted layout | 40.7 | met (row at tt only) |
+| off_current (nA) | at most 200 | 0.044 | 0.031 | 0.73 | extracted layout | 1.1 | met |
+| phase_margin (deg) | at least 45 | 59.9 | 59.2 | 56.9 | extracted blocks, `signoff sim` on 104cd89 | 54.8 | met |
+| model_noise_agreement (%) | at most 15, tt; project row at slow and fast | 0.16 | 0.21 | 0.15 | model against extracted layout | | met |
+| overshoot_startup, ramps of 10 us to 1 ms (%), project row | at most 10 | 0.92 | 1.27 | 4.20 | extracted layout | 50.6 | met |
+| overshoot_enable, worse EN rise (%), project row | at most 10 | 3.3 | 3.6 | 2.3 | extracted layout | | met |
+| amp_inputs_above_vss, lowest na or nb (V), project row | at least -0.2 | -0.012 | -0.014 | -0.010 | extracted layout | | met |
+| settle_ramp_sweep, ramps of 10 us to 1 ms (us), project row | at most 20 | 0 to 8.1 | 0 to 4.9 | 0 to 9.5 | extracted layout | | met |
+| settle_enable_mismatch, 30 samples (us), project row | at most 20 | 8.1 to 8.2 | 13.2 to 13.5 | 5.5 to 5.6 | extracted layout | 14.4 | met |
+| settle_trim_ends, overshoot_startup_trim_ends, codes -32 and +31, 10 us ramp (us; %), project rows | at most 20; at most 10 | 4.9; 0.19 | 5.1; 0.77 | 4.7; 4.51 | extracted layout | | met |
+| settle_enable_trim_ends, overshoot_enable_trim_ends, codes -32 and +31 (us; %), project rows | at most 20; at most 10 | 8.1; 3.74 | 13.4; 3.82 | 5.6; 2.81 | extracted layout | | met |
+| trimmed_error, 30 samples over -40 to 85 C (% of VTRIM), project row | at most 0.25 (aim 0.15) | 0.177 | 0.176 | 0.193 | extracted layout; model 0.208, 0.182 and 0.180 | | met |
+| trim_step_max (%), project row | at most 0.15 | 0.130 | 0.129 | 0.131 | extracted layout | | met |
+| trim_range_low, trim_range_high (%), project rows | at most -3.4; at least 3.3 | -3.89, +3.75 | -3.83, +3.70 | -3.95, +3.81 | extracted layout | | met |
+| nonmonotonic_steps, project row | at most 0 | 0 | 0 | 0 | extracted layout | | met |
 
-Both planted circuit faults are caught: one unit short in mirror leg 1 fails vref_low, and the input pair drawn a tenth as wide fails noise_100hz (run of 7302290); on a patched copy run with `signoff sim`, the model's noise at tt moved to 2.56 uV/rtHz with it. The planted layout fault is caught in the layout configuration. Everything not met stands in signoff/pending, which CI prints: the two stretch rows.
+All three planted circuit faults are caught: one unit short in mirror leg 1 fails vref_low (0.939 V at fast), the input pair drawn a tenth as wide fails noise_100hz (3.19 uV/rtHz at fast), and two bit lines of the trim tree crossed in the schematic and the layout script fail nonmonotonic_steps (8 steps that do not rise at tt). The planted layout fault, Q2's base left open in the core, is caught by LVS in the layout configuration. Everything not met stands in signoff/pending, which CI prints: the two stretch rows.
 
 ## Tools
 
@@ -77,10 +84,12 @@ Run the tests, the rule script and the sign-off, installing the Python packages 
 |---|---|
 | `make gds` | runs every layout script, writing build/gds/CELL.gds |
 | `make extracted` | Magic's extraction of gamlow_core and gamlow with selft=0 put back, for the sign-off |
-| `make rules` | the project's own check of LU.b and the wide-line spacing on the drawn top |
+| `make rules` | the project's own check of LU.b, the wide-line spacing and NoFill over the matched devices on the drawn top |
 | `make plots` | the datasheet's plots in doc/, from bench and model runs of the extracted layout |
 | `make crossings` | each block's shortest bench at the four crossing corners, into the document Gamlow at the crossing corners |
 | `make noise-breakdown` | noise at 100 Hz by device group, on the schematic |
+| `make margins` | Vds - Vdsat of every mirror, cascode, pair, tail and second-stage device, on the schematic at the three corners and the four crossings |
+| `make wiring` | VREF and the box coefficient from a resistance-and-capacitance extraction of the top beside the C-only one, at tt, slow and fast |
 | `make core-sweep`, `make device-noise`, `make bipolar-share` | the core alone with an ideal loop, kit noise checks, and mismatch from the bipolars alone |
 
 While designing, one bench at one corner is run with
@@ -95,9 +104,10 @@ and with `--schematic` on the hand-written netlists instead of the extraction.
 |---|---|
 | cells | one subcircuit a block and the top, hand-written except gamlow_core.sp, which cells/gamlow_core.py generates; the top is also the LVS schematic |
 | layout | one KLayout script a cell, their shared helpers (kit.py), the rule script and the extraction configuration |
-| benches | ngspice decks, one for each bench of the sign-off, the model bench's block decks in benches/model, and the design benches core_sweep, device_noise and noise_breakdown |
+| benches | ngspice decks, one for each bench of the sign-off, the model bench's block decks in benches/model, and the design benches core_sweep, device_noise, noise_breakdown and margins |
 | gamlow_measure | box temperature coefficient, noise density and integral, and settle time and overshoot, run as bench post scripts |
 | gamlow_model | the model of errors and noise (equations.py), its readers of block results and its command bench |
+| gamlow_trim_bench | the trim bench: trims 30 mismatch samples at 27 C and 3.3 V and sweeps them over temperature; VTRIM is set here |
 | signoff | the two configurations, the locked limits and the pending list |
 | tests | pytest tests, their input cases and the planted faults |
 | scripts | design runs outside the sign-off, the crossings configuration and the plots |
