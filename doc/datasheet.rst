@@ -102,13 +102,9 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure comes from the sign-off of the sources of commit 104cd89 on
-2026-12-25, unless the source says otherwise: ``signoff run
-signoff/gamlow.toml`` on commit cfba5fb, whose sources differ only in the
-solver option of the supply rejection, loop and margins decks, with the supply
-rejection and phase margin rows from ``signoff sim`` of those two benches on
-104cd89, because on cfba5fb they found no operating point at slow; and
-``signoff run signoff/gamlow_layout.toml`` on 104cd89 (SIGNOFF PASS).
+Every figure comes from the whole CI run on 2026-12-25 (``.ci/run`` on a
+clean clone of commit 5d6badd: ``signoff run`` of both configurations, both
+SIGNOFF PASS), unless the source says otherwise.
 "Extracted layout" means the C-only extraction of each drawn
 cell, with selft=0 put back on the npn13G2 instances of the core and the top.
 Benches that place ``gamlow`` simulate its flat extraction, and the loop and
@@ -341,8 +337,8 @@ The trim bench trims 30 fixed-seed mismatch samples at each corner's process
 in the same way: one operating point at 27 C and 3.3 V reads every tap, the
 code nearest VTRIM is confirmed at the pin, and the trimmed die is swept from
 85 C to -40 C at the corner's supply. The model predicts the same figure from
-its block parameters (see Model of errors and noise). Figures from ``signoff run signoff/gamlow.toml`` on commit cfba5fb (its
-trim and model benches are unchanged in 104cd89).
+its block parameters (see Model of errors and noise). Figures from the CI run
+named in the electrical characteristics.
 
 .. list-table::
    :header-rows: 1
@@ -606,7 +602,7 @@ and the enable in the amplifier's spare corner, and wires them over one
 routing channel between the rows. Every port is on the left edge, the TRIM
 pins and EN apart from VREF. The drawn reference passes the kit's DRC and LVS
 in the layout configuration. The top takes 0.108 mm2 (gamlow.area_um2 of the
-layout configuration's run on commit 104cd89).
+layout configuration in the CI run of commit 5d6badd).
 
 .. figure:: gamlow_layout.png
 

@@ -942,10 +942,10 @@ The flattest curves at tt lie between 1.1625 and 1.1640 V at 27 C. At slow
 the bow shrinks towards the lower codes down to -4, and at fast it is least at
 codes 1 and 2 (1.1633 and 1.1648 V at 27 C). The run at slow and code -2
 found no operating point (Sparse solver, before the change below); the tempco
-bench is signed off at code 000000 alone. The first target, 1.1645 V, was set
-on an earlier layout. The trim bench with its 30 samples at each corner then
-chose between three targets (worst trimmed error in %, ``signoff sim ... trim``
-on the extracted layout of commit cfba5fb with VTRIM edited):
+bench is signed off at code 000000 alone. The trim bench came with a target of
+1.1645 V, and its 30 samples at each corner then chose between three
+targets (worst trimmed error in %, ``signoff sim ... trim`` on the extracted
+layout of commit cfba5fb with VTRIM edited):
 
 .. list-table::
    :header-rows: 1
@@ -1041,7 +1041,11 @@ the off current within 0.2% (0.04419 and 0.04425 nA); supply rejection
 and so does the trim bench at tt (0.187137%). ngspice does not run .noise with
 KLU, so the noise decks (the noise bench, the model's core and loop decks, and
 the design benches device_noise and noise_breakdown) select Sparse with their
-own option line. A larger time step was tried first: 250 ns instead of 50 ns cut
+own option line. In the sign-off run of commit cfba5fb the supply rejection and
+loop benches at slow, with KLU, found an operating point with VREF at 1.1847 V
+and na - nb at 1.4 mV by the transient fallback, which both benches refuse as
+not running. They keep Sparse as well, whose operating points at slow hold
+(87.3 dB and 59.2 degrees in the CI run), and so does the margins bench. A larger time step was tried first: 250 ns instead of 50 ns cut
 the enable run by two and a half times but moved its overshoot at tt and code -32
 from 3.74 to 4.36%, so the step stayed at 50 ns.
 

@@ -494,7 +494,8 @@ Findings on the trim plan
      - The CPU table in the design notes; the CI wall time in the README.
      - A flat startup run at tt takes 14.3 s with KLU against 113.5 s with
        Sparse (5.0 s before the trim cell and the longer settle run), with the
-       same figures. The whole CI run took @@CI.
+       same figures. The whole CI run took 22 min 21 s on 8 cores (6 min 47 s
+       before the trim cell).
    * - T5
      - The planned floorplan did not fit the cells.
      - serious

@@ -27,7 +27,9 @@ Every block is its own drawn cell, made by a KLayout Python script in layout/ fr
 
 ## Results
 
-Every transistor figure below comes from the extracted layout, and the model rows from the Python model fed by simulations of the extracted blocks. They were made on 2026-12-25 from the sources of commit 104cd89: `signoff run signoff/gamlow.toml` on commit cfba5fb, whose sources differ only in the solver option of the supply rejection, loop and margins decks, gave every row but psrr_100hz and phase_margin, which found no operating point at slow there and come from `signoff sim` of those two benches at each corner on 104cd89; `signoff run signoff/gamlow_layout.toml` on 104cd89 (SIGNOFF PASS) ran DRC, LVS, the noise row on the whole drawn reference and the layout fault. The corners are tt (3.3 V, 27 C), slow (ss, wcs passives and bipolars, 2.7 V, -40 C) and fast (ff, bcs, 3.6 V, 85 C). Mismatch rows use 30 fixed-seed samples at each corner, and every row runs with TRIM held at 000000 unless it names codes. The column "first circuit" gives the schematic figure (with estimated wire loads) at the worst corner of the first transistor-level circuit (sign-off run of commit aafcda7), before the repairs recorded in [Gamlow design notes](doc/design_notes.rst). @@CI
+Every transistor figure below comes from the extracted layout, and the model rows from the Python model fed by simulations of the extracted blocks. They were made on 2026-12-25 by the whole CI run, `.ci/run` on a clean clone of commit 5d6badd with an empty HOME: `signoff run signoff/gamlow.toml` and `signoff run signoff/gamlow_layout.toml` (both SIGNOFF PASS, the second with DRC, LVS, the noise row on the whole drawn reference and the layout fault). The sign-off run of commit cfba5fb, whose sources differ only in the solver option of the supply rejection, loop and margins decks, gave the same figures for every row but psrr_100hz and phase_margin, which found no operating point at slow there. The corners are tt (3.3 V, 27 C), slow (ss, wcs passives and bipolars, 2.7 V, -40 C) and fast (ff, bcs, 3.6 V, 85 C). Mismatch rows use 30 fixed-seed samples at each corner, and every row runs with TRIM held at 000000 unless it names codes. The column "first circuit" gives the schematic figure (with estimated wire loads) at the worst corner of the first transistor-level circuit (sign-off run of commit aafcda7), before the repairs recorded in [Gamlow design notes](doc/design_notes.rst).
+
+The whole CI run (installs, 228 tests, GDS, rule script and both sign-offs with the four planted faults) took 22 minutes 21 seconds on 8 cores, against 6 minutes 47 seconds for commit 117ed98 before the trim cell. The trim cell makes every flat run of the top dearer; ngspice's KLU solver, which the transients now use, won back most of it (CPU table in the design notes).
 
 | Row | Limit | tt | slow | fast | Source | First circuit | Status |
 |---|---|---|---|---|---|---|---|
@@ -38,13 +40,13 @@ Every transistor figure below comes from the extracted layout, and the model row
 | vref_mismatch_high, _low, 30 samples (V) | 1.067 to 1.2875 | 1.1491 to 1.1764 | 1.1555 to 1.1770 | 1.1411 to 1.1735 | extracted layout | 1.1432 | met |
 | vref_sigma, 30 samples (mV) | at most 4, stretch | 5.93 | | | extracted layout | 7.2 | unmet, pending |
 | tempco, box -40 to 85 C (ppm/C) | at most 50 | 10.6 | 27.7 | 11.2 | extracted layout | 33.5 | met |
-| psrr_100hz (dB) | at least 50 | 89.2 | 87.3 | 89.6 | extracted layout, `signoff sim` on 104cd89 | 60.1 | met |
+| psrr_100hz (dB) | at least 50 | 89.2 | 87.3 | 89.6 | extracted layout | 60.1 | met |
 | settle_ramp_10us (us) | at most 20 | 4.8 | 4.9 | 4.6 | extracted layout | 12.4 | met |
 | settle_ramp_1ms (us) | at most 20 | 0 | 0 | 0 | extracted layout | 0 | met |
 | settle_enable (us) | at most 20 | 8.1 | 13.3 | 5.5 | extracted layout | 14.0 | met |
 | supply_current (uA) | at most 50, tt | 45.9 | | | extracted layout | 40.7 | met (row at tt only) |
 | off_current (nA) | at most 200 | 0.044 | 0.031 | 0.73 | extracted layout | 1.1 | met |
-| phase_margin (deg) | at least 45 | 59.9 | 59.2 | 56.9 | extracted blocks, `signoff sim` on 104cd89 | 54.8 | met |
+| phase_margin (deg) | at least 45 | 59.9 | 59.2 | 56.9 | extracted blocks | 54.8 | met |
 | model_noise_agreement (%) | at most 15, tt; project row at slow and fast | 0.16 | 0.21 | 0.15 | model against extracted layout | | met |
 | overshoot_startup, ramps of 10 us to 1 ms (%), project row | at most 10 | 0.92 | 1.27 | 4.20 | extracted layout | 50.6 | met |
 | overshoot_enable, worse EN rise (%), project row | at most 10 | 3.3 | 3.6 | 2.3 | extracted layout | | met |
