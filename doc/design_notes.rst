@@ -979,6 +979,19 @@ aim of 0.15% is not reached: the worst samples carry the VBE multiplier's
 ratio error and the share (1 - T/300 K) of the amplifier's offset that a PTAT
 trim cannot remove, beside the curve's own bow of about 0.1%.
 
+Model's codes
+~~~~~~~~~~~~~
+
+The model's trimmed error lies within 0.03% of the bench's at every corner
+(0.208, 0.182 and 0.180% against 0.177, 0.176 and 0.193% at tt, slow and fast,
+sign-off run of commit cfba5fb), but the codes it chooses run four to six
+lower (-15 to +4 against -9 to +10 at tt). Its 30 samples of the core alone
+have a mean VREF 4.8 mV above the nominal at tt, mostly from a mean eta 0.7%
+above the nominal (read from the model bench's run folders), where the bench's
+30 samples of the whole reference lie 0.24 mV below it. The two draw different
+samples; we have not found whether more lies behind the difference, and it is
+not fixed.
+
 Trim bench operating points
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
