@@ -35,15 +35,29 @@ Rtrim3 trim3_src trim3 10k
 Rtrim2 trim2_src trim2 10k
 Rtrim1 trim1_src trim1 10k
 Rtrim0 trim0_src trim0 10k
+
+* CHOP from chop (0 for the continuous-time amplifier, 1 for a stopped clock)
+* and CLK held low, each through 10 kOhm. position starts the clock cell's
+* divider in its straight (0) or cross (1) state, which CHOP high then keeps.
+.param chop=0 position=0
+.csparam wanted={position}
+Vchop chop_src 0 {chop*vdd}
+Rchop chop_src chop 10k
+Vclk clk_src 0 0
+Rclk clk_src clk 10k
+.nodeset v(xclock.s1)={position*vdd} v(xclock.s2)={(1-position)*vdd}
++ v(xclock.d)={position*vdd} v(xclock.m1)={position*vdd} v(xclock.m2)={(1-position)*vdd}
+
 * ADC reference input, 5 pF
 Xload vref 0 cap_cmim w=57.7u l=57.7u
 
 Xcore na nb r2 0 gamlow_core
 Xmirror vdd gate casc na nb rtop gamlow_mirror
 Xtrim vdd 0 trim5 trim4 trim3 trim2 trim1 trim0 rtop r2 vref gamlow_trim
-Xamp vdd 0 nb na aout casc nbias on off gamlow_amp
+Xamp vdd 0 nb na aout casc nbias on off in_straight in_cross out_straight out_cross gamlow_amp
 Xstart vdd 0 gate na on nbias gamlow_startup
 Xenable vdd 0 en on off gate vref gamlow_enable
+Xclock vdd 0 clk chop on in_straight in_cross out_straight out_cross gamlow_clock
 
 * Starting guess for the enable buffer, the mirror gates, the core and the
 * trim string's ends. Without it gmin stepping stalls in the inverters and the
@@ -61,7 +75,7 @@ Vprobe aout gate dc 0 ac 1
 Iprobe 0 gate dc 0 ac 0
 
 .control
-save v(aout) v(gate) v(vref) v(na) v(nb) i(vprobe)
+save v(aout) v(gate) v(vref) v(na) v(nb) v(vdd) v(in_cross) v(out_cross) i(vprobe)
 * A failed operating point falls back to a transient one, which can leave the
 * reference off or its loop unsettled. Measure only a running reference whose
 * amplifier inputs agree within 1 mV.
@@ -70,7 +84,9 @@ let vref_op = v(vref)
 let loop_error_mv = 1e3*abs(v(na) - v(nb))
 echo "vref_op = $&vref_op"
 echo "loop_error_mv = $&loop_error_mv"
-if vref_op > 0.5 and loop_error_mv < 1
+* and only with the choppers where the position puts them
+let placed = abs(v(in_cross)/v(vdd) - wanted) < 0.1 and abs(v(out_cross)/v(vdd) - wanted) < 0.1
+if vref_op > 0.5 and loop_error_mv < 1 and placed
   ac dec 20 10 100meg
   let tv = -v(aout)/v(gate)
   alter @vprobe[acmag] = 0
@@ -87,7 +103,7 @@ if vref_op > 0.5 and loop_error_mv < 1
   let phase_margin = 180 + crossover_phase
   echo "phase_margin = $&phase_margin"
 else
-  echo "operating point has VREF at $&vref_op V and na - nb at $&loop_error_mv mV: the reference is not running, nothing measured"
+  echo "operating point has VREF at $&vref_op V and na - nb at $&loop_error_mv mV, choppers wanted in position $&wanted: nothing measured"
 end
 .endc
 .end

@@ -33,7 +33,13 @@ Rtrim2 trim2_src trim2 10k
 Rtrim1 trim1_src trim1 10k
 Rtrim0 trim0_src trim0 10k
 
-Xdut vdd 0 en vref trim5 trim4 trim3 trim2 trim1 trim0 gamlow
+* Continuous-time amplifier: CHOP and CLK held at VSS, each through 10 kOhm
+Vchop chop_src 0 0
+Rchop chop_src chop 10k
+Vclk clk_src 0 0
+Rclk clk_src clk 10k
+
+Xdut vdd 0 en vref trim5 trim4 trim3 trim2 trim1 trim0 chop clk gamlow
 * Starting guess for the enable buffer, the mirror gates, the core and the
 * trim string's ends. Without it gmin stepping stalls in the inverters and the
 * loop at slow, and the string, tied to VREF only through the tap tree, stalls

@@ -35,7 +35,13 @@ Rtrim2 trim2_src trim2 10k
 Rtrim1 trim1_src trim1 10k
 Rtrim0 trim0_src trim0 10k
 
-Xdut vdd 0 en vref trim5 trim4 trim3 trim2 trim1 trim0 gamlow
+* Continuous-time amplifier: CHOP and CLK held at VSS, each through 10 kOhm
+Vchop chop_src 0 0
+Rchop chop_src chop 10k
+Vclk clk_src 0 0
+Rclk clk_src clk 10k
+
+Xdut vdd 0 en vref trim5 trim4 trim3 trim2 trim1 trim0 chop clk gamlow
 * ADC reference input, 5 pF
 Xload vref 0 cap_cmim w=57.7u l=57.7u
 

@@ -19,10 +19,11 @@ from pathlib import Path
 
 import numpy as np
 
+from gamlow_chop_bench import circuit as chopper
 from gamlow_model.bench import DeckError, mismatch_header, run_deck
 from gamlow_trim_bench.figures import (CODE_HOLD, MIDDLE, PINS, TAPS, Codes, Nodes, Sample, TrimError, bits,
                                        confirm, nearest_code, nominal_taps, read_codes, read_confirm, read_sweep,
-                                       read_taps, start_guess, summary, tap_nodes)
+                                       read_chopped, read_taps, start_guess, summary, tap_nodes)
 
 # Trim target. At tt the curves of codes -2 and -1, at 1.1625 and 1.1640 V at
 # 27 C, vary least over -40 to 85 C of the codes -4 to 4, and of the targets
@@ -35,6 +36,13 @@ WORKERS = 2
 TRIM_TEMP = 27.0
 TRIM_VDD = 3.3
 
+# Chopped trim: both held positions, then one chopped transient at CLK 4 MHz
+# whose mean over whole chopping periods after CHOP_SETTLE is read
+POSITIONS = ("straight", "cross")
+CHOP_CLK = 4e6
+CHOP_SETTLE = 10e-6
+CHOP_WINDOW = 5e-6
+
 CIRCUIT = """\
 .include {header}
 .include {netlist}
@@ -43,10 +51,11 @@ CIRCUIT = """\
 Rsup sup vdd 10
 Ren vdd en 10k
 {pins}
-Xdut vdd 0 en vref trim5 trim4 trim3 trim2 trim1 trim0 gamlow
+{chop}
+Xdut vdd 0 en vref trim5 trim4 trim3 trim2 trim1 trim0 chop clk gamlow
 .nodeset v(xdut.on)={vdd} v(xdut.off)=0 v(xdut.gate)={gate} v(xdut.na)=0.75 v(xdut.nb)=0.75
 {guess}
-* ADC reference input, 5 pF
+{position}* ADC reference input, 5 pF
 Xload vref 0 cap_cmim w=57.7u l=57.7u
 """
 
@@ -81,14 +90,24 @@ def swept_pins(vdd: float) -> str:
     return "\n".join(lines)
 
 
+def mode_pins(position: str) -> str:
+    """CHOP and CLK, each through 10 kOhm: the straight position by CHOP low, the
+    cross one by CHOP high with CLK held low and the divider in its other state."""
+    level = 0 if position == "straight" else 1
+    return (f"* CHOP {'low' if position == 'straight' else 'high'}, CLK held low\n"
+            f"Bchop chop_src 0 v=v(sup)*{level}\nRchop chop_src chop 10k\n"
+            "Vclk clk_src 0 0\nRclk clk_src clk 10k")
+
+
 def circuit(header: Path, netlist: Path, pins: str, guess: list[tuple[str, float]],
-            supply: str = f"Vsup sup 0 {TRIM_VDD:g}") -> str:
+            supply: str = f"Vsup sup 0 {TRIM_VDD:g}", position: str = "straight") -> str:
     # Without guesses for the string's ends gmin stepping often met a singular
     # matrix, and with KLU one sample at tt found no operating point at the
     # start of its cold sweep until the amplifier's nodes were guessed too.
     line = ".nodeset " + " ".join(f"v({node})={volts:.6g}" for node, volts in guess)
+    held = chopper.position_guess(netlist.read_text(encoding="utf-8", errors="replace"), position, TRIM_VDD)
     return CIRCUIT.format(header=header, netlist=netlist, supply=supply, vdd=TRIM_VDD, gate=TRIM_VDD - 1.3,
-                          pins=pins, guess=line)
+                          pins=pins, guess=line, chop=mode_pins(position), position=held)
 
 
 def saved(nodes: Nodes, taps: bool, pins: bool = False) -> str:
@@ -96,10 +115,10 @@ def saved(nodes: Nodes, taps: bool, pins: bool = False) -> str:
     return " ".join(f"v({name})" for name in names)
 
 
-def taps_deck(header: Path, netlist: Path, nodes: Nodes) -> str:
+def taps_deck(header: Path, netlist: Path, nodes: Nodes, position: str = "straight") -> str:
     guess = start_guess(nodes, nominal_taps(VTRIM), 0)
-    return f"""Gamlow trim: every tap at code 000000, 27 C and 3.3 V
-{circuit(header, netlist, HELD_PINS, guess)}
+    return f"""Gamlow trim: every tap at code 000000, 27 C and 3.3 V, choppers {position}
+{circuit(header, netlist, HELD_PINS, guess, position=position)}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -130,14 +149,18 @@ wrdata codes.dat {vectors}
 """
 
 
-def trim_deck(header: Path, netlist: Path, nodes: Nodes, code: int, vdd: float, taps: np.ndarray) -> str:
-    pins = "\n".join(f"B{pin} {pin}_src 0 v=v(sup)*{level}\nR{pin} {pin}_src {pin} 10k"
+def code_pins(code: int) -> str:
+    return "\n".join(f"B{pin} {pin}_src 0 v=v(sup)*{level}\nR{pin} {pin}_src {pin} 10k"
                      for pin, level in zip(PINS, bits(code)))
+
+
+def trim_deck(header: Path, netlist: Path, nodes: Nodes, code: int, vdd: float, taps: np.ndarray,
+              position: str = "straight") -> str:
     supply = RAMPED_SUPPLY.format(vdd=vdd, rise=TRIM_VDD - vdd, ramp=RAMP)
     guess = start_guess(nodes, taps, code)
     sweep = saved(nodes, False) + " v(sup)"
-    return f"""Gamlow trim: code {code} at the pin, then over temperature
-{circuit(header, netlist, pins, guess, supply)}
+    return f"""Gamlow trim: code {code} at the pin, then over temperature, choppers {position}
+{circuit(header, netlist, code_pins(code), guess, supply, position)}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -178,6 +201,68 @@ def run_trim(index: int, seeded: Path, taps: np.ndarray, codes: Codes, netlist: 
     return Sample(taps=taps, code=code, confirmed=confirmed, temps=temps, vref=vref)
 
 
+def chopped_deck(header: Path, netlist: Path, nodes: Nodes, code: int, taps: np.ndarray) -> str:
+    """The trimmed part chopped at 27 C and 3.3 V from its operating point."""
+    pins = code_pins(code)
+    running = chopper.RUNNING.format(f_clk=CHOP_CLK, vdd=TRIM_VDD, half=0.5 / CHOP_CLK - 5e-9,
+                                     period=1 / CHOP_CLK)
+    text = circuit(header, netlist, pins, start_guess(nodes, taps, code), position="straight")
+    text = text.replace(mode_pins("straight"), running, 1)
+    stop = CHOP_SETTLE + CHOP_WINDOW
+    return f"""Gamlow trim: code {code} chopped at 27 C and 3.3 V
+{text}
+.control
+set wr_singlescale
+set wr_vecnames
+option temp={TRIM_TEMP:g}
+save v({nodes.vref}) v(sup)
+tran 2n {stop:g} 0 2n
+linearize v({nodes.vref})
+wrdata chopped.dat v({nodes.vref})
+.endc
+.end
+"""
+
+
+def run_taps_chopped(index: int, header: Path, netlist: Path, nodes: Nodes,
+                     folder: Path) -> tuple[Path, dict[str, np.ndarray]]:
+    sample = folder / f"sample_{index}"
+    seeded = mismatch_header(header, sample, seed=index)
+    taps = {}
+    for position in POSITIONS:
+        run_deck(sample / position, "taps", taps_deck(seeded, netlist, nodes, position))
+        taps[position] = read_taps(str(sample / position / "taps.dat"), nodes)
+    return seeded, taps
+
+
+def run_trim_chopped(index: int, seeded: Path, taps: dict[str, np.ndarray], codes: Codes, netlist: Path,
+                     nodes: Nodes, folder: Path, vdd: float) -> tuple[Sample, float]:
+    """A part trimmed in the mode it runs in: the code from the mean of the two
+    held positions, each position swept, and the chopped VREF taken as their
+    mean; one chopped transient at the trim point checks that mean."""
+    sample = folder / f"sample_{index}"
+    mean_taps = (taps["straight"] + taps["cross"]) / 2
+    code = nearest_code(mean_taps, VTRIM, codes.tree)
+    confirmed, curves, grids = [], [], []
+    for position in POSITIONS:
+        run_deck(sample / position, "trim", trim_deck(seeded, netlist, nodes, code, vdd, taps[position], position))
+        pin = read_confirm(str(sample / position / "confirm.dat"), nodes)
+        confirm(taps[position], code, pin, codes.tree)
+        confirmed.append(pin)
+        temps, vref = read_sweep([str(sample / position / "hot.dat"), str(sample / position / "cold.dat")],
+                                 nodes, vdd)
+        grids.append(temps)
+        curves.append(vref)
+    if grids[0].shape != grids[1].shape or np.max(np.abs(grids[0] - grids[1])) > 1e-6:
+        raise TrimError(f"sample {index}: the two positions' sweeps reached different temperatures")
+    run_deck(sample / "chopped", "chopped", chopped_deck(seeded, netlist, nodes, code, mean_taps))
+    chopped = read_chopped(str(sample / "chopped" / "chopped.dat"), nodes, CHOP_SETTLE,
+                           CHOP_SETTLE + CHOP_WINDOW, 2 / CHOP_CLK)
+    held_mean = float(np.mean(confirmed))
+    return Sample(taps=mean_taps, code=code, confirmed=held_mean, temps=grids[0],
+                  vref=(curves[0] + curves[1]) / 2), chopped - held_mean
+
+
 def environment(args: argparse.Namespace) -> tuple[Path, Path, Path, float]:
     for name in ("SIGNOFF_DIR", "SIGNOFF_VDD"):
         if not os.environ.get(name):
@@ -199,14 +284,16 @@ def run(args: argparse.Namespace) -> list[tuple[str, float]]:
     try:
         # The code sweep is the longest deck, so it goes first
         nominal = pool.submit(run_codes, header, netlist, nodes, folder / "nominal")
-        tapped = [pool.submit(run_taps, index, header, netlist, nodes, folder)
+        taps_job, trim_job = (run_taps_chopped, run_trim_chopped) if args.mode == "chopped" else (run_taps, run_trim)
+        tapped = [pool.submit(taps_job, index, header, netlist, nodes, folder)
                   for index in range(1, args.samples + 1)]
         codes = nominal.result()
-        trims = [pool.submit(run_trim, index, *job.result(), codes, netlist, nodes, folder, vdd)
+        trims = [pool.submit(trim_job, index, *job.result(), codes, netlist, nodes, folder, vdd)
                  for index, job in enumerate(tapped, start=1)]
-        samples = [job.result() for job in trims]
+        results = [job.result() for job in trims]
     finally:
         pool.shutdown(wait=True, cancel_futures=True)
+    samples = [result[0] for result in results] if args.mode == "chopped" else results
 
     out_of_order = [code for code, tap in zip(range(-32, 32), codes.tree) if tap != code + 32]
     lines = [f"sample {index}: code {s.code:+d}, VREF {s.confirmed:.6f} V at 27 C, "
@@ -217,7 +304,11 @@ def run(args: argparse.Namespace) -> list[tuple[str, float]]:
                  + (" ".join(f"{code:+d}" for code in out_of_order) or "none"))
     (folder / "codes.txt").write_text("\n".join(lines) + "\n", encoding="utf-8")
     print("codes by sample: " + " ".join(f"{s.code:+d}" for s in samples))
-    return summary(samples, codes, VTRIM)
+    figures = summary(samples, codes, VTRIM)
+    if args.mode == "chopped":
+        offsets = [offset for _, offset in results]
+        figures.append(("chopped_against_held_mv", 1e3 * max(offsets, key=abs)))
+    return figures
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -225,6 +316,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--header", required=True, help="the corner's model header ($SIGNOFF_HEADER)")
     parser.add_argument("--netlist", required=True, help="the reference's netlist ($SIGNOFF_NETLIST)")
     parser.add_argument("--samples", type=int, default=SAMPLES, help="mismatch samples, seeds 1 to N")
+    parser.add_argument("--mode", choices=("continuous", "chopped"), default="continuous",
+                        help="trim with CHOP low, or chopped from the mean of both chopper positions")
     args = parser.parse_args(argv)
     try:
         if args.samples < 1:

@@ -257,3 +257,15 @@ def summary(samples: list[Sample], codes: Codes, vtrim: float) -> list[tuple[str
         ("vref_code0_mean", float(np.mean(middle))),
         ("vref_code0_nominal", float(codes.vref[MIDDLE])),
     ]
+
+
+def read_chopped(path: str, nodes: Nodes, start: float, stop: float, period: float) -> float:
+    """Mean VREF at the pin over the whole chopping periods from start to stop."""
+    # imported here: the measure module is shared with the chopped ripple bench
+    from gamlow_measure.ripple import ripple as ripple_over_periods
+
+    table = read(path)
+    try:
+        return ripple_over_periods(table.scale, value(table, nodes.vref), start, stop, period).mean
+    except MeasureError as exc:
+        raise TrimError(f"{path}: {exc}") from None

@@ -116,8 +116,8 @@ def test_loop_bench_places_the_blocks_as_the_top_does():
         return " ".join("0" if word == "VSS" else word.lower() for word in line.split())
 
     expected = {normal(line) for line in top}
-    expected.discard(normal("Xamp VDD VSS nb na gate casc nbias on off gamlow_amp"))
-    expected.add("xamp vdd 0 nb na aout casc nbias on off gamlow_amp")
+    expected.discard(normal("Xamp VDD VSS nb na gate casc nbias on off in_straight in_cross out_straight out_cross gamlow_amp"))
+    expected.add("xamp vdd 0 nb na aout casc nbias on off in_straight in_cross out_straight out_cross gamlow_amp")
     placed = {normal(line) for line in loop if line.split()[0].lower().startswith(("x", "cw_"))}
     placed.discard("xload vref 0 cap_cmim w=57.7u l=57.7u")
     assert placed == expected

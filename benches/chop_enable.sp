@@ -1,0 +1,62 @@
+Gamlow enable sequence on a steady supply, chopped
+.include $ROOT/cells/gamlow.sp
+
+* CLK runs from the start. Power up with EN low, EN high at 20 us, low at
+* 80 us, high at 150 us; then CHOP low at 210 us and high again at 260 us.
+* chop=0 holds CHOP low throughout, for the off current with a running CLK.
+.param chop=1 f_clk=4meg
+.csparam chop_period={2/f_clk}
+.csparam vsupply={vdd}
+Vsup sup 0 pwl(0 0 10u {vdd})
+Rsup sup vdd 10
+Ven ensrc 0 pwl(0 0 20u 0 20.1u {vdd} 80u {vdd} 80.1u 0 150u 0 150.1u {vdd})
+Ren ensrc en 10k
+Vchop chop_src 0 pwl(0 {chop*vdd} 210u {chop*vdd} 210.1u 0 260u 0 260.1u {chop*vdd})
+Rchop chop_src chop 10k
+Vclk_base clk_base 0 pulse(0 1 0 5n 5n {0.5/f_clk - 5n} {1/f_clk})
+Bclk clk_src 0 v = v(vdd)*v(clk_base)
+Rclk clk_src clk 1k
+
+* TRIM pins at 000000, each through 10 kOhm
+Vtrim trim_src 0 0
+Rtrim5 trim_src trim5 10k
+Rtrim4 trim_src trim4 10k
+Rtrim3 trim_src trim3 10k
+Rtrim2 trim_src trim2 10k
+Rtrim1 trim_src trim1 10k
+Rtrim0 trim_src trim0 10k
+
+Xdut vdd 0 en vref trim5 trim4 trim3 trim2 trim1 trim0 chop clk gamlow
+* ADC reference input, 5 pF
+Xload vref 0 cap_cmim w=57.7u l=57.7u
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vref) v(vdd) v(en) i(vsup) v(xdut.na) v(xdut.nb)
+tran 10n 310u 0 10n
+
+* Off current from 50 us after EN falls, CLK still running, EN at VSS
+meas tran ioff avg i(vsup) from=130u to=150u
+let off_current = -ioff*1e9
+echo "off_current = $&off_current"
+
+* Lowest amplifier inputs over the whole sequence
+meas tran na_lowest min v(xdut.na)
+meas tran nb_lowest min v(xdut.nb)
+let input_min = na_lowest
+if nb_lowest < na_lowest
+  let input_min = nb_lowest
+end
+echo "input_min = $&input_min"
+
+* VREF must be in its band 40 us after each EN rise and each CHOP edge,
+* around the level read 20 us later, all over whole chopping periods
+wrdata vref.dat v(vref)
+echo "event = 20e-6 60e-6 79e-6" > events.txt
+echo "event = 150e-6 190e-6 209e-6" >> events.txt
+echo "event = 210e-6 250e-6 259e-6" >> events.txt
+echo "event = 260e-6 300e-6 310e-6" >> events.txt
+echo "period = $&chop_period" >> events.txt
+.endc
+.end
