@@ -21,6 +21,13 @@ The window of an event starts at the latest T_CENTRE of the other events that
 lies at or before its T_REF, or at the start of the waveform, so a peak during a
 supply ramp before T_REF still counts and no peak is counted twice.
 
+With a chopping period (--period, or a line ``period = P`` in EVENTFILE), VREF
+is first replaced by its mean over the period centred on each instant, which
+takes the chopper's ripple out of both figures. That mean exists from half a
+period after the waveform starts to half a period before it ends. T_END and
+T_CENTRE in the last half period are read at its end, and a T_REF in the first
+half period is an error.
+
 Samples before T_REF are ignored by the settle time. The entry is the linear-interpolated crossing
 of the band edge after the last sample outside the band. Event times that fall
 outside the waveform by less than 1e-6 of its largest time (rounding of the
@@ -37,6 +44,7 @@ from typing import Sequence
 import numpy as np
 
 from gamlow_measure.common import MeasureError, Parser, as_series, read_wrdata, require_finite, run_cli
+from gamlow_measure.periods import check_period, running_mean
 
 TIME_REL_TOL = 1e-6
 MIN_POINTS = 3
@@ -48,6 +56,32 @@ class Event:
     t_end: float
     t_centre: float
     where: str = ""  # "file:line", for messages
+
+
+def parse_period_line(line: str, where: str = "") -> float | None:
+    """P from 'period = P'; None for any line with another key."""
+    key, eq, rest = line.strip().partition("=")
+    if key.strip() != "period" or not eq:
+        return None
+    values = rest.split()
+    try:
+        (period,) = (float(v) for v in values)
+    except ValueError:
+        raise MeasureError(f"{where}: expected 'period = P' (s), got {line.strip()!r}") from None
+    try:
+        return check_period(period)
+    except MeasureError as exc:
+        raise MeasureError(f"{where}: {exc}") from None
+
+
+def resolve_period(given: float | None, listed: list[float], where: str) -> float | None:
+    """The one period from the command line and the file's period lines, or None."""
+    periods = ([check_period(given)] if given is not None else []) + listed
+    if not periods:
+        return None
+    if any(abs(p / periods[0] - 1) > 1e-9 for p in periods):
+        raise MeasureError(f"{where}: periods disagree: {' '.join('%.9g' % p for p in periods)} s")
+    return periods[0]
 
 
 def parse_event_line(line: str, where: str = "") -> Event | None:
@@ -68,19 +102,32 @@ def parse_event_line(line: str, where: str = "") -> Event | None:
     return Event(t_ref, t_end, t_centre, where)
 
 
-def read_events(path: str) -> list[Event]:
+def read_lines(path: str) -> list[str]:
     try:
         with open(path, encoding="utf-8") as handle:
-            lines = handle.read().splitlines()
+            return handle.read().splitlines()
     except FileNotFoundError:
         raise MeasureError(f"{path}: no such file") from None
     except (OSError, UnicodeDecodeError) as exc:
         raise MeasureError(f"{path}: cannot read: {exc}") from None
-    events = [e for n, line in enumerate(lines, start=1)
-              if (e := parse_event_line(line, f"{path}:{n}")) is not None]
+
+
+def read_events_and_period(path: str) -> tuple[list[Event], list[float]]:
+    """The events of an event file, and the periods its 'period = P' lines give."""
+    events, periods = [], []
+    for n, line in enumerate(read_lines(path), start=1):
+        period = parse_period_line(line, f"{path}:{n}")
+        if period is not None:
+            periods.append(period)
+        elif (event := parse_event_line(line, f"{path}:{n}")) is not None:
+            events.append(event)
     if not events:
         raise MeasureError(f"{path}: no 'event = T_REF T_END T_CENTRE' line")
-    return events
+    return events, periods
+
+
+def read_events(path: str) -> list[Event]:
+    return read_events_and_period(path)[0]
 
 
 def waveform(time: Sequence[float], value: Sequence[float]) -> tuple[np.ndarray, np.ndarray]:
@@ -174,19 +221,43 @@ def window_start(events: Sequence[Event], index: int, t_first: float) -> float:
     return max(earlier, default=t_first)
 
 
+def averaged(time, value, events: list[Event], period: float):
+    """VREF's running mean over one period, and the events moved onto its span."""
+    t, v = waveform(time, value)
+    mean_t, mean_v = running_mean(t, v, period)
+    start, stop = float(mean_t[0]), float(mean_t[-1])
+    moved = []
+    for event in events:
+        if event.t_ref < start:
+            raise MeasureError(f"{event.where}: T_REF {event.t_ref:.9g} s lies within half a "
+                               f"period of the waveform's start; the mean starts at {start:.9g} s")
+        ends = [_on_waveform(t, instant, what) for instant, what in
+                ((event.t_end, "T_END"), (event.t_centre, "T_CENTRE"))]
+        t_end, t_centre = (min(instant, stop) for instant in ends)
+        moved.append(Event(event.t_ref, t_end, t_centre, event.where))
+    return mean_t, mean_v, moved
+
+
 def measure_files(wave_path: str, event_path: str, column: str | None = None,
-                  band: float = 0.01, alive: tuple[float, float] | None = None
-                  ) -> list[tuple[float, float]]:
+                  band: float = 0.01, alive: tuple[float, float] | None = None,
+                  period: float | None = None) -> list[tuple[float, float]]:
     """(settle time in seconds, overshoot as a fraction) of each event in event_path, in file order."""
     table = read_wrdata(wave_path)
     name, v = table.column(column)
-    events = read_events(event_path)
+    events, listed = read_events_and_period(event_path)
+    period = resolve_period(period, listed, event_path)
+    t = table.scale
+    if period is not None:
+        try:
+            t, v, events = averaged(t, v, events, period)
+        except MeasureError as exc:
+            raise MeasureError(f"{wave_path}: {name}: {exc}") from None
     results = []
     for n, event in enumerate(events, start=1):
         try:
-            settle = settle_time(table.scale, v, event.t_ref, event.t_end, event.t_centre, band, alive)
-            start = window_start(events, n - 1, float(table.scale[0]))
-            peak = overshoot(table.scale, v, start, event.t_end, event.t_centre)
+            settle = settle_time(t, v, event.t_ref, event.t_end, event.t_centre, band, alive)
+            start = window_start(events, n - 1, float(t[0]))
+            peak = overshoot(t, v, start, event.t_end, event.t_centre)
         except MeasureError as exc:
             raise MeasureError(f"{wave_path}: {name}: event {n} ({event.where}): {exc}") from None
         results.append((settle, peak))
@@ -202,12 +273,15 @@ def _parser() -> Parser:
     parser.add_argument("--band", type=float, default=0.01, help="relative half-width of the band")
     parser.add_argument("--alive", nargs=2, type=float, default=None, metavar=("LO", "HI"),
                         help="the band centre must lie in LO..HI volts")
+    parser.add_argument("--period", type=float, default=None,
+                        help="chopping period (s): measure the mean over each period")
     return parser
 
 
 def _compute(args) -> list[tuple[str, float]]:
     alive = tuple(args.alive) if args.alive is not None else None
-    results = measure_files(args.wavefile, args.eventfile, args.column, args.band, alive)
+    results = measure_files(args.wavefile, args.eventfile, args.column, args.band, alive,
+                            args.period)
     times = [settle for settle, _ in results]
     peaks = [peak for _, peak in results]
     figures = [("settle_time", max(times) * 1e6)]
