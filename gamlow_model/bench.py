@@ -14,6 +14,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
@@ -118,7 +119,25 @@ def environment(args: argparse.Namespace) -> dict[str, object]:
             "header": Path(args.header).resolve(), "netlist": Path(args.netlist).resolve()}
 
 
-def run(args: argparse.Namespace) -> list[tuple[str, float]]:
+@dataclass(frozen=True)
+class Nominal:
+    """The block runs without mismatch and the whole reference's .noise, at one corner."""
+
+    env: dict
+    common: dict
+    loop_fields: dict
+    core: equations.Core
+    cores: list
+    loop: blocks.Loop
+    loops: list
+    nodes: list
+    sources: equations.NoiseSources
+    amp_wide: tuple          # the amplifier's input noise over the whole .noise sweep
+    reference: np.ndarray
+    reference_vref: float
+
+
+def run_nominal(args: argparse.Namespace) -> Nominal:
     env = environment(args)
     folder, temp, vdd = env["folder"], env["temp"], env["vdd"]
     common = {"header": env["header"], "netlist": env["netlist"], "root": ROOT}
@@ -147,10 +166,45 @@ def run(args: argparse.Namespace) -> list[tuple[str, float]]:
     run_deck(folder / "loop", "loop", render("loop.sp", **loop_fields))
     loop = blocks.read_loops(str(folder / "loop" / "loop_op.dat"), [core])[0]
     loops = blocks.read_loops(str(folder / "loop" / "loop_temp.dat"), cores)
-    _, amp = blocks.read_spectrum(str(folder / "loop" / "amp_noise.dat"), "inoise_spectrum", freq)
+    amp_wide = blocks.read_spectrum_from(str(folder / "loop" / "amp_noise.dat"),
+                                         "inoise_spectrum", freq)
+    amp = amp_wide[1][:freq.size]
     legs = tuple(blocks.read_spectrum(str(folder / "loop" / f"leg{k}_noise.dat"),
                                       "onoise_spectrum", freq)[1] / SENSE_RESISTANCE
                  for k in (1, 2, 3))
+
+    # Whole reference, from the noise bench's circuit
+    text = REFERENCE_DECK.read_text(encoding="utf-8")
+    if REFERENCE_INCLUDE not in text.splitlines():
+        raise DeckError(f"{REFERENCE_DECK}: no line {REFERENCE_INCLUDE!r} to replace")
+    text = text.replace(REFERENCE_INCLUDE,
+                        f".include {env['header']}\n.include {env['netlist']}", 1)
+    log_text = run_deck(folder / "reference", "reference", text)
+    reference_vref, loop_error_mv = blocks.reference_figures(log_text, "reference.log")
+    _, reference = blocks.read_spectrum(str(folder / "reference" / "noise.dat"),
+                                        "onoise_spectrum", freq)
+    if loop_error_mv > 1:
+        raise BlockError(f"whole reference: na - nb is {loop_error_mv:g} mV; its loop is not settled")
+
+    sources = equations.NoiseSources(freq=freq, core_vref=core_vref, core_pair=core_pair, amp=amp,
+                                     legs=legs, leg_currents=loop.legs)
+    return Nominal(env=env, common=common, loop_fields=loop_fields, core=core, cores=cores,
+                   loop=loop, loops=loops, nodes=nodes, sources=sources, amp_wide=amp_wide,
+                   reference=reference, reference_vref=reference_vref)
+
+
+def loop_sample(nominal: Nominal, seed: int) -> blocks.Loop:
+    """The amplifier and mirror of one mismatch sample, drawn by its own seed."""
+    sample = nominal.env["folder"] / "mismatch" / f"sample_{seed}"
+    header = mismatch_header(nominal.env["header"], sample, seed=seed)
+    run_deck(sample / "loop", "loop", render("loop.sp", **{**nominal.loop_fields, "header": header}))
+    return blocks.read_loops(str(sample / "loop" / "loop_op.dat"), [nominal.core])[0]
+
+
+def run(args: argparse.Namespace) -> list[tuple[str, float]]:
+    nominal = run_nominal(args)
+    env, common, core = nominal.env, nominal.common, nominal.core
+    folder, temp, vdd = env["folder"], env["temp"], env["vdd"]
 
     # Mismatch: each sample its own draw of the core at fixed leg currents and
     # of the amplifier and mirror, by its own seed
@@ -163,35 +217,19 @@ def run(args: argparse.Namespace) -> list[tuple[str, float]]:
                  render("core_sample.sp", **{**common, "header": header, "temp": temp,
                                              "vdd": vdd, **fixed_legs}))
         core_samples.append(blocks.core_sample(core, str(sample / "core" / "core_sample.dat")))
-        run_deck(sample / "loop", "loop", render("loop.sp", **{**loop_fields, "header": header}))
-        loop_samples.append(blocks.read_loops(str(sample / "loop" / "loop_op.dat"), [core])[0])
+        loop_samples.append(loop_sample(nominal, index))
 
     # Trim string: one code step, with the string's bottom where R2's head sits
-    bottom = min(nodes, key=lambda row: abs(row["temp_c"] - core.temp_c))["bottom"]
+    bottom = min(nominal.nodes, key=lambda row: abs(row["temp_c"] - core.temp_c))["bottom"]
     run_deck(folder / "trim", "trim", render("trim.sp", **common, temp=temp, vdd=vdd,
                                              bottom=f"{bottom:.9g}", iu=f"{core.iu:.9g}"))
     rseg = blocks.trim_segment(str(folder / "trim" / "trim.dat"), core.iu)
 
-    # Whole reference, from the noise bench's circuit
-    text = REFERENCE_DECK.read_text(encoding="utf-8")
-    if REFERENCE_INCLUDE not in text.splitlines():
-        raise DeckError(f"{REFERENCE_DECK}: no line {REFERENCE_INCLUDE!r} to replace")
-    text = text.replace(REFERENCE_INCLUDE,
-                        f".include {env['header']}\n.include {env['netlist']}", 1)
-    log_text = run_deck(folder / "reference", "reference", text)
-    reference_vref, loop_error_mv = blocks.reference_figures(log_text, "reference.log")
-    _, reference = blocks.read_spectrum(str(folder / "reference" / "noise.dat"),
-                                        "onoise_spectrum", freq)
-
-    if loop_error_mv > 1:
-        raise BlockError(f"whole reference: na - nb is {loop_error_mv:g} mV; its loop is not settled")
-
-    sources = equations.NoiseSources(freq=freq, core_vref=core_vref, core_pair=core_pair, amp=amp,
-                                     legs=legs, leg_currents=loop.legs)
-    figures, model = predict(core, loop, cores, loops, core_samples, loop_samples, sources,
-                             reference, reference_vref)
+    loop, cores, loops = nominal.loop, nominal.cores, nominal.loops
+    figures, model = predict(core, loop, cores, loops, core_samples, loop_samples, nominal.sources,
+                             nominal.reference, nominal.reference_vref)
     figures += predict_trim(core, loop, cores, loops, core_samples, loop_samples, rseg)
-    write_spectra(folder / "model_noise.dat", freq, model, reference)
+    write_spectra(folder / "model_noise.dat", nominal.sources.freq, model, nominal.reference)
     return figures
 
 

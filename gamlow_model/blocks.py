@@ -137,6 +137,16 @@ def read_spectrum(path: str, vector: str, freq: np.ndarray | None = None) -> tup
     return scale, density
 
 
+def read_spectrum_from(path: str, vector: str, freq: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """A noise density over a sweep that starts on the grid ``freq`` and may run beyond it."""
+    scale, (density,) = columns(path, (vector,))
+    if not np.all(density > 0):
+        raise BlockError(f"{path}: noise density not positive everywhere")
+    if scale.size < freq.size or np.max(np.abs(scale[:freq.size] / freq - 1)) > GRID_TOLERANCE:
+        raise BlockError(f"{path}: frequencies do not start on the other noise runs' grid")
+    return scale, density
+
+
 def reference_figures(log_text: str, path: str) -> tuple[float, float]:
     """vref_op and loop_error_mv echoed by the whole reference's noise deck."""
     found: dict[str, float] = {}

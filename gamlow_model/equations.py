@@ -245,3 +245,116 @@ def trimmed(nominal: Drift, curve: np.ndarray, rseg: float, target: float) -> tu
     _, _, i3_at_trim = nominal.at(TRIM_TEMP_C)
     code = trim_code(vref_at_trim, i3_at_trim, rseg, target)
     return code, curve + code * rseg * nominal.i3
+
+
+# Chopping
+
+FLICKER_BAND = 10.0        # Hz, below which the amplifier's input noise is taken as flicker
+FLICKER_SHARE = 0.1        # largest flicker share of the floor's power where it is read
+HARMONICS_FFT = 2 ** 15    # points a period in the ripple's waveform
+
+
+@dataclass(frozen=True)
+class WhiteFloor:
+    density: float     # V/rtHz
+    freq: float        # Hz, where it was read
+    corner: float      # Hz, where the flicker part meets the floor
+
+
+def white_floor(freq: np.ndarray, density: np.ndarray, f_max: float) -> WhiteFloor:
+    """The lowest input noise density up to f_max, checked to be white there.
+
+    The flicker part is A/f in power, with A the mean of S^2 f below
+    FLICKER_BAND. At the lowest point A/f must be under FLICKER_SHARE of S^2,
+    or the sweep ends before the floor."""
+    freq, density = np.asarray(freq, dtype=float), np.asarray(density, dtype=float)
+    if freq.shape != density.shape or freq.size < 3 or not np.all(np.diff(freq) > 0):
+        raise ModelError("the amplifier's noise needs three or more rising frequencies")
+    if not (np.all(np.isfinite(density)) and np.all(density > 0)):
+        raise ModelError("the amplifier's noise density must be positive and finite")
+    low = freq < FLICKER_BAND
+    reach = freq <= f_max * (1 + 1e-9)
+    if not low.any() or np.count_nonzero(reach & ~low) < 2:
+        raise ModelError(f"the amplifier's noise must cover below {FLICKER_BAND:g} Hz and "
+                         f"up to {f_max:g} Hz")
+    flicker = float(np.mean(density[low] ** 2 * freq[low]))
+    index = int(np.argmin(np.where(reach, density, np.inf)))
+    floor, at = float(density[index]), float(freq[index])
+    if flicker / at > FLICKER_SHARE * floor ** 2:
+        raise ModelError(f"no white floor up to {f_max:g} Hz: at {at:g} Hz the flicker part is "
+                         f"{100 * flicker / at / floor ** 2:.0f}% of the density's power")
+    return WhiteFloor(density=floor, freq=at, corner=flicker / floor ** 2)
+
+
+def chopped(sources: NoiseSources, floor: float) -> NoiseSources:
+    """The sources with the amplifier's input noise replaced by its white floor."""
+    return replace(sources, amp=np.full(sources.freq.shape, float(floor)))
+
+
+@dataclass(frozen=True)
+class Miller:
+    """The amplifier seen from its chopped offset: gm1 into the Miller branch."""
+
+    gm1: float   # S, the pair
+    cc: float    # F
+    rz: float    # Ohm, the nulling resistor
+    gm2: float   # S, the second stage, with its load (v(o1)/i through the branch)
+
+    @property
+    def step(self) -> float:
+        """Ohm: RZ - 1/gm2, the branch's resistive part that gives the square wave."""
+        return self.rz - 1.0 / self.gm2
+
+
+def gate_harmonics(miller: Miller, offset: float, fch: float, orders: np.ndarray) -> np.ndarray:
+    """Complex amplitudes on the gate at odd orders of fch, in the sine basis.
+
+    The chopped offset is a square of +-Vos, sum over odd n of 4 Vos/(n pi)
+    sin(n w t), and the gate answers gm1 (1/(j n w Cc) + RZ - 1/gm2) to each."""
+    w = 2 * math.pi * fch * orders
+    return miller.gm1 * offset * 4 / (math.pi * orders) * (-1j / (w * miller.cc) + miller.step)
+
+
+def gate_swing(miller: Miller, offset: float, fch: float) -> float:
+    """Peak-to-peak on the gate: the triangle gm1 Vos/(2 fch Cc) and twice the square's step."""
+    return abs(miller.gm1 * offset) * (1 / (2 * fch * miller.cc) + 2 * abs(miller.step))
+
+
+def one_pole(gain: float, pole: float):
+    """Gate to VREF: gain / (1 + j f/pole)."""
+    if not pole > 0:
+        raise ModelError(f"pole {pole:g} Hz must be positive")
+    return lambda f: gain / (1 + 1j * np.asarray(f) / pole)
+
+
+def with_poles(transfer, poles: tuple[float, ...] = ()):
+    """A transfer with more real poles after it, the remedy's low-pass for one."""
+    for pole in poles:
+        if not pole > 0:
+            raise ModelError(f"pole {pole:g} Hz must be positive")
+
+    def shaped(f):
+        out = transfer(f)
+        for pole in poles:
+            out = out / (1 + 1j * np.asarray(f) / pole)
+        return out
+    return shaped
+
+
+def swing(amplitudes: np.ndarray, orders: np.ndarray, points: int = HARMONICS_FFT) -> float:
+    """Peak-to-peak of sum over n of Im(a_n e^(j n w t)), on points samples of one period."""
+    spectrum = np.zeros(points // 2 + 1, dtype=complex)
+    keep = orders < points // 2
+    spectrum[orders[keep]] = points * amplitudes[keep] / 2j
+    wave = np.fft.irfft(spectrum, points)
+    return float(wave.max() - wave.min())
+
+
+def ripple(miller: Miller, offset: float, fch: float, transfer,
+           points: int = HARMONICS_FFT) -> float:
+    """Peak-to-peak ripple at VREF: the gate's harmonics through transfer(f)."""
+    if not fch > 0:
+        raise ModelError(f"chopping frequency {fch:g} Hz must be positive")
+    orders = np.arange(1, points // 2, 2)
+    amplitudes = gate_harmonics(miller, offset, fch, orders) * transfer(fch * orders)
+    return swing(amplitudes, orders, points)

@@ -30,8 +30,9 @@ reset
 dc temp ${temp} ${temp} 1
 wrdata loop_op.dat v(xblocks.offset) v(xblocks.leg1) v(xblocks.leg2) v(xblocks.leg3) v(xblocks.gate) v(xblocks.casc)
 
-* Amplifier noise referred to its input
-noise v(xblocks.out, xblocks.gate) vac dec 20 0.1 10k
+* Amplifier noise referred to its input, to 1 MHz, the lowest chopping
+* frequency, where the chopped estimate reads its white floor
+noise v(xblocks.out, xblocks.gate) vac dec 20 0.1 1meg
 setplot previous
 wrdata amp_noise.dat inoise_spectrum
 
