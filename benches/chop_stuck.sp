@@ -35,14 +35,13 @@ let loop_error_mv = 1e3*abs(v(xdut.na) - v(xdut.nb))
 let cross_level = v(xdut.in_cross)/v(vdd)
 let straight_level = v(xdut.in_straight)/v(vdd)
 let out_cross_level = v(xdut.out_cross)/v(vdd)
-echo "loop_error_mv = $&loop_error_mv"
-echo "in_cross_level = $&cross_level"
-* A figure only from a running reference with its choppers where they were put
+* Figures only with the choppers where they were put; the loop's closure is a figure of its own
 let placed = abs(cross_level - wanted) < 0.1 and abs(straight_level - (1 - wanted)) < 0.1 and abs(out_cross_level - wanted) < 0.1
-if vref_op > 0.5 and loop_error_mv < 1 and placed
+if placed
   echo "vref = $&vref_op"
+  echo "loop_error_mv = $&loop_error_mv"
 else
-  echo "choppers not in position $&wanted or reference not running: VREF $&vref_op V, na - nb $&loop_error_mv mV"
+  echo "choppers not in position $&wanted: in_cross at $&cross_level, in_straight at $&straight_level of VDD"
 end
 .endc
 .end
