@@ -1,6 +1,6 @@
 * Gamlow error amplifier, two-stage Miller, resistor bias
 
-.subckt gamlow_amp vdd vss inp inn out casc nbias en en_b
+.subckt gamlow_amp vdd vss inp inn out casc nbias en en_b in_straight in_cross out_straight out_cross
 
 * Bias, 0.87 uA at tt
 * W=4u L=10u unit: VSG about 1.05 V at tt, long L for matching
@@ -41,17 +41,42 @@ XT3 tail pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u p
 XT4 tail pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XT5 tail pbias vdd vdd sg13_hv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
+* Input chopper. Straight puts XP1's gate on inn and XP2's on inp, cross
+* swaps them. Each input sees one switch of each phase, so the charge that
+* the switches inject at every edge is the same on inn and inp.
+* 0.5/0.5 um, the least charge we can draw: each edge's injection shows up as
+* a residual offset that grows with fch, and 4/0.5 um switches moved the
+* chopped VREF by 21 mV at CLK 2 MHz. 5.7 kOhm at slow (2.7 V gate, 0.95 V
+* channel), so the two in the signal path add 12 nV/rtHz, about 60 nV/rtHz at
+* VREF, and the pair's 2 pF of gate settles in about 50 ns of each half period.
+XSI1 g1 in_straight inn vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSI2 g2 in_straight inp vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSI3 g1 in_cross inp vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSI4 g2 in_cross inn vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 * Input pair, bulk on the tail to drop the body effect at 0.7 V common mode
 * W=80u L=7u: moderate inversion (gm/Id near 12 /V at tt), 560 um2 each,
 * because its flicker noise reaches VREF about five times larger
-XP1 n1 inn tail tail sg13_hv_pmos w=80u l=7u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u
-XP2 o1 inp tail tail sg13_hv_pmos w=80u l=7u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u
+XP1 d1 g1 tail tail sg13_hv_pmos w=80u l=7u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u
+XP2 d2 g2 tail tail sg13_hv_pmos w=80u l=7u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u
 
 * Load mirror, L=40u: its drain-current noise falls as 1/L, and W=24u keeps
 * its gate drive low enough for the pair's drains at fast (W=12u left them
 * 73 mV of Vds - Vdsat there). The noise does not grow with W at fixed current.
-XL1 n1 n1 vss vss sg13_hv_nmos w=24u l=40u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
-XL2 o1 n1 vss vss sg13_hv_nmos w=24u l=40u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
+* Each load shares its drain with one side of the pair, so the output chopper
+* moves both together and the diode is whichever load sits on n1.
+XL1 d1 n1 vss vss sg13_hv_nmos w=24u l=40u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
+XL2 d2 n1 vss vss sg13_hv_nmos w=24u l=40u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
+
+* Output chopper. Straight puts d1 on n1 and d2 on o1, cross swaps them, so the
+* side whose gate is on inp always drives o1 and the loop keeps its sign.
+* n1 and o1 carry no DC current, so these switches drop nothing.
+* 0.5/0.5 um as the input switches, for the charge they put on o1. Their
+* 5.7 kOhm at slow is small against the diode's 1/gm.
+XSO1 d1 out_straight n1 vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSO2 d2 out_straight o1 vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSO3 d1 out_cross o1 vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSO4 d2 out_cross n1 vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Second stage from eight bias units (6.9 uA at tt), so it lifts the mirror
 * gates fast enough after start-up. W/L is 8/3 of the load's at 8/3 of its current, so no

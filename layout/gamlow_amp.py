@@ -7,11 +7,11 @@ import kit
 # Common-centroid rows, left to right: A and B the two halves, D a dummy on one net
 PAIR_ROW = "DABBABAABD"
 PAIR_PIECE = (20.0, 7.0)  # W, L: four pieces each of XP1 and XP2
-PAIR_NETS = {"A": ("tail", "inn", "n1"), "B": ("tail", "inp", "o1"), "D": ("tail", "tail", "tail")}
+PAIR_NETS = {"A": ("tail", "g1", "d1"), "B": ("tail", "g2", "d2"), "D": ("tail", "tail", "tail")}
 
 LOAD_ROW = "DABBAD"
 LOAD_PIECE = (12.0, 40.0)  # two pieces each of XL1 and XL2
-LOAD_NETS = {"A": ("vss", "n1", "n1"), "B": ("vss", "n1", "o1"), "D": ("vss", "vss", "vss")}
+LOAD_NETS = {"A": ("vss", "n1", "d1"), "B": ("vss", "n1", "d2"), "D": ("vss", "vss", "vss")}
 
 # name, W, L, source, gate, drain
 NMOS_ROW = [
@@ -25,6 +25,19 @@ NMOS_ROW = [
     ("XCL2", 1, 0.5, "vss", "en_b", "n1"),
     ("XCL3", 1, 0.5, "vss", "en_b", "inn"),
     ("XCL4", 1, 0.5, "vss", "en_b", "inp"),
+]
+# Choppers, right of the NMOS row and below the pair. The input switches are
+# mirror images about the middle, so that inn and inp see the same layout.
+SWITCH_X = 132.0
+SWITCH_ROW = [
+    ("XSI1", 0.5, 0.5, "inn", "in_straight", "g1"),
+    ("XSI3", 0.5, 0.5, "inp", "in_cross", "g1"),
+    ("XSI4", 0.5, 0.5, "inn", "in_cross", "g2"),
+    ("XSI2", 0.5, 0.5, "inp", "in_straight", "g2"),
+    ("XSO1", 0.5, 0.5, "n1", "out_straight", "d1"),
+    ("XSO3", 0.5, 0.5, "o1", "out_cross", "d1"),
+    ("XSO4", 0.5, 0.5, "n1", "out_cross", "d2"),
+    ("XSO2", 0.5, 0.5, "o1", "out_straight", "d2"),
 ]
 PMOS_ROW = [
     ("XB1", 4, 10, "vdd", "pbias", "pbias"),
@@ -88,9 +101,12 @@ SPINES = {
     "vss": 2.5, "out": CAP_X + TOP_TAB, "en": 16.0, "en_b": 22.0, "nbias": 28.0, "casc": 34.0,
     "inn": 40.0, "inp": 46.0, "cz": CAP_X + BOTTOM_TAB, "vdd": 54.0,
     "o1": load_gap(2), "pbias": load_gap(3), "n1": load_gap(4), "rbx": load_gap(1), "tail": TAIL_SPINE,
+    "in_straight": 105.0, "in_cross": 108.0, "out_straight": 111.0, "out_cross": 114.0,
+    "g1": 156.0, "g2": 158.0, "d1": 162.0, "d2": 164.0,
 }
 SUPPLIES = ["vss", "vdd"]
-PORTS = ["vdd", "vss", "inp", "inn", "out", "casc", "nbias", "en", "en_b"]
+PORTS = ["vdd", "vss", "inp", "inn", "out", "casc", "nbias", "en", "en_b",
+         "in_straight", "in_cross", "out_straight", "out_cross"]
 
 # Wiring
 WIRE = 0.16
@@ -285,6 +301,7 @@ top = band(load_bottom, "nmosHV", "vss", pattern_row(LOAD_ROW, LOAD_PIECE, LOAD_
 load_area = (ROW_X, load_bottom, ROW_X + len(LOAD_ROW) * LOAD_PITCH - DEVICE_GAP, top)
 nmos_bottom = top + BAND_GAP
 nmos_top = band(nmos_bottom, "nmosHV", "vss", NMOS_ROW, ROW_X)
+band(nmos_bottom, "nmosHV", "vss", SWITCH_ROW, SWITCH_X)
 pair_bottom = nmos_bottom + PAIR_RAISE
 pair_top = band(pair_bottom, "pmosHV", "tail", pattern_row(PAIR_ROW, PAIR_PIECE, PAIR_NETS), PAIR_X, top_tap=True)
 pair_area = (PAIR_X, pair_bottom, PAIR_X + len(PAIR_ROW) * PAIR_PITCH - DEVICE_GAP, pair_top)
