@@ -14,7 +14,9 @@ NETS = {
     "gamlow_mirror": {"vdd": "VDD", "gate": "gate", "casc": "casc", "na": "na", "nb": "nb",
                       "top": "rtop"},
     "gamlow_amp": {"vdd": "VDD", "vss": "VSS", "inp": "nb_sense", "inn": "na_sense", "out": "gate",
-                   "casc": "casc", "nbias": "nbias", "en": "on", "en_b": "off"},
+                   "casc": "casc", "nbias": "nbias", "en": "on", "en_b": "off",
+                   "in_straight": "in_straight", "in_cross": "in_cross", "out_straight": "out_straight",
+                   "out_cross": "out_cross"},
     "gamlow_startup": {"vdd": "VDD", "vss": "VSS", "gate": "gate", "na": "na_sense", "en": "on",
                        "nbias": "nbias"},
     "gamlow_enable": {"vdd": "VDD", "vss": "VSS", "en_pin": "EN", "en": "on", "en_b": "off",
@@ -22,6 +24,9 @@ NETS = {
     "gamlow_trim": {"vdd": "VDD", "vss": "VSS", "trim5": "TRIM5", "trim4": "TRIM4", "trim3": "TRIM3",
                     "trim2": "TRIM2", "trim1": "TRIM1", "trim0": "TRIM0", "top": "rtop", "bottom": "r2",
                     "vref": "VREF"},
+    "gamlow_clock": {"vdd": "VDD", "vss": "VSS", "clk": "CLK", "chop": "CHOP", "en": "on",
+                     "in_straight": "in_straight", "in_cross": "in_cross", "out_straight": "out_straight",
+                     "out_cross": "out_cross"},
 }
 
 # Orientation of each block as a KLayout transformation code (rotation, mirror).
@@ -34,13 +39,16 @@ ORIENTATION = {
     "gamlow_trim": (1, False),     # pins to the left, the string's bottom end at the bottom
     "gamlow_amp": (2, True),       # pins up, flipped left to right
     "gamlow_enable": (0, False),   # pins up
+    "gamlow_clock": (0, False),    # pins up
 }
 
 # Channel tracks on Metal4, top down. The leg nets sit nearest the upper row, a
 # wide VSS separates them from the sense lines, and a wide VDD keeps the
-# digital nets at the bottom away from gate, casc and VREF.
+# digital nets at the bottom away from gate, casc and VREF. The clock's pins
+# and phase lines take the lowest rows, below nbias, each left of its partner.
 TRACKS = ["rtop", "na", ("r2", "nb"), "VSS", "na_sense", "nb_sense", "gate", "casc", "VREF", "VDD",
-          "on", "off", ("EN", "nbias")]  # a tuple shares one row, left to right
+          "on", "off", ("EN", "nbias"), ("CHOP", "in_straight"), ("CLK", "in_cross"), "out_straight",
+          "out_cross"]  # a tuple shares one row, left to right
 WIDE = {"VSS": 6.0, "VDD": 4.0, "r2": 4.0}
 TRACK_WIDTH = 1.0
 TRACK_SPACE = 1.0
@@ -59,6 +67,7 @@ ROW_GAP = 1.5        # channel to the blocks on either side
 BLOCK_GAP = 5.0
 STARTUP_GAP = 3.0    # start-up below the mirror
 ENABLE_INSET = (2.0, 0.0)  # enable in the amplifier's free upper-left corner, from that corner
+CLOCK_GAP = 4.0      # enable to the clock cell, which sits in a row of its own above the amplifier
 
 # Side pins drop to the channel in this order, outward from the block
 DROPS = {
@@ -68,7 +77,7 @@ DROPS = {
 RISER_SPACE = 0.3
 SLIDE = 2.0  # how far the start-up and the amplifier may move right to clear a clash
 
-PORTS = ["VDD", "VSS", "EN", "VREF", "TRIM5", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0"]
+PORTS = ["VDD", "VSS", "EN", "VREF", "TRIM5", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "CHOP", "CLK"]
 STUB_PORTS = {"VREF", "TRIM5", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0"}
 PAD = 2.0
 
@@ -204,6 +213,7 @@ def main():
     blocks = {name: Placed(top, name) for name in NETS}
     core, mirror, trim = blocks["gamlow_core"], blocks["gamlow_mirror"], blocks["gamlow_trim"]
     amp, startup, enable = blocks["gamlow_amp"], blocks["gamlow_startup"], blocks["gamlow_enable"]
+    clock = blocks["gamlow_clock"]
 
     # Channel tracks from y = 0 down
     track_y, width_of = {}, {}
@@ -228,9 +238,11 @@ def main():
     # right, until none of the start-up's risers meets one of the amplifier's,
     # which come up the same stretch of channel
     def arrange():
+        clock_bottom = channel_bottom - ROW_GAP - clock.height
         for amp_step in range(int(SLIDE / 0.25) + 1):
-            amp.place(amp_step * 0.25, channel_bottom - ROW_GAP - amp.height)
+            amp.place(amp_step * 0.25, clock_bottom - ROW_GAP - amp.height)
             enable.place(amp.left + ENABLE_INSET[0], amp.top - ENABLE_INSET[1] - enable.height)
+            clock.place(enable.right + CLOCK_GAP, clock_bottom)
             for step in range(int((mirror.width - startup.width + SLIDE) / 0.1) + 1):
                 startup.place(mirror_left + step * 0.1, row_bottom)
                 clash = first_clash(blocks, track_y)
@@ -252,7 +264,7 @@ def main():
         taps[net].append(x)
 
     # Pins that face the channel rise or drop straight onto their tracks
-    for block in (core, startup, amp, enable):
+    for block in (core, startup, amp, enable, clock):
         for net, x, y, across in block.pins:
             riser(net, x, y, riser_width(block, net))
 
@@ -285,7 +297,7 @@ def main():
     side(mirror)
 
     # Ports on the left edge for the channel's supplies and EN
-    for net in ("VSS", "VDD", "EN"):
+    for net in ("VSS", "VDD", "EN", "CHOP", "CLK"):
         width = width_of[net]
         via_array(top, "Metal3", "Metal4", EDGE / 2, track_y[net], EDGE, width)
         top.pin("Metal3", net, 0.0, track_y[net] - max(width, PAD) / 2, EDGE,

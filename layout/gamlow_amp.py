@@ -39,6 +39,12 @@ SWITCH_ROW = [
     ("XSO4", 0.5, 0.5, "n1", "out_cross", "d2"),
     ("XSO2", 0.5, 0.5, "o1", "out_straight", "d2"),
 ]
+# The phase lines swing the full supply at every edge, so their tracks lie
+# above the signal tracks behind a grounded one: coupled straight into inn,
+# inp or the pair's gates, each edge is a kick that the loop takes as offset.
+SHIELD = "shield"
+SWITCH_TRACKS = ["inn", "inp", "g1", "g2", "n1", "o1", "d1", "d2", SHIELD,
+                 "in_straight", "in_cross", "out_straight", "out_cross"]
 PMOS_ROW = [
     ("XB1", 4, 10, "vdd", "pbias", "pbias"),
     ("XBOFF", 1, 0.5, "vdd", "en", "pbias"),
@@ -147,13 +153,27 @@ def to_spine(net, x, y, columns=1, rows=1, bottom="Metal1"):
     points[(net, x)].append(y)
 
 
-def channel(first_y, terminals, joins=()):
+def channel(first_y, terminals, joins=(), order=None, shield_to=None):
     """One Metal2 track per net from first_y up, Metal1 from each terminal to its
     track and a Via2 onto the net's spine. joins lists further (net, x) spines
-    that end in this channel. Returns the last track's y."""
+    that end in this channel. order, if given, sets the tracks from the bottom up;
+    a SHIELD entry there is a grounded track over the whole channel, dropped at
+    both ends to the rail whose top is at shield_to. Returns the last track's y."""
     nets = list(dict.fromkeys([net for _, _, net in terminals] + [net for net, _ in joins]))
+    if order is not None:
+        if sorted(order) != sorted(nets + [SHIELD] * order.count(SHIELD)):
+            raise SystemExit(f"track order {order} does not list the channel's nets {nets}")
+        nets = list(order)
+    span = [x for x, _, _ in terminals]
     for index, net in enumerate(nets):
         y = first_y + index * TRACK_PITCH
+        if net == SHIELD:
+            left, right = min(span) - 0.6, max(span) + 0.6
+            block.rect("Metal2", left - 0.2, y - TRACK_WIDTH / 2, right + 0.2, y + TRACK_WIDTH / 2)
+            for x in (left, right):
+                block.via("Metal1", "Metal2", x, y)
+                block.rect("Metal1", x - WIRE / 2, shield_to - 0.1, x + WIRE / 2, y)
+            continue
         xs = []
         for x, start, other in terminals:
             if other == net:
@@ -184,7 +204,7 @@ def rail(net, y, left, right, tap_left, tap_right):
     to_spine(net, SPINES[net], y + RAIL / 2, columns, 2)
 
 
-def band(y0, kind, rail_net, devices, x0, top_tap=False):
+def band(y0, kind, rail_net, devices, x0, top_tap=False, order=None):
     """One row of HV devices over its rail, with its channel of tracks above.
     Terminals on the rail net drop to the rail. Returns the band's top."""
     row_y = y0 + ROW_OFFSET
@@ -210,7 +230,7 @@ def band(y0, kind, rail_net, devices, x0, top_tap=False):
     left, right = x0, x - DEVICE_GAP
 
     rail(rail_net, y0, left, right, left - 0.3, right + 0.3)
-    last = channel(row_y + tallest + 1.2, terminals)
+    last = channel(row_y + tallest + 1.2, terminals, order=order, shield_to=y0 + RAIL)
     top = last + 1.0
     well_top = row_y + tallest + 1.1
 
@@ -301,7 +321,7 @@ top = band(load_bottom, "nmosHV", "vss", pattern_row(LOAD_ROW, LOAD_PIECE, LOAD_
 load_area = (ROW_X, load_bottom, ROW_X + len(LOAD_ROW) * LOAD_PITCH - DEVICE_GAP, top)
 nmos_bottom = top + BAND_GAP
 nmos_top = band(nmos_bottom, "nmosHV", "vss", NMOS_ROW, ROW_X)
-band(nmos_bottom, "nmosHV", "vss", SWITCH_ROW, SWITCH_X)
+band(nmos_bottom, "nmosHV", "vss", SWITCH_ROW, SWITCH_X, order=SWITCH_TRACKS)
 pair_bottom = nmos_bottom + PAIR_RAISE
 pair_top = band(pair_bottom, "pmosHV", "tail", pattern_row(PAIR_ROW, PAIR_PIECE, PAIR_NETS), PAIR_X, top_tap=True)
 pair_area = (PAIR_X, pair_bottom, PAIR_X + len(PAIR_ROW) * PAIR_PITCH - DEVICE_GAP, pair_top)

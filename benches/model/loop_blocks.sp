@@ -23,8 +23,8 @@ Vstart gate_start 0 {gate_guess}
 * at na's voltage. A servo sets inp - inn so that no current flows out, which
 * is the amplifier's offset in the loop. The servo is open in .noise, where
 * the current into the hold gives the noise referred to the input.
-* straight position once the amplifier has its phase ports: append vdd 0 vdd 0
-Xamp vdd 0 inp na_bias out casc nbias vdd 0 gamlow_amp
+* Choppers held straight
+Xamp vdd 0 inp na_bias out casc nbias vdd 0 vdd 0 vdd 0 gamlow_amp
 Rout out gate 1k noisy=0
 Bin inp 0 V = v(na_bias) + v(offset) + v(ac_in)
 Bservo offset_set 0 V = -1e3*(v(out) - v(gate))

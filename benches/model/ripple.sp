@@ -13,8 +13,8 @@ Xload vref 0 cap_cmim w=57.7u l=57.7u
 Xcore na nb r2 0 gamlow_core
 Xmirror vdd gate casc na nb rtop gamlow_mirror
 Xtrim vdd 0 0 0 0 0 0 0 rtop r2 vref gamlow_trim
-* straight position once the amplifier has its phase ports: append vdd 0 vdd 0
-Xamp vdd 0 inp inn gate casc nbias on off gamlow_amp
+* Choppers held straight
+Xamp vdd 0 inp inn gate casc nbias on off vdd 0 vdd 0 gamlow_amp
 Xstart vdd 0 gate na on nbias gamlow_startup
 Xenable vdd 0 en on off gate vref gamlow_enable
 
