@@ -26,7 +26,7 @@ Ren ensrc en 10k
 Vchop chopsrc 0 pwl(0 0 1u {vdd} 13u {vdd} 13.01u 0 26.185u 0 26.195u {vdd} 67.85u {vdd} 67.86u 0)
 Rchop chopsrc chop 10k
 
-.option rshunt=1e15
+.option rshunt=1e12
 Xdut vdd 0 clk chop en in_straight in_cross out_straight out_cross gamlow_clock
 
 * Switch loads: two 4/0.5 um gates on each input phase, four 2/0.5 um on each
