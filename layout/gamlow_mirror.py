@@ -1,4 +1,5 @@
-"""Gamlow cascoded PMOS mirror: a common-centroid row of 20/20 units under a row of cascodes."""
+"""Gamlow cascoded PMOS mirror: a common-centroid row of 20/20 units over their source
+resistors and under a row of cascodes."""
 
 from kit import Block
 
@@ -11,6 +12,7 @@ LEGS = {"A": "na", "B": "nb", "C": "top"}
 
 # Devices, as the pmosHV PCell draws them (W along y, L along x)
 UNIT = {"w": 20.0, "l": 20.0}
+RESISTOR = {"w": 1.0, "l": 12.0, "b": 14}  # rppd serpentine of 15 legs, heads at opposite ends
 CASCODE = {"w": 20.0, "l": 1.0}
 SIDE = 0.34    # Activ beyond the gate on each side
 STRIP = 0.15   # source and drain contact column, from the Activ edge
@@ -24,7 +26,12 @@ PITCH = TIE + 2 * GAP + UNIT["l"] + 2 * SIDE
 
 # Rows, bottom up
 RAIL_BOTTOM, RAIL_HEIGHT = 1.0, 1.0
-UNIT_Y = RAIL_BOTTOM + RAIL_HEIGHT + 1.5
+HEAD_BELOW = 0.61    # resistor PCell's extent below its body
+RESISTOR_TOP = 14.92  # and its top above the body's lower end
+HEAD_LOW = (-0.43, -0.13)
+HEAD_HIGH = (14.44, 14.74)
+RESISTOR_Y = RAIL_BOTTOM + RAIL_HEIGHT + 1.0 + HEAD_BELOW
+UNIT_Y = RESISTOR_Y + RESISTOR_TOP + 1.5
 JOG_Y = UNIT_Y + UNIT["w"] + 1.0
 CASCODE_Y = UNIT_Y + UNIT["w"] + 2.0
 CONTACT = 0.55  # gate contact centre beyond the Activ edge
@@ -34,6 +41,7 @@ TRACKS = ["casc", "na", "nb", "top"]
 TRACK_PITCH = 0.8
 TRACK_WIDTH = 0.3
 WIRE = 0.16
+LEG_WIRE = 1.0
 JOG = 0.26
 NECK = 0.25    # half width of the poly neck up to a gate contact
 SIGNAL_PIN = 2.0
@@ -69,6 +77,9 @@ def main():
     block = Block(NAME)
     unit = block.pcell("pmosHV", "unit", w=f"{UNIT['w']}u", l=f"{UNIT['l']}u", ng=1)
     cascode = block.pcell("pmosHV", "cascode", w=f"{CASCODE['w']}u", l=f"{CASCODE['l']}u", ng=1)
+    resistor = block.pcell("rppd", "resistor", w=f"{RESISTOR['w']}u", l=f"{RESISTOR['l']}u",
+                           b=RESISTOR["b"])
+    resistor_width = resistor.dbbox_per_layer(block.layer("GatPoly")).width()
     unit_width = UNIT["l"] + 2 * SIDE
     cascode_width = CASCODE["l"] + 2 * SIDE
     cascode_top = CASCODE_Y + CASCODE["w"]
@@ -87,19 +98,32 @@ def main():
     for column in range(len(ROW) + 1):
         block.place(tie, MARGIN + column * PITCH, RAIL_BOTTOM)
 
-    # mirror units and their cascodes
+    # mirror units over their source resistors, and the cascodes
     for column, leg in enumerate(ROW):
         x = MARGIN + TIE + GAP + column * PITCH
         block.place(unit, x, UNIT_Y)
         source, drain = x + STRIP, x + unit_width - STRIP
         gate = x + unit_width / 2
-        wire(block, "Metal1", source, RAIL_BOTTOM + 0.5, source, UNIT_Y)
+
+        # resistor flipped left to right, its upper head under the unit's source
+        block.place(resistor, x + resistor_width, RESISTOR_Y, 2, True)
+        upper = x + 0.5
+        lower = x + resistor_width - 0.5
+        wire(block, "Metal1", lower, RAIL_BOTTOM + 0.5, lower, RESISTOR_Y + HEAD_LOW[1], LEG_WIRE)
 
         if leg == "D":
+            # dummy unit and resistor on vdd through the tie strips either side
+            left_tie = x - GAP - TIE / 2
+            right_tie = x + unit_width + GAP + TIE / 2
+            wire(block, "Metal1", upper, RESISTOR_Y + HEAD_HIGH[0], upper, RESISTOR_Y + RESISTOR_TOP, LEG_WIRE)
+            wire(block, "Metal1", left_tie, RESISTOR_Y + RESISTOR_TOP, upper, RESISTOR_Y + RESISTOR_TOP, LEG_WIRE)
             gate_contact(block, gate, UNIT_Y - ENDCAP, -1, "Metal1")
-            wire(block, "Metal1", gate, RAIL_BOTTOM + 0.5, gate, gate_y, JOG)
-            wire(block, "Metal1", drain, RAIL_BOTTOM + 0.5, drain, UNIT_Y)
+            wire(block, "Metal1", left_tie, gate_y, right_tie, gate_y, JOG)
+            wire(block, "Metal1", source, gate_y, source, UNIT_Y)
+            wire(block, "Metal1", drain, gate_y, drain, UNIT_Y)
             continue
+
+        wire(block, "Metal1", upper, RESISTOR_Y + HEAD_HIGH[0], upper, UNIT_Y, LEG_WIRE)
 
         gate_contact(block, gate, UNIT_Y - ENDCAP, -1, "Metal2")
         reach["gate"].append(gate)

@@ -62,12 +62,42 @@ def subckt_ports(name):
     return line.split()[2:]
 
 
+def resistor_cards(name):
+    """(instance, end, end, bulk, parameters) of every rppd in a cell."""
+    resistors = []
+    for line in cards(CELLS / f"{name}.sp"):
+        words = line.split()
+        if len(words) > 4 and words[4] == "rppd":
+            resistors.append((words[0], *words[1:4], dict(word.lower().split("=", 1) for word in words[5:])))
+    return resistors
+
+
+def test_mirror_units_have_one_source_resistor_each():
+    # each unit's source reaches vdd through exactly one rppd of its own, all
+    # of one size, and the dummy resistors have both ends on vdd
+    vdd, gate = subckt_ports("gamlow_mirror")[:2]
+    units = [d for d in mos_cards("gamlow_mirror") if d[2] == gate]
+    resistors = resistor_cards("gamlow_mirror")
+    assert len(units) == 6
+    for unit in units:
+        source = unit[3]
+        feeding = [r for r in resistors if source in r[1:3]]
+        assert len(feeding) == 1, f"{unit[0]}: {len(feeding)} resistors on its source"
+        assert set(feeding[0][1:3]) == {vdd, source}, f"{unit[0]}: {feeding[0][0]} is not from vdd"
+        assert feeding[0][3] == vdd
+    assert len({(r[4]["w"], r[4]["l"]) for r in resistors}) == 1
+    dummies = [r for r in resistors if r[1] == r[2] == vdd]
+    assert len(resistors) == 6 + len(dummies) and dummies
+
+
 def test_mirror_ratio_is_four_to_one_to_one():
-    # every unit with its gate on the mirror gate and its source on vdd, traced
-    # through the one cascode whose source is its drain to a leg output
+    # every unit with its gate on the mirror gate and its source on vdd or on
+    # its own source resistor, traced through the one cascode whose source is
+    # its drain to a leg output
     vdd, gate, casc, leg1, leg2, leg3 = subckt_ports("gamlow_mirror")[:6]
     devices = mos_cards("gamlow_mirror")
-    units = [d for d in devices if d[2] == gate and d[3] == vdd]
+    degenerated = {r[2] for r in resistor_cards("gamlow_mirror") if r[1] == vdd and r[2] != vdd}
+    units = [d for d in devices if d[2] == gate and (d[3] == vdd or d[3] in degenerated)]
     outputs = []
     for unit in units:
         cascodes = [d for d in devices if d[3] == unit[1] and d[2] == casc]
