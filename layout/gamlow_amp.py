@@ -30,7 +30,7 @@ PMOS_ROW = [
     ("XB1", 4, 10, "vdd", "pbias", "pbias"),
     ("XBOFF", 1, 0.5, "vdd", "en", "pbias"),
     ("XB2", 4, 10, "vdd", "pbias", "nbias"),
-    ("XCB1", 1, 20, "vdd", "casc", "casc"),
+    ("XCB1", 0.5, 20, "vdd", "casc", "casc"),
 ] + [(f"XT{index}", 4, 10, "vdd", "pbias", "tail") for index in range(6)] \
   + [(f"XS{index}", 4, 10, "vdd", "pbias", "out") for index in range(2, 10)]
 
