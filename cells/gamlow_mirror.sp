@@ -4,10 +4,9 @@
 
 * Leg 1 (4 Iu into Q1)
 * W=20u L=20u unit: 5 uA at 1.3 V gate drive, 400 um2 for low flicker noise and matching
-* 55 kOhm rppd in each source (gm Rs near 1.2 at tt) divides the unit's current noise
-* by about 2.2. It is drawn as a 15-leg serpentine, which LVS reads as one straight
-* length, and one device a unit because the model bench's operating point failed
-* with chains of straight segments.
+* 55 kOhm rppd in each source (gm Rs about 0.9 at tt) divides the unit's current noise
+* by about 1.9. Each is one 15-leg serpentine, l as LVS reads it, because chains of
+* straight segments made the model bench's operating point fail (no pivot).
 XR1A vdd e1a vdd rppd w=1u l=210.52u
 XM1A s1a gate e1a vdd sg13_hv_pmos w=20u l=20u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XR1B vdd e1b vdd rppd w=1u l=210.52u
