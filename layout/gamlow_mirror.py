@@ -112,11 +112,9 @@ def main():
         wire(block, "Metal1", lower, RAIL_BOTTOM + 0.5, lower, RESISTOR_Y + HEAD_LOW[1], LEG_WIRE)
 
         if leg == "D":
-            # dummy unit and resistor on vdd through the tie strips either side
+            # dummy unit on vdd through the tie strips either side
             left_tie = x - GAP - TIE / 2
             right_tie = x + unit_width + GAP + TIE / 2
-            wire(block, "Metal1", upper, RESISTOR_Y + HEAD_HIGH[0], upper, RESISTOR_Y + RESISTOR_TOP, LEG_WIRE)
-            wire(block, "Metal1", left_tie, RESISTOR_Y + RESISTOR_TOP, upper, RESISTOR_Y + RESISTOR_TOP, LEG_WIRE)
             gate_contact(block, gate, UNIT_Y - ENDCAP, -1, "Metal1")
             wire(block, "Metal1", left_tie, gate_y, right_tie, gate_y, JOG)
             wire(block, "Metal1", source, gate_y, source, UNIT_Y)

@@ -74,7 +74,7 @@ def resistor_cards(name):
 
 def test_mirror_units_have_one_source_resistor_each():
     # each unit's source reaches vdd through exactly one rppd of its own, all
-    # of one size, and the dummy resistors have both ends on vdd
+    # of one size, and each dummy resistor has one end on vdd and the other open
     vdd, gate = subckt_ports("gamlow_mirror")[:2]
     units = [d for d in mos_cards("gamlow_mirror") if d[2] == gate]
     resistors = resistor_cards("gamlow_mirror")
@@ -85,8 +85,9 @@ def test_mirror_units_have_one_source_resistor_each():
         assert len(feeding) == 1, f"{unit[0]}: {len(feeding)} resistors on its source"
         assert set(feeding[0][1:3]) == {vdd, source}, f"{unit[0]}: {feeding[0][0]} is not from vdd"
         assert feeding[0][3] == vdd
-    assert len({(r[4]["w"], r[4]["l"]) for r in resistors}) == 1
-    dummies = [r for r in resistors if r[1] == r[2] == vdd]
+    assert len({(r[4]["w"], r[4]["l"], r[4].get("b")) for r in resistors}) == 1
+    ends = [net for r in resistors for net in r[1:3]] + [net for d in mos_cards("gamlow_mirror") for net in d[1:5]]
+    dummies = [r for r in resistors if r[1] == vdd and ends.count(r[2]) == 1]
     assert len(resistors) == 6 + len(dummies) and dummies
 
 
