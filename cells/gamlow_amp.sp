@@ -27,8 +27,9 @@ XB3 nbias nbias vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u 
 XBCL nbias en_b vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Cascode bias for the mirror, one unit
-* W/L=0.05 in strong inversion sets casc low enough that the mirror units keep
-* 140 mV of Vds - Vdsat at slow, where the bias current is least
+* W/L=0.025 in strong inversion moves casc down by about the mirror's
+* degeneration drop: the units keep 95 mV of Vds - Vdsat at slow, where the
+* bias current is least, and the leg 3 cascode 72 mV hot at 2.7 V
 XCB1 casc casc vdd vdd sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCB2 casc nbias vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
