@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/gamlow.toml
 LAYOUT_CONFIG := signoff/gamlow_layout.toml
 CORNERS := tt slow fast
-BLOCKS := gamlow_core gamlow_mirror gamlow_amp gamlow_startup gamlow_enable gamlow_trim
+BLOCKS := gamlow_core gamlow_mirror gamlow_amp gamlow_startup gamlow_enable gamlow_trim gamlow_clock
 
 EXTRACTED := build/extracted
 

@@ -10,7 +10,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
 BENCHES = ROOT / "benches"
-OWN_CELLS = ["gamlow", "gamlow_core", "gamlow_mirror", "gamlow_amp", "gamlow_startup", "gamlow_enable"]
+OWN_CELLS = ["gamlow", "gamlow_core", "gamlow_mirror", "gamlow_amp", "gamlow_startup", "gamlow_enable",
+             "gamlow_clock"]
 
 
 def cards(path):
