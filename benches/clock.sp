@@ -27,8 +27,8 @@ Vchop chopsrc 0 pwl(0 0 1u {vdd} 13u {vdd} 13.01u 0 26.185u 0 26.195u {vdd} 67.8
 Rchop chopsrc chop 10k
 
 * Stack nodes that float between two off devices (the clock gate's with EN
-* low, the clocked inverters') made the time step collapse: with rshunt=1e15
-* at tt, and with 1e13 and 1e15 at slow. 1 TOhm from every node to ground
+* low, the clocked inverters') made the time step collapse: without a shunt
+* at tt, and with rshunt=1e13 or 1e15 at slow. 1 TOhm from every node to ground
 * keeps the runs going and adds about 0.6 nA at fast to the two off currents.
 .option rshunt=1e12
 Xdut vdd 0 clk chop en in_straight in_cross out_straight out_cross gamlow_clock
