@@ -89,17 +89,14 @@ XQP3 cd_b in_cross vdd vdd sg13_hv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=
 XQN4 cd cd_b vss vss sg13_hv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XQP4 cd cd_b vdd vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* Line drivers. L=3u gives edges of about 3 ns into the switches and their
-* wiring: with 0.45 um channels the sub-ns edges kicked na and nb through
-* the pair's 1.3 pF gates hard enough that the transient stopped on Q1
-* (timestep too small) at the first chopping edges after power-up.
-XON1 out_cross ns vss vss sg13_hv_nmos w=0.6u l=3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XOP1 out_cross ns vdd vdd sg13_hv_pmos w=1.2u l=3u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XIN1 in_straight out_cross vss vss sg13_hv_nmos w=0.6u l=3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XIP1 in_straight out_cross vdd vdd sg13_hv_pmos w=1.2u l=3u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XON2 out_straight nc vss vss sg13_hv_nmos w=0.6u l=3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XOP2 out_straight nc vdd vdd sg13_hv_pmos w=1.2u l=3u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XIN2 in_cross out_straight vss vss sg13_hv_nmos w=0.6u l=3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XIP2 in_cross out_straight vdd vdd sg13_hv_pmos w=1.2u l=3u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* line drivers, sized for 80 fF (twice the switches and wiring) in about 1 ns
+XON1 out_cross ns vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XOP1 out_cross ns vdd vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XIN1 in_straight out_cross vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XIP1 in_straight out_cross vdd vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XON2 out_straight nc vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XOP2 out_straight nc vdd vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XIN2 in_cross out_straight vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XIP2 in_cross out_straight vdd vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
 .ends gamlow_clock

@@ -300,8 +300,9 @@ def main():
     for net in ("VSS", "VDD", "EN", "CHOP", "CLK"):
         width = width_of[net]
         via_array(top, "Metal3", "Metal4", EDGE / 2, track_y[net], EDGE, width)
-        top.pin("Metal3", net, 0.0, track_y[net] - max(width, PAD) / 2, EDGE,
-                track_y[net] + max(width, PAD) / 2)
+        # the digital pads sit on neighbouring rows, so they are only as tall as their tracks
+        height = width if net in ("EN", "CHOP", "CLK") else max(width, PAD)
+        top.pin("Metal3", net, 0.0, track_y[net] - height / 2, EDGE, track_y[net] + height / 2)
         taps[net].append(EDGE / 2)
 
     for row in TRACKS:
