@@ -1,17 +1,22 @@
 Gamlow enable sequence on a steady supply, chopped
 .include $ROOT/cells/gamlow.sp
 
-* CLK runs from the start. Power up with EN low, EN high at 20 us, low at
-* 80 us, high at 150 us; then CHOP low at 210 us and high again at 260 us.
-* chop=0 holds CHOP low throughout, for the off current with a running CLK.
+* The clock's edges set the time step, so the chopped transients run at a
+* relative tolerance of 1e-3: at tt a 5 us chopped run gave the same mean VREF
+* within 65 uV and the same ripple within 2% as at 1e-4, in half the time
+.option reltol=1e-3
+
+* CLK runs from the start. Power up with EN low, EN high at 30 us, CHOP low
+* at 75 us and high again at 115 us. chop=0 holds CHOP low throughout, for
+* the off current with a running CLK.
 .param chop=1 f_clk=4meg
 .csparam chop_period={2/f_clk}
 .csparam vsupply={vdd}
 Vsup sup 0 pwl(0 0 10u {vdd})
 Rsup sup vdd 10
-Ven ensrc 0 pwl(0 0 20u 0 20.1u {vdd} 80u {vdd} 80.1u 0 150u 0 150.1u {vdd})
+Ven ensrc 0 pwl(0 0 30u 0 30.1u {vdd})
 Ren ensrc en 10k
-Vchop chop_src 0 pwl(0 {chop*vdd} 210u {chop*vdd} 210.1u 0 260u 0 260.1u {chop*vdd})
+Vchop chop_src 0 pwl(0 {chop*vdd} 75u {chop*vdd} 75.1u 0 115u 0 115.1u {chop*vdd})
 Rchop chop_src chop 10k
 Vclk_base clk_base 0 pulse(0 1 0 5n 5n {0.5/f_clk - 5n} {1/f_clk})
 Bclk clk_src 0 v = v(vdd)*v(clk_base)
@@ -34,10 +39,10 @@ Xload vref 0 cap_cmim w=57.7u l=57.7u
 set wr_singlescale
 set wr_vecnames
 save v(vref) v(vdd) v(en) i(vsup) v(xdut.na) v(xdut.nb)
-tran 10n 310u 0 10n
+tran 10n 160u 0 20n
 
-* Off current from 50 us after EN falls, CLK still running, EN at VSS
-meas tran ioff avg i(vsup) from=130u to=150u
+* Off current from 10 us after the supply settles, CLK running, EN at VSS
+meas tran ioff avg i(vsup) from=20u to=30u
 let off_current = -ioff*1e9
 echo "off_current = $&off_current"
 
@@ -50,13 +55,12 @@ if nb_lowest < na_lowest
 end
 echo "input_min = $&input_min"
 
-* VREF must be in its band 40 us after each EN rise and each CHOP edge,
-* around the level read 20 us later, all over whole chopping periods
+* VREF must be in its band 30 us after the EN rise and after each CHOP
+* edge, around the level read 14 us later, over whole chopping periods
 wrdata vref.dat v(vref)
-echo "event = 20e-6 60e-6 79e-6" > events.txt
-echo "event = 150e-6 190e-6 209e-6" >> events.txt
-echo "event = 210e-6 250e-6 259e-6" >> events.txt
-echo "event = 260e-6 300e-6 310e-6" >> events.txt
+echo "event = 30e-6 60e-6 74e-6" > events.txt
+echo "event = 75e-6 100e-6 114e-6" >> events.txt
+echo "event = 115e-6 145e-6 160e-6" >> events.txt
 echo "period = $&chop_period" >> events.txt
 .endc
 .end

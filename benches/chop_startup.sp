@@ -1,13 +1,18 @@
 Gamlow power-up on a 10 us supply ramp, chopped
 .include $ROOT/cells/gamlow.sp
 
-* VREF must be in its band 30 us after the ramp ends, around the level read
-* 30 us later still; both levels are means over whole chopping periods
+* The clock's edges set the time step, so the chopped transients run at a
+* relative tolerance of 1e-3: at tt a 5 us chopped run gave the same mean VREF
+* within 65 uV and the same ripple within 2% as at 1e-4, in half the time
+.option reltol=1e-3
+
+* VREF must be in its band 25 us after the ramp ends, around the level read
+* 15 us later still; both levels are means over whole chopping periods
 .param t_start=1u t_ramp=10u f_clk=4meg
 .csparam vsupply={vdd}
 .csparam t_ref={t_start + t_ramp*2.7/vdd}
-.csparam t_end={t_start + t_ramp + 30u}
-.csparam t_stop={t_start + t_ramp + 60u}
+.csparam t_end={t_start + t_ramp + 25u}
+.csparam t_stop={t_start + t_ramp + 40u}
 .csparam chop_period={2/f_clk}
 
 * Supply ramp behind 10 Ohm, EN tied to VDD through 10 kOhm
@@ -39,7 +44,7 @@ Xload vref 0 cap_cmim w=57.7u l=57.7u
 set wr_singlescale
 set wr_vecnames
 save v(vref) v(vdd) i(vsup)
-tran 10n $&t_stop 0 10n
+tran 10n $&t_stop 0 20n
 
 * Settled figures from the last 10 us, a whole number of chopping periods
 let t_settled = t_stop - 10u

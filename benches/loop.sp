@@ -41,12 +41,14 @@ Rtrim0 trim0_src trim0 10k
 * divider in its straight (0) or cross (1) state, which CHOP high then keeps.
 .param chop=0 position=0
 .csparam wanted={position}
+.csparam chopped={chop}
 Vchop chop_src 0 {chop*vdd}
 Rchop chop_src chop 10k
 Vclk clk_src 0 0
 Rclk clk_src clk 10k
 .nodeset v(xclock.s1)={position*vdd} v(xclock.s2)={(1-position)*vdd}
 + v(xclock.d)={position*vdd} v(xclock.m1)={position*vdd} v(xclock.m2)={(1-position)*vdd}
++ v(xclock.chop_on)={chop*vdd} v(xclock.chop_b)={(1-chop)*vdd} v(xclock.g)={vdd} v(xclock.ck)=0 v(xclock.ckb)={vdd}
 
 * ADC reference input, 5 pF
 Xload vref 0 cap_cmim w=57.7u l=57.7u
@@ -79,13 +81,18 @@ save v(aout) v(gate) v(vref) v(na) v(nb) v(vdd) v(in_cross) v(out_cross) i(vprob
 * A failed operating point falls back to a transient one, which can leave the
 * reference off or its loop unsettled. Measure only a running reference whose
 * amplifier inputs agree within 1 mV.
+* A stopped clock's divider keeps the state set above only if the operating
+* point comes from ngspice's transient method alone
+if chopped > 0.5
+  optran 0 0 0 100n 20u 0
+end
 op
 let vref_op = v(vref)
 let loop_error_mv = 1e3*abs(v(na) - v(nb))
 echo "vref_op = $&vref_op"
 echo "loop_error_mv = $&loop_error_mv"
 * and only with the choppers where the position puts them
-let placed = abs(v(in_cross)/v(vdd) - wanted) < 0.1 and abs(v(out_cross)/v(vdd) - wanted) < 0.1
+let placed = abs(v(in_cross)/v(vdd) - wanted) lt 0.1 and abs(v(out_cross)/v(vdd) - wanted) lt 0.1
 if vref_op > 0.5 and loop_error_mv < 1 and placed
   ac dec 20 10 100meg
   let tv = -v(aout)/v(gate)

@@ -2,13 +2,8 @@
 
 from __future__ import annotations
 
-import re
 from pathlib import Path
 
-# Each chopper position is one state of the clock cell's divider: the nets
-# given here, as the schematic names them inside gamlow_clock, and the levels
-# (share of VDD) that hold it while CLK stands still.
-POSITIONS = {"straight": {}, "cross": {}}
 PHASES = ("in_straight", "in_cross", "out_straight", "out_cross")
 PHASE_LEVELS = {"straight": (1, 0, 1, 0), "cross": (0, 1, 0, 1)}
 
@@ -52,41 +47,17 @@ def trim_pins(code_bits: tuple[int, ...] = (0,) * 6, vdd: float = 0.0) -> str:
                      for bit, level in zip(range(5, -1, -1), code_bits))
 
 
-def clock_prefix(netlist: str) -> str:
-    """How a deck that places gamlow as xdut names the clock cell's inner nets:
-    xdut.xclock.q in the schematic, xdut.xclock_q in the flat extraction."""
-    body = re.search(r"^\s*\.subckt\s+gamlow\s.*?^\s*\.ends\b", netlist, re.I | re.M | re.S)
-    if not body:
-        raise CircuitError("netlist has no subcircuit gamlow")
-    if re.search(r"^\s*xclock\s.*\bgamlow_clock\s*$", body.group(0), re.I | re.M):
-        return "xdut.xclock."
-    return "xdut.xclock_"
-
-
-def held(header: Path, netlist: Path, vdd: float, position: str, code_bits=(0,) * 6) -> str:
-    """The reference with the choppers held: straight by CHOP low, cross by CHOP
-    high with the divider started in its other state."""
-    if position not in POSITIONS:
-        raise CircuitError(f"no chopper position {position!r}")
-    chop = HELD.format(level="low" if position == "straight" else "high",
-                       chop=0.0 if position == "straight" else vdd)
-    text = CIRCUIT.format(header=header, netlist=netlist, vdd=vdd, trim_pins=trim_pins(code_bits, vdd),
-                          chop=chop)
-    return text + position_guess(netlist.read_text(encoding="utf-8", errors="replace"), position, vdd)
+def held(header: Path, netlist: Path, vdd: float, chop: bool, code_bits=(0,) * 6) -> str:
+    """The reference with CLK held low and CHOP high or low."""
+    text = HELD.format(level="high" if chop else "low", chop=vdd if chop else 0.0)
+    return CIRCUIT.format(header=header, netlist=netlist, vdd=vdd, trim_pins=trim_pins(code_bits, vdd),
+                          chop=text)
 
 
 def running(header: Path, netlist: Path, vdd: float, f_clk: float, code_bits=(0,) * 6) -> str:
     chop = RUNNING.format(f_clk=f_clk, vdd=vdd, half=0.5 / f_clk - 5e-9, period=1 / f_clk)
     return CIRCUIT.format(header=header, netlist=netlist, vdd=vdd, trim_pins=trim_pins(code_bits, vdd),
                           chop=chop)
-
-
-def position_guess(netlist: str, position: str, vdd: float) -> str:
-    if position == "straight":
-        return ""
-    prefix = clock_prefix(netlist)
-    guesses = [f"v({prefix}{net})={level * vdd:g}" for net, level in POSITIONS[position].items()]
-    return ".nodeset " + " ".join(guesses) + "\n"
 
 
 def phase_check(levels: dict[str, float], position: str, vdd: float) -> None:
@@ -97,3 +68,4 @@ def phase_check(levels: dict[str, float], position: str, vdd: float) -> None:
         if abs(levels[net] / vdd - wanted) > 0.1:
             raise CircuitError(f"{position} position: {net} at {levels[net]:.3g} V, "
                                f"expected {'VDD' if wanted else 'VSS'}")
+

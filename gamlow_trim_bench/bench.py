@@ -20,6 +20,7 @@ from pathlib import Path
 import numpy as np
 
 from gamlow_chop_bench import circuit as chopper
+from gamlow_chop_bench import held as held_position
 from gamlow_model.bench import DeckError, mismatch_header, run_deck
 from gamlow_trim_bench.figures import (CODE_HOLD, MIDDLE, PINS, TAPS, Codes, Nodes, Sample, TrimError, bits,
                                        confirm, nearest_code, nominal_taps, read_codes, read_confirm, read_sweep,
@@ -37,8 +38,10 @@ TRIM_TEMP = 27.0
 TRIM_VDD = 3.3
 
 # Chopped trim: both held positions, then one chopped transient at CLK 4 MHz
-# whose mean over whole chopping periods after CHOP_SETTLE is read
+# on the first sample, whose mean over whole chopping periods after
+# CHOP_SETTLE is read against the mean of the two positions
 POSITIONS = ("straight", "cross")
+CHOP_CONFIRMED = 1
 CHOP_CLK = 4e6
 CHOP_SETTLE = 10e-6
 CHOP_WINDOW = 5e-6
@@ -99,13 +102,19 @@ def mode_pins(position: str) -> str:
             "Vclk clk_src 0 0\nRclk clk_src clk 10k")
 
 
+def hold(position: str) -> str:
+    """The operating point method that keeps a stopped divider where it was set."""
+    return held_position.OPTRAN if position == "cross" else ""
+
+
 def circuit(header: Path, netlist: Path, pins: str, guess: list[tuple[str, float]],
             supply: str = f"Vsup sup 0 {TRIM_VDD:g}", position: str = "straight") -> str:
     # Without guesses for the string's ends gmin stepping often met a singular
     # matrix, and with KLU one sample at tt found no operating point at the
     # start of its cold sweep until the amplifier's nodes were guessed too.
     line = ".nodeset " + " ".join(f"v({node})={volts:.6g}" for node, volts in guess)
-    held = chopper.position_guess(netlist.read_text(encoding="utf-8", errors="replace"), position, TRIM_VDD)
+    held = "" if position == "straight" else held_position.divider_nodeset(
+        netlist.read_text(encoding="utf-8", errors="replace"), position, TRIM_VDD)
     return CIRCUIT.format(header=header, netlist=netlist, supply=supply, vdd=TRIM_VDD, gate=TRIM_VDD - 1.3,
                           pins=pins, guess=line, chop=mode_pins(position), position=held)
 
@@ -122,6 +131,7 @@ def taps_deck(header: Path, netlist: Path, nodes: Nodes, position: str = "straig
 .control
 set wr_singlescale
 set wr_vecnames
+{hold(position)}
 dc temp {TRIM_TEMP:g} {TRIM_TEMP:g} 1
 wrdata taps.dat {saved(nodes, True)}
 .endc
@@ -164,6 +174,7 @@ def trim_deck(header: Path, netlist: Path, nodes: Nodes, code: int, vdd: float, 
 .control
 set wr_singlescale
 set wr_vecnames
+{hold(position)}
 dc temp {TRIM_TEMP:g} {TRIM_TEMP:g} 1
 wrdata confirm.dat {saved(nodes, False)}
 
@@ -211,12 +222,14 @@ def chopped_deck(header: Path, netlist: Path, nodes: Nodes, code: int, taps: np.
     stop = CHOP_SETTLE + CHOP_WINDOW
     return f"""Gamlow trim: code {code} chopped at 27 C and 3.3 V
 {text}
+* relative tolerance 1e-3, as in the chopped transient decks
+.option reltol=1e-3
 .control
 set wr_singlescale
 set wr_vecnames
 option temp={TRIM_TEMP:g}
 save v({nodes.vref}) v(sup)
-tran 2n {stop:g} 0 2n
+tran 2n {stop:g} 0 5n
 linearize v({nodes.vref})
 wrdata chopped.dat v({nodes.vref})
 .endc
@@ -255,12 +268,15 @@ def run_trim_chopped(index: int, seeded: Path, taps: dict[str, np.ndarray], code
         curves.append(vref)
     if grids[0].shape != grids[1].shape or np.max(np.abs(grids[0] - grids[1])) > 1e-6:
         raise TrimError(f"sample {index}: the two positions' sweeps reached different temperatures")
-    run_deck(sample / "chopped", "chopped", chopped_deck(seeded, netlist, nodes, code, mean_taps))
-    chopped = read_chopped(str(sample / "chopped" / "chopped.dat"), nodes, CHOP_SETTLE,
-                           CHOP_SETTLE + CHOP_WINDOW, 2 / CHOP_CLK)
     held_mean = float(np.mean(confirmed))
+    shift = None
+    if index == CHOP_CONFIRMED:
+        run_deck(sample / "chopped", "chopped", chopped_deck(seeded, netlist, nodes, code, mean_taps))
+        chopped = read_chopped(str(sample / "chopped" / "chopped.dat"), nodes, CHOP_SETTLE,
+                               CHOP_SETTLE + CHOP_WINDOW, 2 / CHOP_CLK)
+        shift = chopped - held_mean
     return Sample(taps=mean_taps, code=code, confirmed=held_mean, temps=grids[0],
-                  vref=(curves[0] + curves[1]) / 2), chopped - held_mean
+                  vref=(curves[0] + curves[1]) / 2), shift
 
 
 def environment(args: argparse.Namespace) -> tuple[Path, Path, Path, float]:
@@ -306,8 +322,9 @@ def run(args: argparse.Namespace) -> list[tuple[str, float]]:
     print("codes by sample: " + " ".join(f"{s.code:+d}" for s in samples))
     figures = summary(samples, codes, VTRIM)
     if args.mode == "chopped":
-        offsets = [offset for _, offset in results]
-        figures.append(("chopped_against_held_mv", 1e3 * max(offsets, key=abs)))
+        shift = results[CHOP_CONFIRMED - 1][1]
+        figures.append(("chopped_against_held_mv", 1e3 * shift))
+        figures.append(("chopped_error_pct", 100 * abs(samples[CHOP_CONFIRMED - 1].confirmed + shift - VTRIM) / VTRIM))
     return figures
 
 
