@@ -22,7 +22,6 @@ from gamlow_model.bench import DeckError, mismatch_header, run_deck
 SAMPLES = 30
 POSITIONS = ("straight", "cross")
 WORKERS = 2
-VREF_ALIVE = 0.5
 
 
 def op_deck(header: Path, netlist: Path, vdd: float, position: str) -> str:
@@ -40,15 +39,14 @@ op
 
 
 def reading(path: Path, position: str, vdd: float) -> tuple[float, float]:
-    """VREF and nb - na of a running reference, with the choppers checked in place."""
+    """VREF and nb - na, with the choppers checked in place. A reference that does not
+    run still gives its VREF, which the rows judge."""
     levels = held.read_rawfile(path)
     circuit.phase_check(held.phase_levels(levels), position, vdd)
     try:
         vref, na, nb = levels["vref"], levels["xdut.na"], levels["xdut.nb"]
     except KeyError as exc:
         raise CircuitError(f"{path}: no node {exc}") from None
-    if vref <= VREF_ALIVE:
-        raise CircuitError(f"{path}: VREF at {vref:.4g} V, the reference is not running")
     return vref, nb - na
 
 

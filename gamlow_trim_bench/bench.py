@@ -222,8 +222,8 @@ def chopped_deck(header: Path, netlist: Path, nodes: Nodes, code: int, taps: np.
     stop = CHOP_SETTLE + CHOP_WINDOW
     return f"""Gamlow trim: code {code} chopped at 27 C and 3.3 V
 {text}
-* relative tolerance 1e-3, as in the chopped transient decks
-.option reltol=1e-3
+* relative tolerance 1e-3 and node shunts, as in the chopped transient decks
+.option reltol=1e-3 rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames
