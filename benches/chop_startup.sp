@@ -4,10 +4,11 @@ Gamlow power-up on a 10 us supply ramp, chopped
 * The clock's edges set the time step, so the chopped transients run at a
 * relative tolerance of 1e-3: at tt a 5 us chopped run gave the same mean VREF
 * within 65 uV and the same ripple within 2% as at 1e-4, in half the time.
-* Nodes inside the clock cell's off stacks float between edges, and without a
-* 1 TOhm shunt on every node the transient stopped at random edges (timestep
-* too small); the shunts add a few nA to the supply current.
-.option reltol=1e-3 rshunt=1e12
+* Nodes inside the clock cell's off stacks float between edges, and the
+* transient stopped at random edges (timestep too small) until it ran with a
+* 1 TOhm shunt on every node, up to 100 iterations a time point and the
+* Sparse solver; the shunts add a few nA to the supply current.
+.option sparse reltol=1e-3 rshunt=1e12 itl4=100
 
 * VREF must be in its band 25 us after the ramp ends, around the level read
 * 15 us later still; both levels are means over whole chopping periods

@@ -54,8 +54,8 @@ def ripple_deck(header: Path, netlist: Path, vdd: float, f_clk: float) -> str:
     stop = SETTLE + WINDOW
     return f"""Gamlow chopped ripple at CLK {f_clk / 1e6:g} MHz
 {circuit.running(header, netlist, vdd, f_clk)}
-* relative tolerance 1e-3 and node shunts, as in the chopped transient decks
-.option reltol=1e-3 rshunt=1e12
+* solver and tolerances as in the chopped transient decks
+.option sparse reltol=1e-3 rshunt=1e12 itl4=100
 .control
 set wr_singlescale
 set wr_vecnames

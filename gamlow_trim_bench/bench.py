@@ -40,8 +40,8 @@ TRIM_VDD = 3.3
 # Chopped trim: both held positions, then one chopped transient at CLK 4 MHz
 # on the first sample, whose mean over whole chopping periods after
 # CHOP_SETTLE is read against the mean of the two positions
-POSITIONS = ("straight", "cross")
 CHOP_CONFIRMED = 1
+CROSS_TEMPS = (-40.0, 25.0, 85.0)  # C, on the straight sweeps' grid
 CHOP_CLK = 4e6
 CHOP_SETTLE = 10e-6
 CHOP_WINDOW = 5e-6
@@ -56,11 +56,13 @@ Ren vdd en 10k
 {pins}
 {chop}
 Xdut vdd 0 en vref trim5 trim4 trim3 trim2 trim1 trim0 chop clk gamlow
-.nodeset v(xdut.on)={vdd} v(xdut.off)=0 v(xdut.gate)={gate} v(xdut.na)=0.75 v(xdut.nb)=0.75
+{fixed}
 {guess}
 {position}* ADC reference input, 5 pF
 Xload vref 0 cap_cmim w=57.7u l=57.7u
 """
+
+FIXED_GUESS = ".nodeset v(xdut.on)={vdd} v(xdut.off)=0 v(xdut.gate)={gate} v(xdut.na)=0.75 v(xdut.nb)=0.75"
 
 HELD_PINS = "\n".join(f"V{pin} {pin}_src 0 0\nR{pin} {pin}_src {pin} 10k" for pin in PINS)
 
@@ -112,11 +114,12 @@ def circuit(header: Path, netlist: Path, pins: str, guess: list[tuple[str, float
     # Without guesses for the string's ends gmin stepping often met a singular
     # matrix, and with KLU one sample at tt found no operating point at the
     # start of its cold sweep until the amplifier's nodes were guessed too.
-    line = ".nodeset " + " ".join(f"v({node})={volts:.6g}" for node, volts in guess)
+    line = ".nodeset " + " ".join(f"v({node})={volts:.6g}" for node, volts in guess) if guess else ""
     held = "" if position == "straight" else held_position.divider_nodeset(
         netlist.read_text(encoding="utf-8", errors="replace"), position, TRIM_VDD)
     return CIRCUIT.format(header=header, netlist=netlist, supply=supply, vdd=TRIM_VDD, gate=TRIM_VDD - 1.3,
-                          pins=pins, guess=line, chop=mode_pins(position), position=held)
+                          pins=pins, guess=line, chop=mode_pins(position), position=held,
+                          fixed=FIXED_GUESS.format(vdd=TRIM_VDD, gate=TRIM_VDD - 1.3))
 
 
 def saved(nodes: Nodes, taps: bool, pins: bool = False) -> str:
@@ -124,14 +127,13 @@ def saved(nodes: Nodes, taps: bool, pins: bool = False) -> str:
     return " ".join(f"v({name})" for name in names)
 
 
-def taps_deck(header: Path, netlist: Path, nodes: Nodes, position: str = "straight") -> str:
+def taps_deck(header: Path, netlist: Path, nodes: Nodes) -> str:
     guess = start_guess(nodes, nominal_taps(VTRIM), 0)
-    return f"""Gamlow trim: every tap at code 000000, 27 C and 3.3 V, choppers {position}
-{circuit(header, netlist, HELD_PINS, guess, position=position)}
+    return f"""Gamlow trim: every tap at code 000000, 27 C and 3.3 V
+{circuit(header, netlist, HELD_PINS, guess)}
 .control
 set wr_singlescale
 set wr_vecnames
-{hold(position)}
 dc temp {TRIM_TEMP:g} {TRIM_TEMP:g} 1
 wrdata taps.dat {saved(nodes, True)}
 .endc
@@ -164,17 +166,15 @@ def code_pins(code: int) -> str:
                      for pin, level in zip(PINS, bits(code)))
 
 
-def trim_deck(header: Path, netlist: Path, nodes: Nodes, code: int, vdd: float, taps: np.ndarray,
-              position: str = "straight") -> str:
+def trim_deck(header: Path, netlist: Path, nodes: Nodes, code: int, vdd: float, taps: np.ndarray) -> str:
     supply = RAMPED_SUPPLY.format(vdd=vdd, rise=TRIM_VDD - vdd, ramp=RAMP)
     guess = start_guess(nodes, taps, code)
     sweep = saved(nodes, False) + " v(sup)"
-    return f"""Gamlow trim: code {code} at the pin, then over temperature, choppers {position}
-{circuit(header, netlist, code_pins(code), guess, supply, position)}
+    return f"""Gamlow trim: code {code} at the pin, then over temperature
+{circuit(header, netlist, code_pins(code), guess, supply)}
 .control
 set wr_singlescale
 set wr_vecnames
-{hold(position)}
 dc temp {TRIM_TEMP:g} {TRIM_TEMP:g} 1
 wrdata confirm.dat {saved(nodes, False)}
 
@@ -222,8 +222,8 @@ def chopped_deck(header: Path, netlist: Path, nodes: Nodes, code: int, taps: np.
     stop = CHOP_SETTLE + CHOP_WINDOW
     return f"""Gamlow trim: code {code} chopped at 27 C and 3.3 V
 {text}
-* relative tolerance 1e-3 and node shunts, as in the chopped transient decks
-.option reltol=1e-3 rshunt=1e12
+* solver and tolerances as in the chopped transient decks
+.option sparse reltol=1e-3 rshunt=1e12 itl4=100
 .control
 set wr_singlescale
 set wr_vecnames
@@ -237,46 +237,103 @@ wrdata chopped.dat v({nodes.vref})
 """
 
 
+def cross_deck(header: Path, netlist: Path, code: int, temp: float, vdd: float) -> str:
+    """One operating point with the clock stopped in the cross position."""
+    supply = f"Vsup sup 0 {vdd:g}"
+    # no starting guesses but the divider's: the transient operating point starts
+    # from them, and the analog ones, which leave the pair's inner nodes out,
+    # made it stop (timestep too small)
+    text = circuit(header, netlist, code_pins(code), [], supply, position="cross")
+    text = text.replace(FIXED_GUESS.format(vdd=TRIM_VDD, gate=TRIM_VDD - 1.3) + "\n", "", 1)
+    return f"""Gamlow trim: code {code} at {temp:g} C and {vdd:g} V, choppers cross
+{text}
+* node shunts, as in the chopped transient decks
+.option rshunt=1e12
+.control
+option temp={temp:g}
+{hold("cross")}
+op
+{held_position.WRITE.format(name="cross.raw")}
+.endc
+.end
+"""
+
+
+def read_cross(folder: Path, nodes: Nodes, vdd: float) -> dict[str, float]:
+    """An operating point of the cross position: every node, checked for a running
+    reference with its choppers in place."""
+    levels = held_position.read_rawfile(folder / "cross.raw")
+    try:
+        chopper.phase_check(held_position.phase_levels(levels), "cross", vdd)
+    except chopper.CircuitError as exc:
+        raise TrimError(f"{folder}: {exc}") from None
+    wanted = [nodes.vref, nodes.na, nodes.nb] + list(nodes.taps)
+    missing = [node for node in wanted if node.lower() not in levels]
+    if missing:
+        raise TrimError(f"{folder}: no node {' '.join(missing[:4])} in the operating point")
+    check_running(str(folder), np.array([levels[nodes.vref]]), np.array([levels[nodes.na]]),
+                  np.array([levels[nodes.nb]]))
+    return levels
+
+
+def run_cross(seeded: Path, netlist: Path, nodes: Nodes, folder: Path, code: int, temp: float,
+              vdd: float) -> dict[str, float]:
+    run_deck(folder, "cross", cross_deck(seeded, netlist, code, temp, vdd))
+    return read_cross(folder, nodes, vdd)
+
+
 def run_taps_chopped(index: int, header: Path, netlist: Path, nodes: Nodes,
                      folder: Path) -> tuple[Path, dict[str, np.ndarray]]:
+    """Every tap at code 000000, 27 C and 3.3 V, with the choppers held in each position:
+    straight by CHOP low, cross by a stopped clock."""
     sample = folder / f"sample_{index}"
     seeded = mismatch_header(header, sample, seed=index)
-    taps = {}
-    for position in POSITIONS:
-        run_deck(sample / position, "taps", taps_deck(seeded, netlist, nodes, position))
-        taps[position] = read_taps(str(sample / position / "taps.dat"), nodes)
+    run_deck(sample / "straight", "taps", taps_deck(seeded, netlist, nodes))
+    levels = run_cross(seeded, netlist, nodes, sample / "cross" / "taps", 0, TRIM_TEMP, TRIM_VDD)
+    taps = {"straight": read_taps(str(sample / "straight" / "taps.dat"), nodes),
+            "cross": np.array([levels[tap.lower()] for tap in nodes.taps])}
     return seeded, taps
 
 
 def run_trim_chopped(index: int, seeded: Path, taps: dict[str, np.ndarray], codes: Codes, netlist: Path,
-                     nodes: Nodes, folder: Path, vdd: float) -> tuple[Sample, float]:
-    """A part trimmed in the mode it runs in: the code from the mean of the two
-    held positions, each position swept, and the chopped VREF taken as their
-    mean; one chopped transient at the trim point checks that mean."""
+                     nodes: Nodes, folder: Path, vdd: float) -> tuple[Sample, float | None]:
+    """A part trimmed in the mode it runs in. The code comes from the mean of the
+    two held positions at 27 C and 3.3 V. The straight position is swept over
+    temperature as in the continuous mode; the cross position, whose stopped
+    divider a DC sweep does not keep, is read at CROSS_TEMPS, and its difference
+    from the straight position, twice the offset's share, is fitted by a
+    parabola over temperature. The chopped VREF is the mean of the two
+    positions, and one chopped transient at the trim point checks it."""
     sample = folder / f"sample_{index}"
     mean_taps = (taps["straight"] + taps["cross"]) / 2
     code = nearest_code(mean_taps, VTRIM, codes.tree)
-    confirmed, curves, grids = [], [], []
-    for position in POSITIONS:
-        run_deck(sample / position, "trim", trim_deck(seeded, netlist, nodes, code, vdd, taps[position], position))
-        pin = read_confirm(str(sample / position / "confirm.dat"), nodes)
-        confirm(taps[position], code, pin, codes.tree)
-        confirmed.append(pin)
-        temps, vref = read_sweep([str(sample / position / "hot.dat"), str(sample / position / "cold.dat")],
+
+    run_deck(sample / "straight", "trim", trim_deck(seeded, netlist, nodes, code, vdd, taps["straight"]))
+    straight_pin = read_confirm(str(sample / "straight" / "confirm.dat"), nodes)
+    confirm(taps["straight"], code, straight_pin, codes.tree)
+    temps, straight = read_sweep([str(sample / "straight" / "hot.dat"), str(sample / "straight" / "cold.dat")],
                                  nodes, vdd)
-        grids.append(temps)
-        curves.append(vref)
-    if grids[0].shape != grids[1].shape or np.max(np.abs(grids[0] - grids[1])) > 1e-6:
-        raise TrimError(f"sample {index}: the two positions' sweeps reached different temperatures")
-    held_mean = float(np.mean(confirmed))
+
+    cross_pin = run_cross(seeded, netlist, nodes, sample / "cross" / "confirm", code, TRIM_TEMP, TRIM_VDD)
+    confirm(taps["cross"], code, cross_pin[nodes.vref], codes.tree)
+    differences = []
+    for temp in CROSS_TEMPS:
+        levels = run_cross(seeded, netlist, nodes, sample / "cross" / f"temp_{temp:g}", code, temp, vdd)
+        at = np.flatnonzero(np.abs(temps - temp) < 1e-6)
+        if at.size != 1:
+            raise TrimError(f"sample {index}: the straight sweep has no point at {temp:g} C")
+        differences.append(straight[at[0]] - levels[nodes.vref])
+    difference = np.polyval(np.polyfit(CROSS_TEMPS, differences, 2), temps)
+
+    held_mean = (straight_pin + cross_pin[nodes.vref]) / 2
     shift = None
     if index == CHOP_CONFIRMED:
         run_deck(sample / "chopped", "chopped", chopped_deck(seeded, netlist, nodes, code, mean_taps))
         chopped = read_chopped(str(sample / "chopped" / "chopped.dat"), nodes, CHOP_SETTLE,
                                CHOP_SETTLE + CHOP_WINDOW, 2 / CHOP_CLK)
         shift = chopped - held_mean
-    return Sample(taps=mean_taps, code=code, confirmed=held_mean, temps=grids[0],
-                  vref=(curves[0] + curves[1]) / 2), shift
+    return Sample(taps=mean_taps, code=code, confirmed=held_mean, temps=temps,
+                  vref=straight - difference / 2), shift
 
 
 def environment(args: argparse.Namespace) -> tuple[Path, Path, Path, float]:
