@@ -9,7 +9,7 @@ BLOCKS := gamlow_core gamlow_mirror gamlow_amp gamlow_startup gamlow_enable gaml
 EXTRACTED := build/extracted
 
 .PHONY: all cells gds extracted rules signoff test pytest pending plots crossings noise-breakdown \
-	core-sweep device-noise margins bipolar-share wiring clean
+	core-sweep device-noise margins bipolar-share wiring chop-statistics clean
 
 all: signoff
 
@@ -108,6 +108,14 @@ bipolar-share: cells
 # C-only one, at tt, slow and fast
 wiring: extracted
 	$(PYTHON) scripts/wiring.py
+
+# Chopped ripple and mean VREF over all 30 mismatch samples at CLK 2 MHz, too
+# long for CI, into build/chop_statistics_CORNER
+chop-statistics: extracted
+	for corner in $(CORNERS); do \
+		signoff sim scripts/chop_statistics.toml chop_ripple_30 --corner $$corner --samples 0 -j 2 \
+			--out build/chop_statistics_$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -124,10 +124,11 @@ def run(args: argparse.Namespace) -> list[tuple[str, float]]:
         found = list(pool.map(lambda index: measure_offset(index, header, netlist, vdd, folder),
                               range(1, args.samples + 1)))
         offsets = np.array([offset for _, (_, offset) in found])
-        picked = [int(index) for index in np.argsort(-np.abs(offsets))[:PICKED]]
+        picked = [int(index) for index in np.argsort(-np.abs(offsets))[:args.picked]]
+        clocks = tuple(args.clock) if args.clock else CLOCKS
         jobs = {(index, f_clk): pool.submit(measure_ripple, index + 1, found[index][0], netlist, vdd, f_clk,
                                             folder)
-                for index in picked for f_clk in CLOCKS}
+                for index in picked for f_clk in clocks}
         results = {key: job.result() for key, job in jobs.items()}
 
     figures = []
@@ -135,9 +136,11 @@ def run(args: argparse.Namespace) -> list[tuple[str, float]]:
         tag = f"seed{index + 1}_{f_clk / 1e6:g}mhz"
         figures += [(f"ripple_uvpp_{tag}", 1e6 * pin.peak_to_peak), (f"vref_mean_{tag}", pin.mean),
                     (f"gate_ripple_uvpp_{tag}", 1e6 * gate.peak_to_peak)]
-    for f_clk in CLOCKS:
+    for f_clk in clocks:
         worst = max(results[(index, f_clk)][0].peak_to_peak for index in picked)
         figures.append((f"ripple_uvpp_{f_clk / 1e6:g}mhz", 1e6 * worst))
+        means = [results[(index, f_clk)][0].mean for index in picked]
+        figures += [(f"vref_mean_max_{f_clk / 1e6:g}mhz", max(means)), (f"vref_mean_min_{f_clk / 1e6:g}mhz", min(means))]
     figures.insert(0, ("ripple_uvpp", max(value for name, value in figures if name.startswith("ripple_uvpp_"))))
     figures += [(f"offset_uv_seed{index + 1}", 1e6 * offsets[index]) for index in picked]
     figures.append(("offset_sigma_uv", 1e6 * float(np.std(offsets, ddof=1))))
@@ -149,10 +152,13 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--header", required=True, help="the corner's model header ($SIGNOFF_HEADER)")
     parser.add_argument("--netlist", required=True, help="the reference's netlist ($SIGNOFF_NETLIST)")
     parser.add_argument("--samples", type=int, default=SAMPLES, help="mismatch samples, seeds 1 to N")
+    parser.add_argument("--picked", type=int, default=PICKED,
+                        help="samples run chopped, those with the largest offset")
+    parser.add_argument("--clock", type=float, action="append", help="CLK in Hz (default 2 and 4 MHz)")
     args = parser.parse_args(argv)
     try:
-        if args.samples < PICKED:
-            raise CircuitError(f"--samples must be at least {PICKED}")
+        if not 1 <= args.picked <= args.samples:
+            raise CircuitError("--picked must lie between 1 and --samples")
         figures = run(args)
         for name, number in figures:
             if not math.isfinite(number):
