@@ -40,6 +40,10 @@ VREF_ALIVE = 0.5
 def offset_deck(header: Path, netlist: Path, vdd: float) -> str:
     return f"""Gamlow chopped ripple: the amplifier's offset, choppers held straight
 {circuit.held(header, netlist, vdd, chop=False)}
+* The noise bench's starting guesses: without them some samples at slow found
+* no operating point by any of ngspice's methods
+.nodeset v(xdut.on)={vdd:g} v(xdut.off)=0 v(xdut.gate)={vdd - 1.3:g} v(xdut.na)=0.75 v(xdut.nb)=0.75
++ v(vref)=1.17 v(xdut.rtop)=1.21 v(xdut.r2)=1.13
 .control
 set wr_singlescale
 set wr_vecnames

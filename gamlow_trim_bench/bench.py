@@ -22,7 +22,7 @@ import numpy as np
 from gamlow_chop_bench import circuit as chopper
 from gamlow_chop_bench import held as held_position
 from gamlow_model.bench import DeckError, mismatch_header, run_deck
-from gamlow_trim_bench.figures import (CODE_HOLD, MIDDLE, PINS, TAPS, Codes, Nodes, Sample, TrimError, bits,
+from gamlow_trim_bench.figures import (CODE_HOLD, MIDDLE, PINS, TAPS, Codes, Nodes, Sample, TrimError, bits, check_running,
                                        confirm, nearest_code, nominal_taps, read_codes, read_confirm, read_sweep,
                                        read_chopped, read_taps, start_guess, summary, tap_nodes)
 
