@@ -69,6 +69,11 @@ plots: extracted
 		signoff sim $(CONFIG) model --corner $$corner --samples 0 -j 3 \
 			--out $(PLOT_RUNS)/model_$$corner || exit 1; \
 	done
+	for corner in $(CORNERS); do \
+		signoff sim $(CONFIG) chop_noise --corner $$corner --samples 0 -j 3 \
+			--out $(PLOT_RUNS)/chop_noise_$$corner || exit 1; \
+	done
+	signoff sim $(CONFIG) chop_ripple --corner tt --samples 0 -j 3 --out $(PLOT_RUNS)/chop_ripple_tt
 	$(PYTHON) scripts/plots.py $(PLOT_RUNS) doc
 	$(PYTHON) scripts/plot_layout.py build/gds/gamlow.gds doc/gamlow_layout.png 600x900
 	$(PYTHON) scripts/plot_layout.py build/gds/gamlow_core.gds doc/gamlow_core.png 450x1000

@@ -11,7 +11,7 @@ Gamlow enable sequence on a steady supply, chopped
 .option sparse reltol=1e-3 rshunt=1e12 itl4=100
 
 * CLK runs from the start. Power up with EN low, EN high at 30 us, CHOP low
-* at 75 us and high again at 115 us. chop=0 holds CHOP low throughout, for
+* at 90 us and high again at 130 us. chop=0 holds CHOP low throughout, for
 * the off current with a running CLK.
 .param chop=1 f_clk=4meg
 .csparam chop_period={2/f_clk}
@@ -20,7 +20,7 @@ Vsup sup 0 pwl(0 0 10u {vdd})
 Rsup sup vdd 10
 Ven ensrc 0 pwl(0 0 30u 0 30.1u {vdd})
 Ren ensrc en 10k
-Vchop chop_src 0 pwl(0 {chop*vdd} 75u {chop*vdd} 75.1u 0 115u 0 115.1u {chop*vdd})
+Vchop chop_src 0 pwl(0 {chop*vdd} 90u {chop*vdd} 90.1u 0 130u 0 130.1u {chop*vdd})
 Rchop chop_src chop 10k
 Vclk_base clk_base 0 pulse(0 1 0 5n 5n {0.5/f_clk - 5n} {1/f_clk})
 Bclk clk_src 0 v = v(vdd)*v(clk_base)
@@ -43,7 +43,7 @@ Xload vref 0 cap_cmim w=57.7u l=57.7u
 set wr_singlescale
 set wr_vecnames
 save v(vref) v(vdd) v(en) i(vsup) v(xdut.na) v(xdut.nb)
-tran 10n 160u 0 20n
+tran 10n 175u 0 20n
 
 * Off current from 10 us after the supply settles, CLK running, EN at VSS
 meas tran ioff avg i(vsup) from=20u to=30u
@@ -59,12 +59,12 @@ if nb_lowest < na_lowest
 end
 echo "input_min = $&input_min"
 
-* VREF must be in its band 30 us after the EN rise and after each CHOP
-* edge, around the level read 14 us later, over whole chopping periods
+* VREF must be in its band 50 us after the EN rise and 30 us after each
+* CHOP edge, around the level read up to 10 us later, over whole chopping periods
 wrdata vref.dat v(vref)
-echo "event = 30e-6 60e-6 74e-6" > events.txt
-echo "event = 75e-6 100e-6 114e-6" >> events.txt
-echo "event = 115e-6 145e-6 160e-6" >> events.txt
+echo "event = 30e-6 80e-6 89e-6" > events.txt
+echo "event = 90e-6 120e-6 129e-6" >> events.txt
+echo "event = 130e-6 165e-6 175e-6" >> events.txt
 echo "period = $&chop_period" >> events.txt
 .endc
 .end

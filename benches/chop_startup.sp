@@ -10,13 +10,13 @@ Gamlow power-up on a 10 us supply ramp, chopped
 * Sparse solver; the shunts add a few nA to the supply current.
 .option sparse reltol=1e-3 rshunt=1e12 itl4=100
 
-* VREF must be in its band 25 us after the ramp ends, around the level read
+* VREF must be in its band 45 us after the ramp ends, around the level read
 * 15 us later still; both levels are means over whole chopping periods
 .param t_start=1u t_ramp=10u f_clk=4meg
 .csparam vsupply={vdd}
 .csparam t_ref={t_start + t_ramp*2.7/vdd}
-.csparam t_end={t_start + t_ramp + 25u}
-.csparam t_stop={t_start + t_ramp + 40u}
+.csparam t_end={t_start + t_ramp + 45u}
+.csparam t_stop={t_start + t_ramp + 60u}
 .csparam chop_period={2/f_clk}
 
 * Supply ramp behind 10 Ohm, EN tied to VDD through 10 kOhm

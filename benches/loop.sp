@@ -84,7 +84,7 @@ save v(aout) v(gate) v(vref) v(na) v(nb) v(vdd) v(in_cross) v(out_cross) i(vprob
 * A stopped clock's divider keeps the state set above only if the operating
 * point comes from ngspice's transient method alone
 if chopped > 0.5
-  optran 0 0 0 100n 20u 0
+  optran 0 0 0 20n 20u 0
 end
 op
 let vref_op = v(vref)

@@ -38,6 +38,7 @@ Block diagram
           │
     gamlow_startup: senses mirror current on gate, kicks na until the loop runs
     gamlow_enable:  EN buffer; parks gate at VDD and pulls VREF to VSS while EN is low
+    gamlow_clock:   CHOP buffer, CLK gate, divide-by-two and the choppers' phases
     VSS ──┴───────────────┴───────────────┴──────────────────┴────────────
 
 Pins
@@ -66,6 +67,16 @@ Pins
      - input
      - trim code, two's complement from -32 to +31 with TRIM5 the sign bit;
        static CMOS levels on VDD, 000000 is the untrimmed design
+   * - CHOP
+     - input
+     - high chops the error amplifier (see Chopping); low is the
+       continuous-time amplifier of every figure in the electrical
+       characteristics; static CMOS level on VDD
+   * - CLK
+     - input
+     - chopping clock, 2 to 4 MHz, duty cycle 30 to 70%, CMOS levels on VDD;
+       the choppers run at CLK/2; gated off at its first stage while EN or
+       CHOP is low, so it may run then
 
 Operating conditions
 --------------------
@@ -459,6 +470,49 @@ corner, but chooses codes about four to six lower. Its 30 samples of the core
 alone have a mean VREF 4.8 mV above the nominal at tt, where the bench's 30
 samples of the whole reference lie 0.24 mV below it; the two draw different
 samples, and we have not found whether more lies behind the difference.
+
+Chopping
+--------
+
+With CHOP high and CLK running, the error amplifier is chopped at CLK/2: an
+input chopper swaps the pair's gates between na and nb, and an output chopper
+swaps the pair's drains, each shared with one load device, between the load's
+diode node and the second stage's input, on the same phases. The amplifier's
+flicker noise and offset move to the chopping frequency, and the mirror's legs
+2 and 3 set the in-band noise. With CHOP low the choppers stay straight and the
+amplifier is the continuous-time one of the electrical characteristics, whose
+figures are all taken with CHOP low. The clock cell divides CLK by two, so the
+choppers run at 50% duty whatever CLK's duty, and its first stage is gated by
+EN and CHOP, so a running CLK draws nothing while either is low.
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the chopped noise is an estimate from .noise: the model sums the
+blocks' noise with the amplifier's input-referred flicker noise replaced by its
+white floor (the lowest density up to 1 MHz, about 37 nV/rtHz), and its
+unchopped sum is checked against the whole reference's .noise. Settle time
+and overshoot with CHOP high are read after VREF is averaged over whole
+chopping periods. Figures from the CI run named in the electrical
+characteristics, on the extracted layout.
+
+@CHOPTABLE@
+
+**Clock.** CLK must run while CHOP is high. A stopped clock leaves the
+choppers in whichever position they were in, both valid and with the loop
+closed; the reference then carries the amplifier's offset of that position,
+4.9 Vos, and a part trimmed chopped moves by half the difference between the
+positions (@STUCKSHIFT@). CHOP may be toggled while the reference runs: VREF
+settles as after an EN rise.
+
+**Trim in chopped mode.** A part is trimmed in the mode it will run in. For a
+chopped part, set CHOP high with CLK at its working frequency before step 1 of
+the trim procedure; the chopped VREF is the mean of the two positions. A part
+trimmed with CHOP low and run chopped moves by 4.9 times its offset
+(about 1.4 mV sigma), and the reverse.
+
+**Ripple.** The chopped offset and the switches' charge leave a ripple at fch
+on VREF, set by VREF's own pole with the 5 pF load. An ADC that samples VREF
+synchronously with CLK sees a constant error; one that does not must accept
+the ripple or filter VREF.
 
 Model of errors and noise
 -------------------------

@@ -1064,3 +1064,205 @@ from 3.74 to 4.36%, so the step stayed at 50 ns.
 
 The trim bench at tt took 5 min 15 s with Sparse and two workers, and 2 min
 22 s with KLU. The README gives the wall time of the whole CI run.
+
+Chopped mode
+------------
+
+CHOP high chops the error amplifier at half the CLK rate. The clock cell
+gamlow_clock gates CLK, divides it by two and makes the phases, and the
+amplifier carries an input chopper at its pair's gates and an output chopper
+that swaps the pair's drains together with the load devices they share. CHOP
+low, or EN low, holds both choppers straight, which is the amplifier of the
+specification. The notes below keep what went wrong on the way.
+
+Clock cell
+~~~~~~~~~~
+
+The cell has 64 sg13_hv devices: the CHOP buffer (the EN buffer's first stage,
+then an inverter), a NAND of CLK, the buffered enable and the buffered CHOP
+with the CLK device at the VSS end, a static master-slave divider whose slave
+NAND holds the straight state while the enable or CHOP is low, and the phase
+generator. in_straight is the NOR of the divider's output and a delayed
+in_cross, and in_cross the NOR of the other output and a delayed in_straight;
+each NOR drives an output-chopper line, whose driver drives an input-chopper
+line, so the output chopper makes before it breaks for about as long as the
+input chopper's gap. The figures below are from the design bench ``clock``
+(``signoff sim ... clock``, cell alone with its switch loads, commit a7dcd42
+for the schematic and c8279f6 for the extracted cell).
+
+==========================================  =========  =========  =========
+Figure                                      tt         slow       fast
+==========================================  =========  =========  =========
+input gap, schematic / extracted (ns)       3.3 / 6.5  3.5 / 7.1  3.5 / 6.7
+output overlap, schematic / extracted (ns)  3.3 / 6.5  3.5 / 7.1  3.5 / 6.7
+duty of in_straight at CLK 30 and 70%       48.8%      48.7%      48.7%
+supply current, 4 MHz, extracted (uA)       3.74       2.77       4.41
+EN low or CHOP low, CLK at 4 MHz (nA)       0.24       -0.25      0.70
+==========================================  =========  =========  =========
+
+Failures met while it was built:
+
+- With EN low and CHOP falling, the gate's node between the off device and the
+  CLK device floats, and CLK kicked it 0.3 V below VSS through the channel
+  charge; at slow, nodes inside the clocked inverters' stacks were pumped 0.3
+  V above VDD. The design bench crawled at 36 ps steps or stopped with
+  "timestep too small" until it ran with ``rshunt=1e12``, which adds about
+  0.5 nA to its off currents.
+- Fed straight from the other input line, each NOR left a gap of 0.88 ns at tt.
+  Two delay stages a side (0.3/4 PMOS, then 0.3/4 NMOS) bring it to 3.3 to
+  3.5 ns on the schematic; the current rose from 1.56 to 1.80 uA.
+- DRC pSD.b: neighbouring PMOS PCells 0.5 um apart left pSD notches under
+  0.31 um. One pSD rectangle over the row removes them. DRC NBL.b: an ntap under
+  every PMOS put the buried layers too close; the taps sit on a 4 um pitch.
+- A first layout with both rows facing one band of tracks could not be routed;
+  the cell now has a band for each row, joined by Metal3 risers.
+- The extracted cell draws 3.74 uA at tt against the 1.80 uA of the schematic:
+  165 fF of wiring at the nets' switching rates. This is the clock's share of
+  the chopped supply current below, and its largest term.
+
+Choppers
+~~~~~~~~
+
+Each load device shares its drain with one side of the pair (d1, d2), so the
+output chopper is four switches from d1 and d2 to n1, the loads' common gate
+line, and o1, the second stage's input. Neither node carries DC current, so no
+switch drops anything, and the diode is whichever load sits on n1. The supply
+feedforward CF stays on n1, valid in both positions. The side whose gate is on
+inp always drives o1, so the loop keeps its sign: held straight and held cross
+the loop bench gives the same gain and phase at 10 Hz (89.1 dB and -87.8
+degrees at tt, schematic, commit f9efa74).
+
+The first switches were 4/0.5 um at the input and 2/0.5 um at the output, as
+planned. They moved the chopped VREF by about 21 mV at CLK 2 MHz on the
+schematic. Each phase edge kicks the pair's gates, and nb, behind R1, recovers
+far more slowly than na, so every edge leaves a pulse on inp that the loop takes
+as an offset. All eight switches are now 0.5/0.5 um (5.7 kOhm at slow), which
+brought the shift to about 3 mV at CLK 2 MHz on the schematic. The two
+input switches in the signal path add about 12 nV/rtHz, 60 nV/rtHz at VREF.
+
+Phase lines beside the signal tracks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the extracted amplifier the chopped VREF still moved by -7.5 mV at CLK 2 MHz
+and -23 mV at 4 MHz, nearly independent of the sample's offset, and the ripple
+was 780 uVpp at 2 MHz. The switch band's channel had the phase tracks at 0.7 um
+pitch beside the inn, inp, g1, g2 and o1 tracks, so every full-swing edge coupled
+a kick straight into the pair's inputs. The band's tracks are now ordered with
+the signal nets first, then a grounded shield track dropped to the band's VSS
+rail at both ends, then the four phase lines. The chopped power-up at tt on the
+extracted top then settles at 1.1620 V against 1.1654 V with CHOP low, a shift
+of -3.4 mV at CLK 4 MHz (``signoff sim ... chop_startup --corner tt``, commit
+45fb71d), with the mirror's degeneration below included.
+
+Ripple and its remedy
+~~~~~~~~~~~~~~~~~~~~~
+
+By hand, the chopped offset puts a square of gm1 Vos into the Miller stage.
+With gm1 about 31 uS, a worst-of-30 Vos of 0.64 mV and fch = 1 MHz this gives
+a 2 mVpp triangle on `gate` (gm1 Vos / (2 fch Cc)) and a 2.8 mVpp square from
+the nulling resistor (2 gm1 Vos (RZ - 1/gm2), 1/gm2 about 10 kOhm), about 4.5
+mVpp in all, 9 mVpp at VREF before its pole and 3 mVpp at the pin. The model's
+ripple bench (``chop_ripple_model``, extracted blocks, before the mirror
+change) puts the amplifier's second pole near fch and the formula 1.8 to 3.4
+times too high; from the simulated response it predicts 651 uVpp at VREF per mV
+of offset at fch = 1 MHz and 96 uVpp at 2 MHz, 534 uVpp for the worst of its 30
+samples (seed 21, -820 uV) at CLK 2 MHz.
+
+We kept RZ, because moving it to 1/gm2 removes only the square part and costs
+phase margin, and no notch went into the loop. A low-pass on leg 3's mirror
+gate, which is outside the loop, was tried on the schematic (109 kOhm rhigh,
+the two row dummies' gates as its 5.5 pF): it cut the pin ripple at CLK 2 MHz
+from 315-409 to 69-105 uVpp, but the loop bench then found no operating point
+at slow by any of ngspice's methods, and its resistor added 85 nV/rtHz at
+VREF. It did not land. The remedy that landed is the mirror's source
+degeneration (next note): it divides every unit's transconductance from `gate`
+by about 1 + gm Rs = 1.8, so the ripple that reaches VREF through leg 3 falls by
+the same factor, with no element added to the loop, and it halves the legs'
+noise, which sets the chopped noise.
+
+Mirror source degeneration
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the amplifier chopped, legs 2 and 3 set the in-band noise: 346 and 269
+nV/rtHz at VREF at fast against a chopped row of 0.45 uV/rtHz, where the
+chopped estimate was 0.493 (``chop_noise``, extracted blocks, commit
+4657865). Each unit now has its own rppd in its source, one 15-leg serpentine
+(w = 1 um, l = 12 um, b = 14) of about 51 kOhm at tt, drawn in a row of its own
+under the units. With gm Rs near 0.8 at tt the unit's current noise falls by
+about 1.8, and on the extracted blocks the legs give 170 and 132 nV/rtHz at
+fast. The loop gain falls by the same factor: the phase margin went from about
+60 to 73 degrees and enable settling at slow from 13.3 to 15.1 us (commit
+f510436, design runs on the extraction). A 31 kOhm variant gave 0.344 uV/rtHz
+chopped at fast on the schematic. A longer unit was not tried, because it adds
+capacitance on `gate`.
+
+Failures met on the way:
+
+- The drop (about 0.2 V at slow) took the units' Vds - Vdsat from 139 mV to
+  -80 mV on the schematic, because `casc` does not move with it. XCB1 went from
+  1/20 to 0.5/20 um, which lowers `casc` by about 0.19 V at slow: 95 mV remain
+  on the units at slow and 72 mV on the leg 3 cascode hot at 2.7 V. At 0.4 um
+  the cascode fell to -13 mV there.
+- Resistors drawn as chains of straight segments made the model bench's
+  mismatch samples fail ("singular matrix", then no pivot) at the joints.
+  One serpentine a unit converges.
+- LVS read a serpentine's length as (b + 1) l + 2.18 b um, so a schematic with
+  another l and b than the drawn device failed; the schematic carries the
+  drawn device's own l and b.
+- Dummy resistors with both heads on vdd were extracted with meaningless sizes
+  and the extracted mirror was refused at tt. Each dummy resistor's upper head
+  is now open.
+
+Chopped transients and the solver
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the schematic, without wire loads, the clock cell's line drivers make
+sub-ns edges, and the chopped power-up stopped on Q1 with "timestep too small"
+at the first chopping edges after the ramp, with KLU and with Sparse, with
+trap, gear order 2 and every tolerance tried. Line drivers of L = 3 um let the
+Sparse run through, but not the KLU one, and their gates cost current, so they
+were put back (commit 45fb71d). The extraction's wiring slows the edges, and
+the sign-off simulates the extraction, but there the runs still stopped at
+random edges on a Q2 unit (at 16.75 us at fast, at 12.5 us for one ripple run
+at tt), with a "singular matrix" warning at a node inside the clock cell's off
+stacks. Each run that failed went through with any of a 1 TOhm shunt on every
+node, a gmin of 1e-11, 100 Newton iterations a time point with Sparse, or
+reltol 1e-4. The chopped transients (chop_startup, chop_enable, the ripple
+bench and the chopped trim's confirmation) therefore run with Sparse,
+reltol 1e-3, ``rshunt=1e12`` and ``itl4=100``. The shunts add a few nA to the
+supply currents read there. At tt a 5 us chopped run from its operating point
+gave the same mean VREF within 65 uV and the same ripple within 2% at reltol
+1e-3 as at 1e-4, with 1942 time points against 4121.
+
+Stopped clock
+~~~~~~~~~~~~~
+
+The divider is bistable, and ngspice's operating point, which falls back to
+gmin stepping on the whole reference, lands it in whichever state the stepping
+reaches: straight for the loop bench's blocks, cross for most mismatch
+samples of the whole extracted top. Starting guesses alone did not hold it,
+because the plain Newton iteration fails on the whole reference and the
+stepping that follows ignores them, and a full guess of every node failed too,
+because ngspice cannot set the devices' inner nodes. What holds is to set the
+divider's nodes, the buffered CHOP and enable and the gated clock to the
+wanted state and to find the operating point by ngspice's transient method
+alone (``optran 0 0 0 100n 20u 0``). The loop bench, the stopped-clock bench
+and the chopped trim's cross position do so, and each checks the phase lines
+before it reads anything. A DC sweep does not keep the state through that
+method (the taps deck's ``dc temp`` stopped with "timestep too small" where
+``op`` ran), so the chopped trim reads the cross position at 27 C and at -40,
+25 and 85 C by operating points, and fits the difference between the two
+positions over temperature by a parabola.
+
+Chopped power-up at slow
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+With CHOP high and CLK at 4 MHz, VREF at slow crept into its 1% band only
+about 36 us after VDD passed 2.7 V (1.096 V at 25 us, 1.147 V at 34 us, 1.163 V
+at 50 us), against 6.8 us with CHOP low on the same extraction
+(``signoff sim ... chop_startup --corner slow``, commit 28cae53). The cause
+is not found yet. A likely one is that while the amplifier is far from
+balance every edge of the output chopper connects d1 and d2, which sit at the
+diode's level, to o1, and of the input chopper swaps the pair's gates between
+na and nb, a 1.3 pF switched capacitor of about 100 kOhm between them. The row
+stands in the pending list.

@@ -527,3 +527,74 @@ Findings on the trim plan
        Sample 23 at tt found no operating point at the start of a sweep with
        KLU until the bench guessed the amplifier's nodes as well (design
        notes).
+
+Findings on the chopping plan
+-----------------------------
+
+The results below are from the extracted layout in the CI run named in the
+README, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 20 22 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - T1
+     - The trim absorbs the amplifier's offset in the chopper position it was
+       done in, so a die trimmed with CHOP low moves by 4.9 Vos once chopped.
+     - serious
+     - A part is trimmed in the mode it runs in. The chopped trim takes its
+       code from the mean of the two held positions and one chopped transient
+       checks it.
+     - Bench trim_chopped (row trimmed_error_chopped); bench chop_stuck for
+       the two positions with the clock stopped.
+     - @T1@
+   * - T2
+     - The ripple estimate left out the nulling resistor's square wave, about
+       3 mVpp at the pin for a worst-of-30 offset at fch = 1 MHz.
+     - serious
+     - CLK from 2 MHz. RZ kept and no filter in the loop: the mirror's source
+       degeneration divides leg 3's transconductance from `gate`, and with it
+       the ripple at VREF, by about 1.8 (design notes).
+     - Bench chop_ripple at CLK 2 and 4 MHz (row chop_ripple); the loop bench
+       held straight and cross (row phase_margin_chopper_held); the model's
+       prediction (bench chop_ripple_model).
+     - @T2@
+   * - T3
+     - A running CLK draws current while EN is low.
+     - serious
+     - CLK's first stage is a NAND of CLK, the buffered enable and the
+       buffered CHOP, with the CLK device at the VSS end.
+     - Bench chop_enable, CLK at 4 MHz while EN is low, CHOP low and high
+       (row chop_off_current).
+     - @T3@
+   * - T7
+     - The clock cell's dynamic current takes the chopped supply current at tt
+       past 50 uA.
+     - moderate
+     - The chopped reference is held to 50 uA at tt; small clock devices.
+     - Row chop_supply_current (bench chop_startup at CLK 4 MHz).
+     - @T7@
+   * - T9
+     - A break-before-make gap in the output chopper floats the pair's drains.
+     - moderate
+     - The output chopper makes before it breaks, for about as long as the
+       input chopper's gap, from the same cross-coupled NORs.
+     - Design bench clock (gap and overlap at every edge); bench chop_ripple.
+     - Input gap and output overlap 3.3 to 3.5 ns on the schematic and 6.5 to
+       8.0 ns on the extracted cell at every corner (design notes); ripple as
+       in T2.
+   * - T10
+     - Ripple enters the overshoot peak and the last exit from the 1% band.
+     - moderate
+     - With a chopping period given, the settle measure averages VREF over
+       one period centred on each instant first.
+     - tests/test_measure_chop.py: a settled waveform with ripple gives the
+       exponential's settle time with the period and a later one without;
+       benches chop_startup and chop_enable.
+     - The tests pass. @T10@

@@ -24,8 +24,9 @@ DIVIDER = {"straight": {"s1": 0, "s2": 1, "d": 0, "m1": 0, "m2": 1},
 # pseudo-transient
 HELD_HIGH = {"chop_on": 1, "chop_b": 0, "g": 1, "ck": 0, "ckb": 1}
 ENABLE = {"xdut.on": 1, "xdut.off": 0}
-# Operating point by a 20 us pseudo-transient from the levels set, and nothing else
-OPTRAN = "optran 0 0 0 100n 20u 0"
+# Operating point by a 20 us pseudo-transient from the levels set, and nothing
+# else; with 100 ns steps the divider flipped to straight for some decks
+OPTRAN = "optran 0 0 0 20n 20u 0"
 WRITE = "set filetype=ascii\nwrite {name} all"
 
 

@@ -56,6 +56,10 @@ def noise(args: argparse.Namespace) -> list[tuple[str, float]]:
     chopped = equations.vref_noise(equations.chopped(sources, floor.density), gain)
     density, integrated = figures_of(sources.freq, chopped)
     model_density, model_integrated = figures_of(sources.freq, unchopped)
+    rows = "".join(f"{f:.9e} {c:.9e} {u:.9e} {r:.9e}\n"
+                   for f, c, u, r in zip(sources.freq, chopped, unchopped, nominal.reference))
+    (nominal.env["folder"] / "chop_noise.dat").write_text("frequency chopped unchopped reference\n" + rows,
+                                                         encoding="utf-8")
     reference_density, _ = figures_of(sources.freq, nominal.reference)
     return [
         ("density_100hz", density),

@@ -207,6 +207,38 @@ def vref_histogram(runs):
     return figure, "vref_histogram.png"
 
 
+def chop_spectrum(runs, corners, rows):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for name in CORNERS:
+        path = run_file(runs, "chop_noise", name, "chop_noise.dat")
+        frequency, chopped, unchopped = columns(path, "frequency", "chopped", "unchopped")
+        axes.loglog(frequency, 1e6 * positive(path, chopped), color=COLOURS[name],
+                    label=corner_label(corners[name]))
+        axes.loglog(frequency, 1e6 * positive(path, unchopped), ":", color=COLOURS[name])
+    axes.plot([], [], ":", color="grey", label="CHOP low")
+    finish(axes, rows["noise_100hz"]["max"], "µV/√Hz", ylabel="Output noise (µV/√Hz)",
+           title="Chopped VREF noise, an estimate from .noise, extracted blocks")
+    return figure, "chop_spectrum.png"
+
+
+def chop_ripple(runs):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for clock, colour in (("2mhz", "tab:blue"), ("4mhz", "tab:red")):
+        found = sorted((runs / "chop_ripple_tt" / "spec" / "chop_ripple" / "tt").glob(f"sample_*/clk_{clock}/ripple.dat"))
+        if not found:
+            raise MeasureError(f"{runs}/chop_ripple_tt: no ripple run at CLK {clock}")
+        path = found[0]
+        time, vref = columns(path, "time", "v(vref)")
+        window = time >= time[-1] - 4e-6
+        axes.plot(1e6 * (time[window] - time[-1]), 1e3 * (vref[window] - vref[window].mean()), color=colour,
+                  label=f"CLK {clock[:-3]} MHz, {path.parts[-3].replace('_', ' ')}")
+    axes.set(xlabel="Time before the end of the run (µs)", ylabel="VREF less its mean (mV)",
+             title="Chopping ripple at the VREF pin, tt, extracted layout")
+    axes.grid(True, alpha=0.3)
+    axes.legend(loc="upper left")
+    return figure, "chop_ripple.png"
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", nargs="?", default="build/plots", type=Path,
@@ -229,6 +261,8 @@ def main():
             psrr(args.runs, corners, rows),
             startup(args.runs),
             vref_histogram(args.runs),
+            chop_spectrum(args.runs, corners, rows),
+            chop_ripple(args.runs),
         ]
         for figure, name in figures:
             save(figure, args.out / name)
