@@ -28,7 +28,7 @@ Block diagram
 .. code-block:: text
 
     VDD ──┬───────────────┬──────────────────────────────────┬────────────
-          │        gamlow_mirror (cascoded sg13_hv PMOS, legs 4:1:1)
+          │        gamlow_mirror (cascoded sg13_hv PMOS, legs 4:1:1, rppd in every source)
           │          leg 1: 4 Iu      leg 2: Iu        leg 3: Iu
      gamlow_amp          │               │                 │
      two-stage Miller    na              nb              VREF ──┬── VREF pin

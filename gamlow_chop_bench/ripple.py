@@ -11,19 +11,17 @@ operating point at each clock frequency. Exits 1 on any failure.
 from __future__ import annotations
 
 import argparse
-import math
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from gamlow_chop_bench import circuit
+from gamlow_chop_bench import circuit, command
 from gamlow_chop_bench.circuit import CircuitError
 from gamlow_measure.common import MeasureError, read_wrdata
 from gamlow_measure.ripple import ripple as ripple_over_periods
-from gamlow_model.bench import DeckError, mismatch_header, run_deck
+from gamlow_model.bench import mismatch_header, run_deck
 
 SAMPLES = 30
 PICKED = 3
@@ -108,22 +106,10 @@ def measure_ripple(index: int, seeded: Path, netlist: Path, vdd: float, f_clk: f
     return pin, gate
 
 
-def environment(args: argparse.Namespace) -> tuple[Path, Path, Path, float]:
-    for name in ("SIGNOFF_DIR", "SIGNOFF_VDD"):
-        if not os.environ.get(name):
-            raise CircuitError(f"not set: {name}")
-    for path in (args.header, args.netlist):
-        if not Path(path).is_file():
-            raise CircuitError(f"{path}: no such file")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except ValueError as exc:
-        raise CircuitError(f"corner supply: {exc}") from None
-    return Path(args.header).resolve(), Path(args.netlist).resolve(), Path(os.environ["SIGNOFF_DIR"]), vdd
-
-
 def run(args: argparse.Namespace) -> list[tuple[str, float]]:
-    header, netlist, folder, vdd = environment(args)
+    if not 1 <= args.picked <= args.samples:
+        raise CircuitError("--picked must lie between 1 and --samples")
+    header, netlist, folder, vdd = command.environment(args)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         found = list(pool.map(lambda index: measure_offset(index, header, netlist, vdd, folder),
                               range(1, args.samples + 1)))
@@ -152,27 +138,11 @@ def run(args: argparse.Namespace) -> list[tuple[str, float]]:
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="gamlow_chop_bench.ripple", description=__doc__.splitlines()[0])
-    parser.add_argument("--header", required=True, help="the corner's model header ($SIGNOFF_HEADER)")
-    parser.add_argument("--netlist", required=True, help="the reference's netlist ($SIGNOFF_NETLIST)")
-    parser.add_argument("--samples", type=int, default=SAMPLES, help="mismatch samples, seeds 1 to N")
-    parser.add_argument("--picked", type=int, default=PICKED,
+    parsed = command.parser("gamlow_chop_bench.ripple", __doc__.splitlines()[0], SAMPLES)
+    parsed.add_argument("--picked", type=int, default=PICKED,
                         help="samples run chopped, those with the largest offset")
-    parser.add_argument("--clock", type=float, action="append", help="CLK in Hz (default 2 and 4 MHz)")
-    args = parser.parse_args(argv)
-    try:
-        if not 1 <= args.picked <= args.samples:
-            raise CircuitError("--picked must lie between 1 and --samples")
-        figures = run(args)
-        for name, number in figures:
-            if not math.isfinite(number):
-                raise CircuitError(f"figure {name} is not finite")
-    except (DeckError, CircuitError, OSError) as exc:
-        print(f"chop_ripple: error: {' '.join(str(exc).split())}", file=sys.stderr)
-        return 1
-    for name, number in figures:
-        print(f"{name} = {number:.6g}")
-    return 0
+    parsed.add_argument("--clock", type=float, action="append", help="CLK in Hz (default 2 and 4 MHz)")
+    return command.main("chop_ripple", parsed, run, argv)
 
 
 if __name__ == "__main__":

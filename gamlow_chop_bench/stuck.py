@@ -9,15 +9,13 @@ netlist in $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Each of 30 mismatch samples
 from __future__ import annotations
 
 import argparse
-import math
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from gamlow_chop_bench import circuit, held
+from gamlow_chop_bench import circuit, command, held
 from gamlow_chop_bench.circuit import CircuitError
-from gamlow_model.bench import DeckError, mismatch_header, run_deck
+from gamlow_model.bench import mismatch_header, run_deck
 
 SAMPLES = 30
 POSITIONS = ("straight", "cross")
@@ -61,22 +59,8 @@ def sample(index: int, header: Path, netlist: Path, vdd: float, folder: Path) ->
     return found
 
 
-def environment(args: argparse.Namespace) -> tuple[Path, Path, Path, float]:
-    for name in ("SIGNOFF_DIR", "SIGNOFF_VDD"):
-        if not os.environ.get(name):
-            raise CircuitError(f"not set: {name}")
-    for path in (args.header, args.netlist):
-        if not Path(path).is_file():
-            raise CircuitError(f"{path}: no such file")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except ValueError as exc:
-        raise CircuitError(f"corner supply: {exc}") from None
-    return Path(args.header).resolve(), Path(args.netlist).resolve(), Path(os.environ["SIGNOFF_DIR"]), vdd
-
-
 def run(args: argparse.Namespace) -> list[tuple[str, float]]:
-    header, netlist, folder, vdd = environment(args)
+    header, netlist, folder, vdd = command.environment(args)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(lambda index: sample(index, header, netlist, vdd, folder),
                                 range(1, args.samples + 1)))
@@ -96,24 +80,8 @@ def run(args: argparse.Namespace) -> list[tuple[str, float]]:
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="gamlow_chop_bench.stuck", description=__doc__.splitlines()[0])
-    parser.add_argument("--header", required=True, help="the corner's model header ($SIGNOFF_HEADER)")
-    parser.add_argument("--netlist", required=True, help="the reference's netlist ($SIGNOFF_NETLIST)")
-    parser.add_argument("--samples", type=int, default=SAMPLES, help="mismatch samples, seeds 1 to N")
-    args = parser.parse_args(argv)
-    try:
-        if args.samples < 1:
-            raise CircuitError("--samples must be at least 1")
-        figures = run(args)
-        for name, number in figures:
-            if not math.isfinite(number):
-                raise CircuitError(f"figure {name} is not finite")
-    except (DeckError, CircuitError, OSError) as exc:
-        print(f"chop_stuck: error: {' '.join(str(exc).split())}", file=sys.stderr)
-        return 1
-    for name, number in figures:
-        print(f"{name} = {number:.6g}")
-    return 0
+    parsed = command.parser("gamlow_chop_bench.stuck", __doc__.splitlines()[0], SAMPLES)
+    return command.main("chop_stuck", parsed, run, argv)
 
 
 if __name__ == "__main__":

@@ -83,3 +83,27 @@ def test_trim_pins_carry_the_code_bits():
     pins = circuit.trim_pins((0, 1, 0, 0, 0, 1), VDD)
     assert "Vtrim4 trim4_src 0 3.3" in pins and "Vtrim0 trim0_src 0 3.3" in pins
     assert "Vtrim5 trim5_src 0 0" in pins
+
+
+def test_bench_without_its_environment_or_files_fails(tmp_path, monkeypatch, capsys):
+    from gamlow_chop_bench import stuck
+
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    assert stuck.main(["--header", "h.spice", "--netlist", "n.spice"]) == 1
+    assert "not set: SIGNOFF_DIR" in capsys.readouterr().err
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert stuck.main(["--header", str(tmp_path / "h.spice"), "--netlist", str(tmp_path / "n.spice")]) == 1
+    assert "no such file" in capsys.readouterr().err
+
+
+def test_ripple_bench_refuses_more_picked_than_samples(tmp_path, monkeypatch, capsys):
+    from gamlow_chop_bench import ripple
+
+    for name in ("h.spice", "n.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    assert ripple.main(["--header", str(tmp_path / "h.spice"), "--netlist", str(tmp_path / "n.spice"),
+                        "--samples", "2", "--picked", "3"]) == 1
+    assert "--picked must lie between 1 and --samples" in capsys.readouterr().err

@@ -1,6 +1,6 @@
 # Gamlow
 
-Gamlow is a low-noise bandgap voltage reference hard block on IHP SG13G2. It sets the full scale of the biopotential ADC in a wearable ECG and EEG chip, runs from 2.7 to 3.6 V over -40 to 85 C, and drives the ADC's 5 pF reference input. Its main figure is output noise density at 100 Hz. A six-bit code on TRIM5 to TRIM0, set once at test, trims VREF to VTRIM = 1.1635 V in steps of about 0.12%; every figure except the trim rows is untrimmed, at code 000000.
+Gamlow is a low-noise bandgap voltage reference hard block on IHP SG13G2. It sets the full scale of the biopotential ADC in a wearable ECG and EEG chip, runs from 2.7 to 3.6 V over -40 to 85 C, and drives the ADC's 5 pF reference input. Its main figure is output noise density at 100 Hz. A six-bit code on TRIM5 to TRIM0, set once at test, trims VREF to VTRIM = 1.1635 V in steps of about 0.12%. CHOP high with a 2 to 4 MHz clock on CLK chops the error amplifier, which moves its flicker noise and offset out of the band. Every figure except the trim and chopped rows is untrimmed, at code 000000, with CHOP low.
 
 The core combines a 1:8 emitter-area ratio with a 4:1 branch-current ratio, so R1 sees VT ln 32. Q3 in the output leg is a VBE multiplier (k = 1 + Ra/Rb = 1.125), so VREF = k VBE3 + (R2/R1) VT ln 32 with R2/R1 = 4.5, and the amplifier's offset and noise reach VREF multiplied by about five rather than eight. Pins, operating conditions, every figure with its source, the model, the plots, the layout and the application notes are in the datasheet, [Gamlow low-noise bandgap reference](doc/datasheet.rst).
 
@@ -8,7 +8,7 @@ The core combines a 1:8 emitter-area ratio with a 4:1 branch-current ratio, so R
 
 ```
  VDD ──┬───────────────┬──────────────────────────────────┬────────────
-       │        gamlow_mirror (cascoded sg13_hv PMOS, legs 4:1:1)
+       │        gamlow_mirror (cascoded sg13_hv PMOS, legs 4:1:1, rppd in every source)
        │          leg 1: 4 Iu      leg 2: Iu        leg 3: Iu
   gamlow_amp          │               │                 │
   two-stage Miller    na              nb              VREF ──┬── VREF pin
@@ -18,10 +18,11 @@ The core combines a 1:8 emitter-area ratio with a 4:1 branch-current ratio, so R
        │
  gamlow_startup: senses mirror current on gate, kicks na until the loop runs
  gamlow_enable:  EN buffer; parks gate at VDD and pulls VREF to VSS while EN is low
+ gamlow_clock:   CHOP buffer, CLK gate, divide-by-two and the phases of the amplifier's choppers
  VSS ──┴───────────────┴───────────────┴──────────────────┴────────────
 ```
 
-Every block is its own drawn cell, made by a KLayout Python script in layout/ from the kit's PCells. The top cell `gamlow` (268 x 403 um) has the trim cell, the core and the mirror side by side above the amplifier, wired over one channel between them, with every port on the left edge.
+Every block is its own drawn cell, made by a KLayout Python script in layout/ from the kit's PCells. The top cell `gamlow` (278.7 x 439.4 um, 0.122 mm2) has the trim cell, the core and the mirror side by side above the amplifier, wired over one channel between them, with the clock cell in a row of its own below the channel and every port on the left edge.
 
 ![Drawn reference](doc/gamlow_layout.png)
 
@@ -93,6 +94,7 @@ Run the tests, the rule script and the sign-off, installing the Python packages 
 | `make margins` | Vds - Vdsat of every mirror, cascode, pair, tail and second-stage device, on the schematic at the three corners and the four crossings |
 | `make wiring` | VREF and the box coefficient from a resistance-and-capacitance extraction of the top beside the C-only one, at tt, slow and fast |
 | `make core-sweep`, `make device-noise`, `make bipolar-share` | the core alone with an ideal loop, kit noise checks, and mismatch from the bipolars alone |
+| `make chop-statistics` | chopped ripple and mean VREF over all 30 mismatch samples at CLK 2 MHz, at the three corners |
 
 While designing, one bench at one corner is run with
 
@@ -110,6 +112,7 @@ and with `--schematic` on the hand-written netlists instead of the extraction.
 | gamlow_measure | box temperature coefficient, noise density and integral, and settle time and overshoot, run as bench post scripts |
 | gamlow_model | the model of errors and noise (equations.py), its readers of block results and its command bench |
 | gamlow_trim_bench | the trim bench: trims 30 mismatch samples at 27 C and 3.3 V and sweeps them over temperature; VTRIM is set here |
+| gamlow_chop_bench | the chopped mode's command benches: ripple on the samples with the largest offset, the stopped clock, and the held chopper positions |
 | signoff | the two configurations, the locked limits and the pending list |
 | tests | pytest tests, their input cases and the planted faults |
 | scripts | design runs outside the sign-off, the crossings configuration and the plots |
