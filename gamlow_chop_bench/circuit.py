@@ -10,6 +10,8 @@ PHASE_LEVELS = {"straight": (1, 0, 1, 0), "cross": (0, 1, 0, 1)}
 CIRCUIT = """\
 .include {header}
 .include {netlist}
+* node shunts and 100 iterations a time point, as in the startup bench
+.option rshunt=1e12 itl4=100
 
 Vsup sup 0 {vdd:g}
 Rsup sup vdd 10

@@ -49,6 +49,8 @@ CHOP_WINDOW = 5e-6
 CIRCUIT = """\
 .include {header}
 .include {netlist}
+* node shunts and 100 iterations a time point, as in the startup bench
+.option rshunt=1e12 itl4=100
 
 {supply}
 Rsup sup vdd 10
