@@ -8,7 +8,7 @@ Gamlow enable sequence on a steady supply, chopped
 * transient stopped at random edges (timestep too small) until it ran with a
 * 1 TOhm shunt on every node, up to 100 iterations a time point and the
 * Sparse solver; the shunts add a few nA to the supply current.
-.option sparse reltol=1e-3 rshunt=1e12 itl4=100
+.option sparse reltol=1e-3 rshunt=1e12 gmin=1e-11 itl4=100
 
 * CLK runs from the start. Power up with EN low, EN high at 30 us, CHOP low
 * at 90 us and high again at 130 us. chop=0 holds CHOP low throughout, for

@@ -8,7 +8,7 @@ Gamlow power-up on a 10 us supply ramp, chopped
 * transient stopped at random edges (timestep too small) until it ran with a
 * 1 TOhm shunt on every node, up to 100 iterations a time point and the
 * Sparse solver; the shunts add a few nA to the supply current.
-.option sparse reltol=1e-3 rshunt=1e12 itl4=100
+.option sparse reltol=1e-3 rshunt=1e12 gmin=1e-11 itl4=100
 
 * VREF must be in its band 45 us after the ramp ends, around the level read
 * 15 us later still; both levels are means over whole chopping periods

@@ -3,9 +3,10 @@ Gamlow enable sequence on a steady supply
 
 * Nodes inside the clock cell's off stacks and the trim tree float, and some
 * mismatch samples stopped (singular matrix, timestep too small) until every
-* node had a 1 TOhm shunt and each time point up to 100 iterations. The model's
-* block decks, whose ideal servos the shunts upset, do without.
-.option rshunt=1e12 itl4=100
+* node had a 1 TOhm shunt, gmin was 1e-11 and each time point had up to 100
+* iterations. The model's block decks, whose ideal servos the shunts upset, do
+* without.
+.option rshunt=1e12 gmin=1e-11 itl4=100
 
 * Power up with EN low, then EN high at 30 us, low at 200 us, high at 300 us,
 * and from 470 us at 0.3 VDD, a low level that must still turn the reference off

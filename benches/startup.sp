@@ -3,9 +3,10 @@ Gamlow power-up on a supply ramp
 
 * Nodes inside the clock cell's off stacks and the trim tree float, and some
 * mismatch samples stopped (singular matrix, timestep too small) until every
-* node had a 1 TOhm shunt and each time point up to 100 iterations. The model's
-* block decks, whose ideal servos the shunts upset, do without.
-.option rshunt=1e12 itl4=100
+* node had a 1 TOhm shunt, gmin was 1e-11 and each time point had up to 100
+* iterations. The model's block decks, whose ideal servos the shunts upset, do
+* without.
+.option rshunt=1e12 gmin=1e-11 itl4=100
 
 * t_ramp is 10 us for the locked rows; the ramp-rate row sweeps it to 1 ms
 .param t_start=1u t_ramp=10u

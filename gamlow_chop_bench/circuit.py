@@ -11,7 +11,7 @@ CIRCUIT = """\
 .include {header}
 .include {netlist}
 * node shunts and 100 iterations a time point, as in the startup bench
-.option rshunt=1e12 itl4=100
+.option rshunt=1e12 gmin=1e-11 itl4=100
 
 Vsup sup 0 {vdd:g}
 Rsup sup vdd 10

@@ -57,7 +57,7 @@ def ripple_deck(header: Path, netlist: Path, vdd: float, f_clk: float) -> str:
     return f"""Gamlow chopped ripple at CLK {f_clk / 1e6:g} MHz
 {circuit.running(header, netlist, vdd, f_clk)}
 * solver and tolerances as in the chopped transient decks
-.option sparse reltol=1e-3 rshunt=1e12 itl4=100
+.option sparse reltol=1e-3 rshunt=1e12 gmin=1e-11 itl4=100
 .control
 set wr_singlescale
 set wr_vecnames

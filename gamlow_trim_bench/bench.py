@@ -50,7 +50,7 @@ CIRCUIT = """\
 .include {header}
 .include {netlist}
 * node shunts and 100 iterations a time point, as in the startup bench
-.option rshunt=1e12 itl4=100
+.option rshunt=1e12 gmin=1e-11 itl4=100
 
 {supply}
 Rsup sup vdd 10
@@ -225,7 +225,7 @@ def chopped_deck(header: Path, netlist: Path, nodes: Nodes, code: int, taps: np.
     return f"""Gamlow trim: code {code} chopped at 27 C and 3.3 V
 {text}
 * solver and tolerances as in the chopped transient decks
-.option sparse reltol=1e-3 rshunt=1e12 itl4=100
+.option sparse reltol=1e-3 rshunt=1e12 gmin=1e-11 itl4=100
 .control
 set wr_singlescale
 set wr_vecnames
@@ -250,7 +250,7 @@ def cross_deck(header: Path, netlist: Path, code: int, temp: float, vdd: float) 
     return f"""Gamlow trim: code {code} at {temp:g} C and {vdd:g} V, choppers cross
 {text}
 * node shunts, as in the chopped transient decks
-.option rshunt=1e12
+.option rshunt=1e12 gmin=1e-11
 .control
 option temp={temp:g}
 {hold("cross")}
