@@ -93,6 +93,15 @@ echo "vref_op = $&vref_op"
 echo "loop_error_mv = $&loop_error_mv"
 * and only with the choppers where the position puts them
 let placed = abs(v(in_cross)/v(vdd) - wanted) lt 0.1 and abs(v(out_cross)/v(vdd) - wanted) lt 0.1
+* The divider has flipped for some corners with 20 ns steps; one more try with 5 ns
+if chopped > 0.5 and placed < 0.5
+  optran 0 0 0 5n 20u 0
+  op
+  let vref_op = v(vref)
+  let loop_error_mv = 1e3*abs(v(na) - v(nb))
+  let placed = abs(v(in_cross)/v(vdd) - wanted) lt 0.1 and abs(v(out_cross)/v(vdd) - wanted) lt 0.1
+  echo "retried the operating point with 5 ns steps"
+end
 if vref_op > 0.5 and loop_error_mv < 1 and placed
   ac dec 20 10 100meg
   let tv = -v(aout)/v(gate)

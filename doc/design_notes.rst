@@ -1229,8 +1229,26 @@ stacks. Each run that failed went through with any of a 1 TOhm shunt on every
 node, a gmin of 1e-11, 100 Newton iterations a time point with Sparse, or
 reltol 1e-4. The chopped transients (chop_startup, chop_enable, the ripple
 bench and the chopped trim's confirmation) therefore run with Sparse,
-reltol 1e-3, ``rshunt=1e12`` and ``itl4=100``. The shunts add a few nA to the
-supply currents read there. At tt a 5 us chopped run from its operating point
+reltol 1e-3, ``rshunt=1e12``, ``gmin=1e-11`` and ``itl4=100``.
+
+The clock cell made the continuous-time decks fragile too. In the first CI
+run of the chopped mode 5 of the 90 startup samples at slow stopped with
+"timestep too small" on a Q2 unit, and single mismatch samples of the trim
+bench, the ripple bench's offset run and the stopped-clock bench found no
+operating point by any of ngspice's methods, with "singular matrix" at nodes
+of the trim tree and of R2. Put into the configuration's [spice] options for
+every bench, the shunts broke the model's block decks, whose ideal servos
+they upset, and in the second CI run other samples of the trim bench and the
+ripple bench still failed. Each failing deck ran with a gmin of 1e-11. Every
+deck that places the whole reference (startup, startup_slow, enable, the trim
+and chopped command benches) now sets ``rshunt=1e12 gmin=1e-11 itl4=100``
+itself, and the model's decks and the .noise, supply rejection, loop and
+tempco decks, which never failed, keep the configuration's options. The
+shunts and the larger gmin add a few nA to the supply currents: the off
+current at fast went from 1.1 nA (CI run with the options of the specification's
+reference) to the figure in the README. This is the integration finding that
+a chip team's top level must expect: the reference's operating point needs
+node shunts or a raised gmin once the clock cell is in. At tt a 5 us chopped run from its operating point
 gave the same mean VREF within 65 uV and the same ripple within 2% at reltol
 1e-3 as at 1e-4, with 1942 time points against 4121.
 

@@ -21,7 +21,7 @@ from gamlow_chop_bench import circuit, command
 from gamlow_chop_bench.circuit import CircuitError
 from gamlow_measure.common import MeasureError, read_wrdata
 from gamlow_measure.ripple import ripple as ripple_over_periods
-from gamlow_model.bench import mismatch_header, run_deck
+from gamlow_model.bench import RETRIED, mismatch_header, run_deck_retried
 
 SAMPLES = 30
 PICKED = 3
@@ -87,13 +87,13 @@ def read_offset(path: Path) -> tuple[float, float]:
 def measure_offset(index: int, header: Path, netlist: Path, vdd: float, folder: Path):
     sample = folder / f"sample_{index}"
     seeded = mismatch_header(header, sample, seed=index)
-    run_deck(sample, "offset", offset_deck(seeded, netlist, vdd))
+    run_deck_retried(sample, "offset", offset_deck(seeded, netlist, vdd))
     return seeded, read_offset(sample / "offset.dat")
 
 
 def measure_ripple(index: int, seeded: Path, netlist: Path, vdd: float, f_clk: float, folder: Path):
     run_folder = folder / f"sample_{index}" / f"clk_{f_clk / 1e6:g}mhz"
-    run_deck(run_folder, "ripple", ripple_deck(seeded, netlist, vdd, f_clk))
+    run_deck_retried(run_folder, "ripple", ripple_deck(seeded, netlist, vdd, f_clk))
     try:
         table = read_wrdata(str(run_folder / "ripple.dat"))
         time = table.scale
@@ -134,6 +134,9 @@ def run(args: argparse.Namespace) -> list[tuple[str, float]]:
     figures.insert(0, ("ripple_uvpp", max(value for name, value in figures if name.startswith("ripple_uvpp_"))))
     figures += [(f"offset_uv_seed{index + 1}", 1e6 * offsets[index]) for index in picked]
     figures.append(("offset_sigma_uv", 1e6 * float(np.std(offsets, ddof=1))))
+    figures.append(("retried_decks", float(len(RETRIED))))
+    for line in RETRIED:
+        print(f"retried: {line}")
     return figures
 
 

@@ -15,7 +15,7 @@ from pathlib import Path
 
 from gamlow_chop_bench import circuit, command, held
 from gamlow_chop_bench.circuit import CircuitError
-from gamlow_model.bench import mismatch_header, run_deck
+from gamlow_model.bench import RETRIED, mismatch_header, run_deck_retried
 
 SAMPLES = 30
 POSITIONS = ("straight", "cross")
@@ -54,7 +54,7 @@ def sample(index: int, header: Path, netlist: Path, vdd: float, folder: Path) ->
     seeded = mismatch_header(header, where, seed=index)
     found = {}
     for position in POSITIONS:
-        run_deck(where, position, op_deck(seeded, netlist, vdd, position))
+        run_deck_retried(where, position, op_deck(seeded, netlist, vdd, position))
         found[position] = reading(where / f"{position}.raw", position, vdd)
     return found
 
@@ -67,6 +67,8 @@ def run(args: argparse.Namespace) -> list[tuple[str, float]]:
     straight = [result["straight"] for result in results]
     cross = [result["cross"] for result in results]
     every = straight + cross
+    for line in RETRIED:
+        print(f"retried: {line}")
     return [
         ("vref_max", max(v for v, _ in every)),
         ("vref_min", min(v for v, _ in every)),
@@ -76,6 +78,7 @@ def run(args: argparse.Namespace) -> list[tuple[str, float]]:
         ("cross_vref_max", max(v for v, _ in cross)),
         ("cross_vref_min", min(v for v, _ in cross)),
         ("shift_max_mv", 1e3 * max(abs(c - s) for (s, _), (c, _) in zip(straight, cross))),
+        ("retried_decks", float(len(RETRIED))),
     ]
 
 

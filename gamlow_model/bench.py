@@ -14,6 +14,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 from string import Template
@@ -66,6 +67,36 @@ def run_deck(folder: Path, name: str, text: str) -> str:
         if LOG_FAILURES.search(line):
             raise DeckError(f"{deck}: {line.strip()} (see {log})")
     return log_text
+
+
+# Operating points and transients of the whole reference fail for single
+# mismatch samples at random, and each such deck has run through with any
+# small change of the solver's options, so a failed deck is run again with
+# these, one at a time, before its failure counts. RETRIED counts the reruns.
+FALLBACKS = (".option gmin=1e-10", ".option sparse")
+RETRIED = []
+_RETRIED_LOCK = threading.Lock()
+
+
+def run_deck_retried(folder: Path, name: str, text: str) -> str:
+    """run_deck, then each fallback option in turn on a deck that failed; the log
+    of every attempt is kept."""
+    try:
+        return run_deck(folder, name, text)
+    except DeckError as first:
+        failure = first
+    for count, option in enumerate(FALLBACKS, start=1):
+        if ".control" not in text:
+            break
+        changed = text.replace(".control", f"{option}\n.control", 1)
+        try:
+            log_text = run_deck(folder, f"{name}_retry{count}", changed)
+        except DeckError:
+            continue
+        with _RETRIED_LOCK:
+            RETRIED.append(f"{folder / name} with {option}")
+        return log_text
+    raise failure
 
 
 def render(name: str, **fields: object) -> str:

@@ -21,7 +21,7 @@ import numpy as np
 
 from gamlow_chop_bench import circuit as chopper
 from gamlow_chop_bench import held as held_position
-from gamlow_model.bench import DeckError, mismatch_header, run_deck
+from gamlow_model.bench import RETRIED, DeckError, mismatch_header, run_deck_retried
 from gamlow_trim_bench.figures import (CODE_HOLD, MIDDLE, PINS, TAPS, Codes, Nodes, Sample, TrimError, bits, check_running,
                                        confirm, nearest_code, nominal_taps, read_codes, read_confirm, read_sweep,
                                        read_chopped, read_taps, start_guess, summary, tap_nodes)
@@ -192,14 +192,14 @@ wrdata cold.dat {sweep}
 
 
 def run_codes(header: Path, netlist: Path, nodes: Nodes, folder: Path) -> Codes:
-    run_deck(folder, "codes", codes_deck(header, netlist, nodes))
+    run_deck_retried(folder, "codes", codes_deck(header, netlist, nodes))
     return read_codes(str(folder / "codes.dat"), nodes, TRIM_VDD)
 
 
 def run_taps(index: int, header: Path, netlist: Path, nodes: Nodes, folder: Path) -> tuple[Path, np.ndarray]:
     sample = folder / f"sample_{index}"
     seeded = mismatch_header(header, sample, seed=index)
-    run_deck(sample, "taps", taps_deck(seeded, netlist, nodes))
+    run_deck_retried(sample, "taps", taps_deck(seeded, netlist, nodes))
     return seeded, read_taps(str(sample / "taps.dat"), nodes)
 
 
@@ -207,7 +207,7 @@ def run_trim(index: int, seeded: Path, taps: np.ndarray, codes: Codes, netlist: 
              folder: Path, vdd: float) -> Sample:
     sample = folder / f"sample_{index}"
     code = nearest_code(taps, VTRIM, codes.tree)
-    run_deck(sample, "trim", trim_deck(seeded, netlist, nodes, code, vdd, taps))
+    run_deck_retried(sample, "trim", trim_deck(seeded, netlist, nodes, code, vdd, taps))
     confirmed = read_confirm(str(sample / "confirm.dat"), nodes)
     confirm(taps, code, confirmed, codes.tree)
     temps, vref = read_sweep([str(sample / "hot.dat"), str(sample / "cold.dat")], nodes, vdd)
@@ -280,7 +280,7 @@ def read_cross(folder: Path, nodes: Nodes, vdd: float) -> dict[str, float]:
 
 def run_cross(seeded: Path, netlist: Path, nodes: Nodes, folder: Path, code: int, temp: float,
               vdd: float) -> dict[str, float]:
-    run_deck(folder, "cross", cross_deck(seeded, netlist, code, temp, vdd))
+    run_deck_retried(folder, "cross", cross_deck(seeded, netlist, code, temp, vdd))
     return read_cross(folder, nodes, vdd)
 
 
@@ -290,7 +290,7 @@ def run_taps_chopped(index: int, header: Path, netlist: Path, nodes: Nodes,
     straight by CHOP low, cross by a stopped clock."""
     sample = folder / f"sample_{index}"
     seeded = mismatch_header(header, sample, seed=index)
-    run_deck(sample / "straight", "taps", taps_deck(seeded, netlist, nodes))
+    run_deck_retried(sample / "straight", "taps", taps_deck(seeded, netlist, nodes))
     levels = run_cross(seeded, netlist, nodes, sample / "cross" / "taps", 0, TRIM_TEMP, TRIM_VDD)
     taps = {"straight": read_taps(str(sample / "straight" / "taps.dat"), nodes),
             "cross": np.array([levels[tap.lower()] for tap in nodes.taps])}
@@ -310,7 +310,7 @@ def run_trim_chopped(index: int, seeded: Path, taps: dict[str, np.ndarray], code
     mean_taps = (taps["straight"] + taps["cross"]) / 2
     code = nearest_code(mean_taps, VTRIM, codes.tree)
 
-    run_deck(sample / "straight", "trim", trim_deck(seeded, netlist, nodes, code, vdd, taps["straight"]))
+    run_deck_retried(sample / "straight", "trim", trim_deck(seeded, netlist, nodes, code, vdd, taps["straight"]))
     straight_pin = read_confirm(str(sample / "straight" / "confirm.dat"), nodes)
     confirm(taps["straight"], code, straight_pin, codes.tree)
     temps, straight = read_sweep([str(sample / "straight" / "hot.dat"), str(sample / "straight" / "cold.dat")],
@@ -330,7 +330,7 @@ def run_trim_chopped(index: int, seeded: Path, taps: dict[str, np.ndarray], code
     held_mean = (straight_pin + cross_pin[nodes.vref]) / 2
     shift = None
     if index == CHOP_CONFIRMED:
-        run_deck(sample / "chopped", "chopped", chopped_deck(seeded, netlist, nodes, code, mean_taps))
+        run_deck_retried(sample / "chopped", "chopped", chopped_deck(seeded, netlist, nodes, code, mean_taps))
         chopped = read_chopped(str(sample / "chopped" / "chopped.dat"), nodes, CHOP_SETTLE,
                                CHOP_SETTLE + CHOP_WINDOW, 2 / CHOP_CLK)
         shift = chopped - held_mean
@@ -380,6 +380,9 @@ def run(args: argparse.Namespace) -> list[tuple[str, float]]:
     (folder / "codes.txt").write_text("\n".join(lines) + "\n", encoding="utf-8")
     print("codes by sample: " + " ".join(f"{s.code:+d}" for s in samples))
     figures = summary(samples, codes, VTRIM)
+    figures.append(("retried_decks", float(len(RETRIED))))
+    for line in RETRIED:
+        print(f"retried: {line}")
     if args.mode == "chopped":
         shift = results[CHOP_CONFIRMED - 1][1]
         figures.append(("chopped_against_held_mv", 1e3 * shift))

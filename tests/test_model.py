@@ -322,3 +322,30 @@ def test_trim_segment_from_the_string_ends():
         blocks.trim_segment(str(CASES / "model_trim_off_middle.txt"), 5e-6)
     with pytest.raises(BlockError, match="no such file"):
         blocks.trim_segment(str(CASES / "model_trim_absent.txt"), 5e-6)
+
+
+def test_failed_deck_is_run_again_with_each_fallback_then_fails(tmp_path, monkeypatch):
+    calls = []
+
+    def failing_first(folder, name, text):
+        calls.append((name, text))
+        if len(calls) == 1:
+            raise bench.DeckError("timestep too small")
+        return "ran"
+
+    monkeypatch.setattr(bench, "run_deck", failing_first)
+    monkeypatch.setattr(bench, "RETRIED", [])
+    deck = "title\nV1 a 0 1\n.control\nop\n.endc\n.end\n"
+    assert bench.run_deck_retried(tmp_path, "taps", deck) == "ran"
+    assert calls[1][0] == "taps_retry1" and f"{bench.FALLBACKS[0]}\n.control" in calls[1][1]
+    assert len(bench.RETRIED) == 1
+
+    def always_failing(folder, name, text):
+        calls.append((name, text))
+        raise bench.DeckError(f"{name} failed")
+
+    calls.clear()
+    monkeypatch.setattr(bench, "run_deck", always_failing)
+    with pytest.raises(bench.DeckError, match="taps failed"):
+        bench.run_deck_retried(tmp_path, "taps", deck)
+    assert [name for name, _ in calls] == ["taps", "taps_retry1", "taps_retry2"]

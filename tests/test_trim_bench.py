@@ -59,7 +59,7 @@ def fake_bench(monkeypatch, tmp_path, samples, codes="trim_codes_a.txt"):
         folder.mkdir(parents=True, exist_ok=True)
         return path
 
-    monkeypatch.setattr(bench, "run_deck", run_deck)
+    monkeypatch.setattr(bench, "run_deck_retried", run_deck)
     monkeypatch.setattr(bench, "mismatch_header", mismatch_header)
     monkeypatch.setattr(bench, "VTRIM", VTRIM)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
