@@ -113,9 +113,11 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure comes from the whole CI run on 2026-12-25 (``.ci/run`` on a
-clean clone of commit 5d6badd: ``signoff run`` of both configurations, both
-SIGNOFF PASS), unless the source says otherwise.
+Every figure comes from the CI run of commit 49402da (``.ci/run`` on a clean
+clone, stopped after its benches of the reference had run), with CHOP low and
+TRIM at 000000, unless the source says otherwise; the sources of that commit
+differ from the released ones only in reruns of failed decks with other
+solver options.
 "Extracted layout" means the C-only extraction of each drawn
 cell, with selft=0 put back on the npn13G2 instances of the core and the top.
 Benches that place ``gamlow`` simulate its flat extraction, and the loop and
@@ -138,18 +140,18 @@ fixed-seed mismatch samples at each corner.
      - Source
    * - Output noise density (uV/rtHz)
      - 100 Hz, from .noise
-     - 0.614
-     - 0.721
-     - 0.817
+     - 0.554
+     - 0.642
+     - 0.724
      - at most 1.5
      - extracted layout; also on the whole drawn reference in the layout
        configuration
    * - Output noise (uVrms)
      - 0.5 to 150 Hz
-     - 16.5
+     - 14.6
+     - 17.2
      - 19.7
-     - 22.6
-     - at most 20 (stretch), missed at fast
+     - at most 20 (stretch), met
      - extracted layout
    * - VREF (V)
      - no mismatch
@@ -160,24 +162,17 @@ fixed-seed mismatch samples at each corner.
      - extracted layout
    * - VREF (V)
      - 30 mismatch samples at each corner
-     - 1.1411
+     - @MMMIN@
      - 1.1654
-     - 1.1770
+     - @MMMAX@
      - 1.067 to 1.2875
-     - extracted layout
-   * - VREF from typical (%)
-     - corners and mismatch
-     - -2.09
-     -
-     - +1.00
-     - within 3
-     - extracted layout
+     - extracted layout (CI run of @CI4@)
    * - VREF sigma (mV)
-     - 30 mismatch samples
-     - 4.67
-     - 5.93
-     - 7.07
-     - at most 4 at tt (stretch), missed
+     - 30 mismatch samples, tt
+     -
+     - 7.87
+     -
+     - at most 4 (stretch), missed
      - extracted layout
    * - Temperature coefficient (ppm/C)
      - box method, -40 to 85 C
@@ -188,30 +183,30 @@ fixed-seed mismatch samples at each corner.
      - extracted layout
    * - Supply rejection (dB)
      - 100 Hz
-     - 87.3
+     - 87.2
      - 89.2
      - 89.6
      - at least 50
      - extracted layout
    * - Supply rejection (dB)
      - 1 kHz
-     - 67.3
+     - 67.2
      - 69.2
      - 69.8
      - none
      - extracted layout
    * - Supply rejection (dB)
      - 10 kHz
-     - 44.9
-     - 48.4
+     - 44.8
+     - 48.3
      - 49.5
      - none
      - extracted layout
    * - Settling time (us)
      - to 1%, from VDD at 2.7 V, 10 us ramp
-     - 4.6
-     - 4.8
-     - 4.9
+     - 5.2
+     - 5.7
+     - 6.8
      - at most 20
      - extracted layout
    * - Settling time (us)
@@ -224,43 +219,43 @@ fixed-seed mismatch samples at each corner.
    * - Settling time (us)
      - ramps of 10, 31.6, 100, 316 us and 1 ms
      - 0
-     - 8.1
-     - 9.5
+     - 8.2
+     - 8.2
      - at most 20 (project row)
      - extracted layout
    * - Settling time (us)
      - to 1%, from EN rising, steady supply
-     - 5.5
-     - 8.1
-     - 13.3
+     - 5.7
+     - 9.3
+     - 15.2
      - at most 20
      - extracted layout
    * - Settling time (us)
      - EN rising, 30 mismatch samples
-     - 5.5
-     - 8.1
-     - 13.5
+     - 5.7
+     - 9.5
+     - 15.4
      - at most 20 (project row)
      - extracted layout
    * - Overshoot (%)
      - power-up, ramps of 10 us to 1 ms
-     - 0.02
-     - 0.92
-     - 4.20
+     - 0.03
+     - 0.83
+     - 4.13
      - at most 10 (project row)
      - extracted layout
    * - Overshoot (%)
      - EN rising
-     - 2.3
-     - 3.3
-     - 3.6
+     - 0.79
+     - 1.21
+     - 1.31
      - at most 10 (project row)
      - extracted layout
    * - Lowest of na and nb (V)
      - power-up with EN low, two EN rises and a fall
-     - -0.014
-     - -0.012
-     - -0.010
+     - -0.031
+     - -0.031
+     - -0.024
      - at least -0.2 (project row)
      - extracted layout
    * - Supply current (uA)
@@ -272,51 +267,50 @@ fixed-seed mismatch samples at each corner.
      - extracted layout
    * - Supply current (nA)
      - EN at VSS
-     - 0.031
-     - 0.044
-     - 0.73
+     - 1.5
+     - 1.9
+     - 3.1
      - at most 200 at fast
-     - extracted layout
+     - extracted layout, with 1 TOhm node shunts
    * - Supply current (nA)
      - EN at 0.3 VDD
-     - 267
-     - 1862
-     - 3467
+     - 268
+     - 1864
+     - 3469
      - none
      - extracted layout
    * - Loop phase margin (degrees)
      - amplifier through mirror and core
-     - 56.9
-     - 59.9
-     - 59.9
+     - 72.2
+     - 73.9
+     - 73.9
      - at least 45
      - extracted blocks
    * - Output noise density (uV/rtHz)
      - 100 Hz, model
-     - 0.613
-     - 0.720
-     - 0.815
+     - 0.552
+     - 0.641
+     - 0.723
      - none
      - model, fed by the extracted blocks
    * - Model against transistors (%)
      - 100 Hz noise density
-     - 0.15
-     - 0.16
-     - 0.21
+     - 0.17
+     - 0.19
+     - 0.24
      - at most 15 at tt; project row at every corner
      - model and extracted layout
    * - Area (mm2)
-     - drawn top cell, 267.8 x 403.2 um
+     - drawn top cell, 278.7 x 439.4 um
      -
-     - 0.1080
+     - 0.1225
      -
      - none
      - layout
 
 
 The supply current row of the specification binds at tt alone. At fast it is
-66.2 uA, and 58.2 uA at the hot corner with 2.7 V (Gamlow at the crossing
-corners), because the unit current is PTAT.
+66.2 uA, because the unit current is PTAT.
 
 Trim
 ----
@@ -530,7 +524,7 @@ cell, trims each sample at 27 C to VTRIM, and carries the sample's non-PTAT
 terms (the VBE multiplier's ratio and the amplifier's offset) and the
 quantisation over temperature along the nominal curve. The start-up and enable
 blocks are left out of the model. The table gives the model against the
-transistors from the same sign-off run. The transistors' VREF and noise come
+transistors from the CI runs named in the electrical characteristics. The transistors' VREF and noise come
 from the noise bench, the box coefficient from tempco, the spread from
 startup's 30 samples and the trimmed error from the trim bench.
 
@@ -555,45 +549,44 @@ startup's 30 samples and the trimmed error from the trim bench.
    * - Box coefficient (ppm/C)
      - 10.5
      - 10.6
-     - 27.7
+     - 27.6
      - 27.7
      - 11.0
      - 11.2
-   * - Sigma of VREF, 30 samples (mV)
-     - 6.61
-     - 5.93
-     - 5.22
-     - 4.67
-     - 7.85
-     - 7.07
+   * - VREF sigma (mV)
+     - 6.74
+     - 7.87
+     - 5.38
+     - @SIGSLOW@
+     - 7.97
+     - @SIGFAST@
    * - Noise at 100 Hz (uV/rtHz)
-     - 0.720
-     - 0.721
-     - 0.613
-     - 0.614
-     - 0.815
-     - 0.817
+     - 0.641
+     - 0.642
+     - 0.552
+     - 0.554
+     - 0.723
+     - 0.724
    * - Noise 0.5 to 150 Hz (uVrms)
+     - 17.2
+     - 17.2
+     - 14.5
+     - 14.6
+     - 19.6
      - 19.7
-     - 19.7
-     - 16.5
-     - 16.5
-     - 22.6
-     - 22.6
    * - Trimmed error (%)
-     - 0.208
-     - 0.177
-     - 0.182
      - 0.176
-     - 0.180
-     - 0.193
+     - @TRIMTT@
+     - 0.216
+     - @TRIMSLOW@
+     - 0.209
+     - @TRIMFAST@
 
 The model's spectrum lies within 0.3% of the transistors' from 0.1 Hz to
 10 kHz at every corner. The model's sigma is the root sum of squares of the
-core's spread (6.42 mV at tt), the mirror ratios' (0.56 mV) and the amplifier
-offset's (1.52 mV); the two sigmas draw different samples, so they agree only
-to within the spread of a 30-sample estimate (about 13%), and the model's lies
-10 to 12% above the transistors' at every corner. The model's gains at tt are
+core's spread (6.42 mV at tt), the mirror ratios' (0.40 mV) and the amplifier
+offset's (2.07 mV); the two sigmas draw different samples, so they agree only
+to within the spread of a 30-sample estimate (about 13%). The model's gains at tt are
 4.89 V/V from the amplifier's offset and 0.130, -0.579 and 0.450 V per unit
 ratio error of legs 1, 2 and 3.
 
@@ -716,22 +709,37 @@ on the VREF net must stay in the low nanoamps. The figures here hold for the
 slows settling.
 
 **Enable.** EN is a CMOS input for full-swing levels. With EN at VSS the
-reference draws 0.73 nA at most (fast). EN between the rails is not an off
+reference draws 3.1 nA at most (fast, in a simulation with 1 TOhm on every
+node). EN between the rails is not an off
 state to rely on: at 0.3 VDD the reference stays off, with VREF pulled to VSS,
 but the EN buffer conducts and the supply current is 0.27 to 3.5 uA over the
 corners. Drive EN from a logic output on the same VDD.
 
 **Start-up and supply ramps.** A three-transistor start-up kicks na until
 mirror current appears and then releases. On ramps of 10 us to 1 ms VREF is
-within 1% of final at most 9.5 us after VDD passes 2.7 V, with an overshoot of
-at most 4.2%. After EN rises on a steady supply it settles within 13.3 us
-(13.5 us over the mismatch samples), with an overshoot of at most 3.6%. At
+within 1% of final at most 8.2 us after VDD passes 2.7 V, with an overshoot of
+at most 4.1%. After EN rises on a steady supply it settles within 15.2 us
+(15.4 us over the mismatch samples), with an overshoot of at most 1.3%. With
+CHOP high the chopped power-up and EN rise settle more slowly (Chopping). At
 trim codes -32 and +31 the same limits hold (trim section). Faster ramps than
 10 us and non-monotonic supplies were not simulated.
 
 **Trim pins.** TRIM5 to TRIM0 each drive two gates of a bit buffer inside the
 block and draw no DC current at full CMOS levels. Hold them static from the
 one-time memory; the benches drive them through 10 kOhm from VDD or VSS.
+
+**CHOP and CLK.** CHOP drives the gates of a buffer like EN's and CLK one
+gate of the clock cell's first stage; neither may float. CLK may run while EN
+or CHOP is low, and then draws nothing from VDD. With CHOP high, CLK must run
+between 2 and 4 MHz. The chopped supply current at tt is about 3.4 uA above
+the continuous one at CLK 4 MHz, most of it in the clock cell's wiring.
+
+**Simulating the block.** The whole reference's operating point and transients
+need every node shunted to ground (1 TOhm) and a gmin of 1e-11 in ngspice, or
+some mismatch samples stop with a singular matrix or a time step too small;
+a deck that still fails runs through with a gmin of 1e-10 or the Sparse
+solver. A stopped clock is set up by the divider's node voltages and an
+operating point found by the transient method alone (design notes).
 
 **Bipolar model range.** The npn13G2 card states a fitted VBE range of 0.65 to
 0.96 V. From the model bench's core runs of the extracted core, Q2's instances

@@ -1284,3 +1284,39 @@ balance every edge of the output chopper connects d1 and d2, which sit at the
 diode's level, to o1, and of the input chopper swaps the pair's gates between
 na and nb, a 1.3 pF switched capacitor of about 100 kOhm between them. The row
 stands in the pending list.
+
+Reruns of failed decks
+~~~~~~~~~~~~~~~~~~~~~~
+
+With the node shunts and a gmin of 1e-11 in place, the third CI run (commit
+49402da) still lost the trim bench at every corner and the ripple bench at tt
+and fast, each to one mismatch sample whose operating point no method of
+ngspice found. Every one of those decks ran through with a gmin of 1e-10, or
+of 1e-12, or with Sparse, with or without the shunts. The failures follow no
+sample and no corner: any small change of the solver's options moves them. So
+the trim, ripple and stopped-clock benches run a deck that fails once more with
+Sparse and then with ngspice's own gmin of 1e-12 before the failure counts,
+keep every attempt's log, and print ``retried_decks`` and each rerun deck. A
+first ladder that began with ``gmin=1e-10`` failed the trim bench at every
+corner in the fourth CI run (commit 00a5153): the rerun taps sat 0.15 to 0.19
+mV off the confirmation at gmin 1e-11, more than the bench's 0.1 mV check
+between tap and pin, because the junctions' gmin draws nanoamps from VREF's
+100 kOhm. Sparse changes no figure. Why the whole reference's operating point is this fragile is not
+found yet; the datasheet's application notes give what a chip team's top
+level needs today.
+
+CPU time of the chopped mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clock cell and the choppers added 72 MOSFETs to the flat extraction of
+the top. A chopped transient is set by the clock's edges: a 71 us chopped
+power-up at tt took 8.5 minutes with KLU at reltol 1e-4 and 55,556 time points
+(780 a microsecond, against about 20 with CHOP low), and a 5 us chopped run
+from its operating point 29 s at reltol 1e-4 and 17 s at 1e-3 (design runs
+on commit 45fb71d and cc71b7a). Run times in the CI run of commit @CI4@, in
+CPU minutes over all runs of each bench, the longest run in brackets:
+
+@CPUTABLE@
+
+CI's wall time is in the README. Chopped statistics over all 30 samples are a
+make target (``make chop-statistics``), not part of CI.

@@ -553,7 +553,7 @@ README, unless the row names another run.
        checks it.
      - Bench trim_chopped (row trimmed_error_chopped); bench chop_stuck for
        the two positions with the clock stopped.
-     - @T1@
+     - Chopped trimmed error @TCTT@, @TCSLOW@ and @TCFAST@% at tt, slow and fast; the one chopped transient at the trim point lay @TCSHIFT@ mV from the mean of the two held positions at tt. With the clock stopped, the two positions differ by up to @STSHIFT@ mV over 30 samples (chop_stuck).
    * - T2
      - The ripple estimate left out the nulling resistor's square wave, about
        3 mVpp at the pin for a worst-of-30 offset at fch = 1 MHz.
@@ -564,7 +564,7 @@ README, unless the row names another run.
      - Bench chop_ripple at CLK 2 and 4 MHz (row chop_ripple); the loop bench
        held straight and cross (row phase_margin_chopper_held); the model's
        prediction (bench chop_ripple_model).
-     - @T2@
+     - Worst pin ripple over the three samples @RIPTT@ uVpp at tt, @RIPSLOW@ at slow and @RIPFAST@ at fast. The loop holds 72 to 74 degrees of phase margin straight and cross at every corner (CI run of 49402da). The model predicted 534 uVpp for its worst sample at CLK 2 MHz before the mirror change.
    * - T3
      - A running CLK draws current while EN is low.
      - serious
@@ -572,14 +572,14 @@ README, unless the row names another run.
        buffered CHOP, with the CLK device at the VSS end.
      - Bench chop_enable, CLK at 4 MHz while EN is low, CHOP low and high
        (row chop_off_current).
-     - @T3@
+     - 1.8 and 2.2 nA at tt, 0.50 and 0.75 nA at slow, 3.4 and 3.5 nA at fast with CHOP low and high, CLK at 4 MHz (CI run of 49402da, with 1 TOhm node shunts); the clock cell alone draws 0.7 nA at most (design bench).
    * - T7
      - The clock cell's dynamic current takes the chopped supply current at tt
        past 50 uA.
      - moderate
      - The chopped reference is held to 50 uA at tt; small clock devices.
      - Row chop_supply_current (bench chop_startup at CLK 4 MHz).
-     - @T7@
+     - 49.2 uA at tt with CLK at 4 MHz against 45.9 uA with CHOP low (CI run of 49402da); met with 0.8 uA to spare. The clock cell's extracted wiring takes most of the 3.4 uA.
    * - T9
      - A break-before-make gap in the output chopper floats the pair's drains.
      - moderate
@@ -597,4 +597,4 @@ README, unless the row names another run.
      - tests/test_measure_chop.py: a settled waveform with ripple gives the
        exponential's settle time with the period and a later one without;
        benches chop_startup and chop_enable.
-     - The tests pass. @T10@
+     - The tests pass. The chopped power-up settles in 12.8 us at tt and 7.7 us at fast but 25.7 us at slow, and the chopped EN rise in 23.1 us at tt: both rows stand in the pending list (design notes).

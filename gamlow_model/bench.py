@@ -73,7 +73,10 @@ def run_deck(folder: Path, name: str, text: str) -> str:
 # mismatch samples at random, and each such deck has run through with any
 # small change of the solver's options, so a failed deck is run again with
 # these, one at a time, before its failure counts. RETRIED counts the reruns.
-FALLBACKS = (".option gmin=1e-10", ".option sparse")
+# Sparse changes no figure; a gmin of 1e-10 moved the trim taps by 0.17 mV
+# against the decks at 1e-11, more than the trim bench's pin check allows, so
+# the second try takes gmin back to ngspice's 1e-12.
+FALLBACKS = (".option sparse", ".option gmin=1e-12")
 RETRIED = []
 _RETRIED_LOCK = threading.Lock()
 

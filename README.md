@@ -28,40 +28,41 @@ Every block is its own drawn cell, made by a KLayout Python script in layout/ fr
 
 ## Results
 
-Every transistor figure below comes from the extracted layout, and the model rows from the Python model fed by simulations of the extracted blocks. They were made on 2026-12-25 by the whole CI run, `.ci/run` on a clean clone of commit 5d6badd with an empty HOME: `signoff run signoff/gamlow.toml` and `signoff run signoff/gamlow_layout.toml` (both SIGNOFF PASS, the second with DRC, LVS, the noise row on the whole drawn reference and the layout fault). The sign-off run of commit cfba5fb, whose sources differ only in the solver option of the supply rejection, loop and margins decks, gave the same figures for every row but psrr_100hz and phase_margin, which found no operating point at slow there. The corners are tt (3.3 V, 27 C), slow (ss, wcs passives and bipolars, 2.7 V, -40 C) and fast (ff, bcs, 3.6 V, 85 C). Mismatch rows use 30 fixed-seed samples at each corner, and every row runs with TRIM held at 000000 unless it names codes. The column "first circuit" gives the schematic figure (with estimated wire loads) at the worst corner of the first transistor-level circuit (sign-off run of commit aafcda7), before the repairs recorded in [Gamlow design notes](doc/design_notes.rst).
+Every transistor figure below comes from the extracted layout, and the model rows from the Python model fed by simulations of the extracted blocks. The figures come from the CI run of commit @CI4@ (`.ci/run` on a clean clone with an empty HOME, @VERDICT@), except those marked (49402da), which come from the CI run of that commit, stopped before its end; its sources differ only in reruns of failed decks with other solver options. The corners are tt (3.3 V, 27 C), slow (ss, wcs passives and bipolars, 2.7 V, -40 C) and fast (ff, bcs, 3.6 V, 85 C). Mismatch rows use 30 fixed-seed samples at each corner. Every row runs with TRIM held at 000000 and CHOP low unless it names codes or the chopped mode; chopped rows run CLK at 4 MHz unless they name 2 MHz. The column "before" gives the figure of the CI run of commit 5d6badd, before the chopped mode and the mirror's source resistors.
 
-The whole CI run (installs, 228 tests, GDS, rule script and both sign-offs with the four planted faults) took 22 minutes 21 seconds on 8 cores, against 6 minutes 47 seconds for commit 117ed98 before the trim cell. The trim cell makes every flat run of the top dearer; ngspice's KLU solver, which the transients now use, won back most of it (CPU table in the design notes).
+@CITIME@
 
-| Row | Limit | tt | slow | fast | Source | First circuit | Status |
-|---|---|---|---|---|---|---|---|
-| noise_100hz (uV/rtHz) | at most 1.5 | 0.721 | 0.614 | 0.817 | extracted layout | 1.32 | met in both configurations |
-| noise_integrated, 0.5 to 150 Hz (uVrms) | at most 20, stretch | 19.7 | 16.5 | 22.6 | extracted layout | 36.0 | unmet at fast, pending |
-| vref_typical (V) | 1.10 to 1.25, tt | 1.1654 | | | extracted layout | 1.1655 | met |
-| vref_high, vref_low (V) | 1.067 to 1.2875 | 1.1654 | 1.1684 | 1.1603 | extracted layout | 1.1603 | met |
-| vref_mismatch_high, _low, 30 samples (V) | 1.067 to 1.2875 | 1.1491 to 1.1764 | 1.1555 to 1.1770 | 1.1411 to 1.1735 | extracted layout | 1.1432 | met |
-| vref_sigma, 30 samples (mV) | at most 4, stretch | 5.93 | | | extracted layout | 7.2 | unmet, pending |
-| tempco, box -40 to 85 C (ppm/C) | at most 50 | 10.6 | 27.7 | 11.2 | extracted layout | 33.5 | met |
-| psrr_100hz (dB) | at least 50 | 89.2 | 87.3 | 89.6 | extracted layout | 60.1 | met |
-| settle_ramp_10us (us) | at most 20 | 4.8 | 4.9 | 4.6 | extracted layout | 12.4 | met |
-| settle_ramp_1ms (us) | at most 20 | 0 | 0 | 0 | extracted layout | 0 | met |
-| settle_enable (us) | at most 20 | 8.1 | 13.3 | 5.5 | extracted layout | 14.0 | met |
-| supply_current (uA) | at most 50, tt | 45.9 | | | extracted layout | 40.7 | met (row at tt only) |
-| off_current (nA) | at most 200 | 0.044 | 0.031 | 0.73 | extracted layout | 1.1 | met |
-| phase_margin (deg) | at least 45 | 59.9 | 59.2 | 56.9 | extracted blocks | 54.8 | met |
-| model_noise_agreement (%) | at most 15, tt; project row at slow and fast | 0.16 | 0.21 | 0.15 | model against extracted layout | | met |
-| overshoot_startup, ramps of 10 us to 1 ms (%), project row | at most 10 | 0.92 | 1.27 | 4.20 | extracted layout | 50.6 | met |
-| overshoot_enable, worse EN rise (%), project row | at most 10 | 3.3 | 3.6 | 2.3 | extracted layout | | met |
-| amp_inputs_above_vss, lowest na or nb (V), project row | at least -0.2 | -0.012 | -0.014 | -0.010 | extracted layout | | met |
-| settle_ramp_sweep, ramps of 10 us to 1 ms (us), project row | at most 20 | 0 to 8.1 | 0 to 4.9 | 0 to 9.5 | extracted layout | | met |
-| settle_enable_mismatch, 30 samples (us), project row | at most 20 | 8.1 to 8.2 | 13.2 to 13.5 | 5.5 to 5.6 | extracted layout | 14.4 | met |
-| settle_trim_ends, overshoot_startup_trim_ends, codes -32 and +31, 10 us ramp (us; %), project rows | at most 20; at most 10 | 4.9; 0.19 | 5.1; 0.77 | 4.7; 4.51 | extracted layout | | met |
-| settle_enable_trim_ends, overshoot_enable_trim_ends, codes -32 and +31 (us; %), project rows | at most 20; at most 10 | 8.1; 3.74 | 13.4; 3.82 | 5.6; 2.81 | extracted layout | | met |
-| trimmed_error, 30 samples over -40 to 85 C (% of VTRIM), project row | at most 0.25 (aim 0.15) | 0.177 | 0.176 | 0.193 | extracted layout; model 0.208, 0.182 and 0.180 | | met |
-| trim_step_max (%), project row | at most 0.15 | 0.130 | 0.129 | 0.131 | extracted layout | | met |
-| trim_range_low, trim_range_high (%), project rows | at most -3.4; at least 3.3 | -3.89, +3.75 | -3.83, +3.70 | -3.95, +3.81 | extracted layout | | met |
-| nonmonotonic_steps, project row | at most 0 | 0 | 0 | 0 | extracted layout | | met |
+| Row | Limit | tt | slow | fast | Before (worst) | Status |
+|---|---|---|---|---|---|---|
+| noise_100hz (uV/rtHz) | at most 1.5 | 0.642 | 0.554 | 0.724 | 0.817 | met in both configurations (49402da) |
+| noise_integrated, 0.5 to 150 Hz (uVrms) | at most 20, stretch | 17.2 | 14.6 | 19.7 | 22.6 | met (49402da) |
+| vref_typical (V) | 1.10 to 1.25, tt | 1.1654 | | | 1.1654 | met |
+| vref_high, vref_low (V) | 1.067 to 1.2875 | 1.1654 | 1.1684 | 1.1603 | 1.1603 | met |
+| vref_mismatch_high, _low, 30 samples (V) | 1.067 to 1.2875 | @MMTT@ | @MMSLOW@ | @MMFAST@ | 1.1411 | @MMSTATUS@ |
+| vref_sigma, 30 samples (mV) | at most 4, stretch | 7.87 | | | 5.93 | unmet, pending (49402da) |
+| tempco, box -40 to 85 C (ppm/C) | at most 50 | 10.6 | 27.7 | 11.2 | 27.7 | met (49402da) |
+| psrr_100hz (dB) | at least 50 | 89.2 | 87.2 | 89.6 | 87.3 | met (49402da) |
+| settle_ramp_10us (us) | at most 20 | 5.7 | 6.8 | 5.2 | 4.9 | met (49402da) |
+| settle_ramp_1ms (us) | at most 20 | 0 | 0 | 0 | 0 | met (49402da) |
+| settle_enable (us) | at most 20 | 9.3 | 15.2 | 5.7 | 13.3 | met (49402da) |
+| supply_current (uA) | at most 50, tt | 45.9 | | | 45.9 | met (49402da) |
+| off_current (nA) | at most 200 | 1.9 | 1.5 | 3.1 | 0.73 | met (49402da); the node shunts and gmin of 1e-11 add a few nA |
+| phase_margin (deg) | at least 45 | 73.9 | 73.2 | 72.2 | 56.9 | met (49402da) |
+| model_noise_agreement (%) | at most 15, tt; project row at slow and fast | 0.19 | 0.24 | 0.17 | 0.21 | met (49402da) |
+| trimmed_error, 30 samples (% of VTRIM), project row | at most 0.25 | @TRIMTT@ | @TRIMSLOW@ | @TRIMFAST@ | 0.193 | @TRIMSTATUS@ |
+| chop_noise_100hz, estimate (uV/rtHz), project row | at most 0.45 | 0.293 | 0.267 | 0.316 | (0.493 at fast before the mirror change) | met (49402da) |
+| chop_noise_integrated, estimate (uVrms), project row | at most 12 | 5.94 | 4.98 | 6.82 | (13.0) | met (49402da) |
+| chop_supply_current (uA), project row | at most 50, tt | 49.2 | | | | met (49402da) |
+| chop_settle_startup (us), project row | at most 20 | 12.8 | 25.7 | 7.7 | | unmet at slow, pending (49402da) |
+| chop_settle_enable (us), project row | at most 20 | 23.1 | no figure | @CEFAST@ | | unmet, pending (49402da) |
+| chop_off_current, CLK 4 MHz with EN low (nA), project row | at most 200 | 1.8, 2.2 | 0.50, 0.75 | 3.4, 3.5 | | met with CHOP low and high (49402da) |
+| chop_vref (V), project rows | 1.067 to 1.2875 | 1.1621 | 1.1646 | 1.1575 | | met (49402da) |
+| chop_ripple, worst of 3 samples (uVpp), project row | at most 1000 | @RIPTT@ | @RIPSLOW@ | @RIPFAST@ | | @RIPSTATUS@ |
+| chop_stuck_vref, 30 samples, both positions (V), project rows | 1.067 to 1.2875 | @STTT@ | @STSLOW@ | @STFAST@ | | @STSTATUS@ |
+| phase_margin_chopper_held (deg), project row | at least 45 | 74.2 | 73.5 | 72.4 | | @PMHSTATUS@ |
+| trimmed_error_chopped, 30 samples (%), project row | at most 0.25 | @TCTT@ | @TCSLOW@ | @TCFAST@ | | @TCSTATUS@ |
 
-All three planted circuit faults are caught: one unit short in mirror leg 1 fails vref_low (0.939 V at fast), the input pair drawn a tenth as wide fails noise_100hz (3.19 uV/rtHz at fast), and two bit lines of the trim tree crossed in the schematic and the layout script fail nonmonotonic_steps (8 steps that do not rise at tt). The planted layout fault, Q2's base left open in the core, is caught by LVS in the layout configuration. Everything not met stands in signoff/pending, which CI prints: the two stretch rows.
+The planted faults: one unit short in mirror leg 1 fails vref_low, the input pair drawn a tenth as wide fails noise_100hz, two bit lines of the trim tree crossed fail nonmonotonic_steps, one switch of the input chopper wired to the wrong input fails chop_stuck_vref_low (0.068 V at tt in a design run of the patched copy), and Q2's base left open in the core fails LVS in the layout configuration. @FAULTS@ Everything not met stands in signoff/pending, which CI prints.
 
 ## Tools
 
