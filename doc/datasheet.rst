@@ -162,11 +162,11 @@ fixed-seed mismatch samples at each corner.
      - extracted layout
    * - VREF (V)
      - 30 mismatch samples at each corner
-     - @MMMIN@
+     - 1.1502
      - 1.1654
-     - @MMMAX@
+     - 1.1795
      - 1.067 to 1.2875
-     - extracted layout (CI run of @CI4@)
+     - extracted layout (CI run of 00a5153)
    * - VREF sigma (mV)
      - 30 mismatch samples, tt
      -
@@ -488,13 +488,76 @@ and overshoot with CHOP high are read after VREF is averaged over whole
 chopping periods. Figures from the CI run named in the electrical
 characteristics, on the extracted layout.
 
-@CHOPTABLE@
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 10 16 20
+
+   * - Figure, CHOP high, CLK 4 MHz
+     - tt
+     - slow
+     - fast
+     - Limit (project rows)
+     - Source
+   * - Output noise at 100 Hz (uV/rtHz), estimate
+     - 0.293
+     - 0.267
+     - 0.316
+     - at most 0.45
+     - model from .noise of the extracted blocks
+   * - Output noise 0.5 to 150 Hz (uVrms), estimate
+     - 5.94
+     - 4.98
+     - 6.82
+     - at most 12; the specification's stretch row of 20 is met
+     - model from .noise of the extracted blocks
+   * - VREF after power-up (V)
+     - 1.1621
+     - 1.1646
+     - 1.1575
+     - 1.067 to 1.2875
+     - extracted layout
+   * - Settling from VDD at 2.7 V, 10 us ramp (us)
+     - 12.8
+     - 25.7
+     - 7.7
+     - at most 20, missed at slow
+     - extracted layout
+   * - Settling from EN rising (us)
+     - 23.1
+     - not measured
+     - 15.2 (CI run of 07c6939)
+     - at most 20, missed at tt
+     - extracted layout
+   * - Supply current (uA)
+     - 49.2
+     - 31.9
+     - 70.3
+     - at most 50 at tt
+     - extracted layout
+   * - Supply current, EN low, CLK running (nA)
+     - 2.2
+     - not measured
+     - not measured
+     - at most 200 (CHOP low: 1.8, 0.50, 3.4)
+     - extracted layout
+   * - VREF, stopped clock, both positions, 30 samples (V)
+     - 1.1496 to 1.1799
+     - not measured
+     - not measured
+     - 1.067 to 1.2875
+     - extracted layout
+   * - Loop phase margin, clock stopped, both positions (degrees)
+     - 74.2
+     - 73.5
+     - 72.4
+     - at least 45
+     - extracted blocks
 
 **Clock.** CLK must run while CHOP is high. A stopped clock leaves the
 choppers in whichever position they were in, both valid and with the loop
 closed; the reference then carries the amplifier's offset of that position,
 4.9 Vos, and a part trimmed chopped moves by half the difference between the
-positions (@STUCKSHIFT@). CHOP may be toggled while the reference runs: VREF
+positions (up to 7.5 mV between the positions over 30 samples at tt, so up to 3.8 mV). CHOP may be toggled while the reference runs: VREF
 settles as after an EN rise.
 
 **Trim in chopped mode.** A part is trimmed in the mode it will run in. For a
@@ -557,9 +620,9 @@ startup's 30 samples and the trimmed error from the trim bench.
      - 6.74
      - 7.87
      - 5.38
-     - @SIGSLOW@
+     - not measured
      - 7.97
-     - @SIGFAST@
+     - not measured
    * - Noise at 100 Hz (uV/rtHz)
      - 0.641
      - 0.642
@@ -576,11 +639,11 @@ startup's 30 samples and the trimmed error from the trim bench.
      - 19.7
    * - Trimmed error (%)
      - 0.176
-     - @TRIMTT@
+     - not measured
      - 0.216
-     - @TRIMSLOW@
+     - not measured
      - 0.209
-     - @TRIMFAST@
+     - not measured
 
 The model's spectrum lies within 0.3% of the transistors' from 0.1 Hz to
 10 kHz at every corner. The model's sigma is the root sum of squares of the

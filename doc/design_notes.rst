@@ -1313,10 +1313,28 @@ the top. A chopped transient is set by the clock's edges: a 71 us chopped
 power-up at tt took 8.5 minutes with KLU at reltol 1e-4 and 55,556 time points
 (780 a microsecond, against about 20 with CHOP low), and a 5 us chopped run
 from its operating point 29 s at reltol 1e-4 and 17 s at 1e-3 (design runs
-on commit 45fb71d and cc71b7a). Run times in the CI run of commit @CI4@, in
+on commit 45fb71d and cc71b7a). Run times in the CI run of commit 00a5153, in
 CPU minutes over all runs of each bench, the longest run in brackets:
 
-@CPUTABLE@
+=================  ====  ============  ==================
+Bench              Runs  CPU minutes   Longest run (min)
+=================  ====  ============  ==================
+chop_enable           9          75.8     16.5 (tt_chop_1)
+chop_noise            3           4.7      3.3 (slow)
+chop_startup          3          17.7      6.3 (fast)
+enable               99          88.6      1.1 (fast_sample_14)
+loop                  9           5.9      1.8 (slow)
+model                 3           7.7      4.1 (slow)
+noise                 3           1.3      0.9 (slow)
+psrr                  3           2.5      1.7 (slow)
+startup             114          36.3      0.5 (tt_t_ramp_100u)
+startup_slow          3           1.6      0.5 (fast)
+tempco                3           0.2      0.1 (slow)
+trim                  3           7.2      2.5 (tt)
+=================  ====  ============  ==================
 
-CI's wall time is in the README. Chopped statistics over all 30 samples are a
-make target (``make chop-statistics``), not part of CI.
+The ripple, stopped-clock and chopped trim benches had not finished when the
+session ended, so they are not in the table; chop_enable's longest run, 16.5
+minutes, is the chopped EN sequence at tt. CI now misses its 30-minute aim
+(README). Chopped statistics over all 30 samples are a make target
+(``make chop-statistics``), not part of CI; they were not run.

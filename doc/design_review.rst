@@ -553,7 +553,7 @@ README, unless the row names another run.
        checks it.
      - Bench trim_chopped (row trimmed_error_chopped); bench chop_stuck for
        the two positions with the clock stopped.
-     - Chopped trimmed error @TCTT@, @TCSLOW@ and @TCFAST@% at tt, slow and fast; the one chopped transient at the trim point lay @TCSHIFT@ mV from the mean of the two held positions at tt. With the clock stopped, the two positions differ by up to @STSHIFT@ mV over 30 samples (chop_stuck).
+     - The chopped trim never ran to its end in a CI run of this session, so its row is not measured. With the clock stopped, the two positions differ by up to 7.5 mV over 30 samples (chop_stuck).
    * - T2
      - The ripple estimate left out the nulling resistor's square wave, about
        3 mVpp at the pin for a worst-of-30 offset at fch = 1 MHz.
@@ -564,7 +564,7 @@ README, unless the row names another run.
      - Bench chop_ripple at CLK 2 and 4 MHz (row chop_ripple); the loop bench
        held straight and cross (row phase_margin_chopper_held); the model's
        prediction (bench chop_ripple_model).
-     - Worst pin ripple over the three samples @RIPTT@ uVpp at tt, @RIPSLOW@ at slow and @RIPFAST@ at fast. The loop holds 72 to 74 degrees of phase margin straight and cross at every corner (CI run of 49402da). The model predicted 534 uVpp for its worst sample at CLK 2 MHz before the mirror change.
+     - The ripple bench lost a sample's operating point in each CI run of this session, so its row is not measured. The loop holds 72 to 74 degrees of phase margin straight and cross at every corner (CI run of 49402da). The model predicted 534 uVpp for its worst sample at CLK 2 MHz before the mirror change.
    * - T3
      - A running CLK draws current while EN is low.
      - serious
