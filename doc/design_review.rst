@@ -564,7 +564,7 @@ README, unless the row names another run.
      - Bench chop_ripple at CLK 2 and 4 MHz (row chop_ripple); the loop bench
        held straight and cross (row phase_margin_chopper_held); the model's
        prediction (bench chop_ripple_model).
-     - The ripple bench lost a sample's operating point in each CI run of this session, so its row is not measured. The loop holds 72 to 74 degrees of phase margin straight and cross at every corner (CI run of 49402da). The model predicted 534 uVpp for its worst sample at CLK 2 MHz before the mirror change.
+     - At tt the worst of the three samples (seed 21, the largest offset) gives 411 uVpp at CLK 2 MHz and 209 uVpp at 4 MHz (signoff sim on commit 68609f3): under the 1000 uVpp row, over the 300 uVpp aim at 2 MHz. Slow and fast were not measured, because the ripple bench lost a sample's operating point in each CI run before its reruns. The loop holds 72 to 74 degrees of phase margin straight and cross at every corner (CI run of 49402da). The model predicted 534 uVpp for its worst sample at CLK 2 MHz before the mirror change.
    * - T3
      - A running CLK draws current while EN is low.
      - serious

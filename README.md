@@ -57,7 +57,7 @@ The whole CI run has grown with the chopped mode: the third run (49402da) needed
 | chop_settle_enable (us), project row | at most 20 | 23.1 | no figure | 15.2 (07c6939) | | unmet, pending (49402da) |
 | chop_off_current, CLK 4 MHz with EN low (nA), project row | at most 200 | 1.8, 2.2 | 0.50, 0.75 | 3.4, 3.5 | | met with CHOP low and high (49402da) |
 | chop_vref (V), project rows | 1.067 to 1.2875 | 1.1621 | 1.1646 | 1.1575 | | met (49402da) |
-| chop_ripple, worst of 3 samples (uVpp), project row | at most 1000 | not measured | not measured | not measured | | not measured by the end of the session; the model predicts 534 uVpp for the worst of its samples at CLK 2 MHz before the mirror change |
+| chop_ripple, worst of 3 samples (uVpp), project row | at most 1000 (aim 300) | 411 at 2 MHz, 209 at 4 MHz | not measured | not measured | | met at tt in a design run (signoff sim, commit 68609f3); slow and fast not measured |
 | chop_stuck_vref, 30 samples, both positions (V), project rows | 1.067 to 1.2875 | 1.1496 to 1.1799 | not measured | not measured | | met at tt (00a5153); slow and fast not measured by the end of the session |
 | phase_margin_chopper_held (deg), project row | at least 45 | 74.2 | 73.5 | 72.4 | | met at tt and slow; fast straight 72.4, fast cross 72.6 in a design run (49402da) |
 | trimmed_error_chopped, 30 samples (%), project row | at most 0.25 | not measured | not measured | not measured | | not measured: the chopped trim never ran to its end in a CI run of this session |
