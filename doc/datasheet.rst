@@ -540,6 +540,12 @@ characteristics, on the extracted layout.
      - not measured
      - at most 200 (CHOP low: 1.8, 0.50, 3.4)
      - extracted layout
+   * - Ripple at the pin, worst of 3 samples (uVpp)
+     - 411 at CLK 2 MHz, 209 at 4 MHz
+     - not measured
+     - not measured
+     - at most 1000
+     - extracted layout, design run on commit 68609f3
    * - VREF, stopped clock, both positions, 30 samples (V)
      - 1.1496 to 1.1799
      - not measured
