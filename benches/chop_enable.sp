@@ -6,7 +6,7 @@ Gamlow enable sequence on a steady supply, chopped
 * within 65 uV and the same ripple within 2% as at 1e-4, in half the time.
 * Nodes inside the clock cell's off stacks float between edges, and the
 * transient stopped at random edges (timestep too small) until it ran with a
-* 1 TOhm shunt on every node, up to 100 iterations a time point and the
+* 1 TOhm shunt on every node, a gmin of 1e-11, up to 100 iterations a time point and the
 * Sparse solver; the shunts add a few nA to the supply current.
 .option sparse reltol=1e-3 rshunt=1e12 gmin=1e-11 itl4=100
 
