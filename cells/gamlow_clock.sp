@@ -7,7 +7,8 @@
 * at 0.3 VDD still reads low at fast, and the long channels limit the crowbar current
 XCN1 chop_b chop vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCP1 chop_b chop vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* second stage drives four gates and changes only with CHOP, so minimum size
+* second stage drives four gates and changes only with CHOP, so minimum size;
+* chop_b also drives the four reset devices of the gap delays
 XCN2 chop_on chop_b vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XCP2 chop_on chop_b vdd vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
@@ -65,10 +66,12 @@ XDP1 d s2 vdd vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u 
 * Phases
 * in_straight is a NOR of d and a delayed in_cross and in_cross a NOR of s2 and
 * a delayed in_straight, so neither input switch turns on until the other has
-* been off for the delay. Each NOR drives an output line, whose driver drives
-* the input line: out_cross rises one stage before in_straight falls and
-* out_straight falls one stage before in_cross rises, so the output chopper
-* makes before it breaks, for about as long as the input gap.
+* been off for the delay. Each NOR drives, through an inverter, the input and
+* the output line of its position by two equal drivers, so the output chopper
+* breaks before it makes with the input chopper's gap. Made before broken,
+* the output chopper joined o1 to n1 through the switches at every edge, a
+* switched-capacitor path that slowed the chopped power-up at slow to 25.7 us
+* and moved VREF by 3 mV (design notes).
 XPN1 ns d vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XPN2 ns cd vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XPP1 px1 cd vdd vdd sg13_hv_pmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -79,24 +82,38 @@ XPP3 px2 sd vdd vdd sg13_hv_pmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88
 XPP4 nc s2 px2 vdd sg13_hv_pmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * gap delays: a 4 um PMOS slows only the edge that follows an input line's
-* fall, and a minimum inverter squares it up for the NOR
+* fall, and a NOR with chop_b squares it up for the phase NOR. chop_b holds
+* both delayed lines low while CHOP is low, so the reset state is set by s2
+* and d alone: with plain inverters the 4 um devices were still too weak to
+* turn at 0.6 to 0.9 V of a supply ramp, both phase NORs stayed low (input
+* switches off, output switches on) and the phases flipped just as the core
+* started, which stopped power-up transients at slow and fast
 XQN1 sd_b in_straight vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XQP1 sd_b in_straight vdd vdd sg13_hv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XQN2 sd sd_b vss vss sg13_hv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XQP2 sd sd_b vdd vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XQP2 sd sd_b sdp vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XRP1 sdp chop_b vdd vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XRN1 sd chop_b vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XQN3 cd_b in_cross vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XQP3 cd_b in_cross vdd vdd sg13_hv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XQN4 cd cd_b vss vss sg13_hv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XQP4 cd cd_b vdd vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XQP4 cd cd_b cdp vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XRP2 cdp chop_b vdd vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XRN2 cd chop_b vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* line drivers, sized for 80 fF (twice the switches and wiring) in about 1 ns
-XON1 out_cross ns vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XOP1 out_cross ns vdd vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XIN1 in_straight out_cross vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XIP1 in_straight out_cross vdd vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XON2 out_straight nc vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XOP2 out_straight nc vdd vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XIN2 in_cross out_straight vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XIP2 in_cross out_straight vdd vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* line drivers, sized for 80 fF (twice the switches and wiring) in about 1 ns;
+* nsb and ncb each drive two of them
+XON1 nsb ns vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XOP1 nsb ns vdd vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XIN1 in_straight nsb vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XIP1 in_straight nsb vdd vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XSN7 out_straight nsb vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XSP7 out_straight nsb vdd vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XON2 ncb nc vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XOP2 ncb nc vdd vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XIN2 in_cross ncb vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XIP2 in_cross ncb vdd vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XCN7 out_cross ncb vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XCP7 out_cross ncb vdd vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
 .ends gamlow_clock

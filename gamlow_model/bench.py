@@ -24,7 +24,7 @@ import numpy as np
 from gamlow_measure.common import MeasureError
 from gamlow_measure.noise import density_at, integrated_noise, spectrum
 from gamlow_measure.tempco import box_tempco
-from gamlow_model import blocks, equations
+from gamlow_model import blocks, equations, powerup
 from gamlow_model.blocks import BlockError
 from gamlow_model.equations import Errors, ModelError
 
@@ -70,34 +70,58 @@ def run_deck(folder: Path, name: str, text: str) -> str:
 
 
 # Operating points and transients of the whole reference fail for single
-# mismatch samples at random, and each such deck has run through with any
-# small change of the solver's options, so a failed deck is run again with
-# these, one at a time, before its failure counts. RETRIED counts the reruns.
-# Sparse changes no figure; a gmin of 1e-10 moved the trim taps by 0.17 mV
-# against the decks at 1e-11, more than the trim bench's pin check allows, so
-# the second try takes gmin back to ngspice's 1e-12.
-FALLBACKS = (".option sparse", ".option gmin=1e-12")
+# mismatch samples, so a failed deck is run again before its failure counts.
+# First, where the deck allows (see powerup), from starting guesses taken from
+# a power-up transient of the same deck: with the clock cell in the top, some
+# samples found no operating point by any of ngspice's methods, and those that
+# were tried ran through from a power-up's guesses. Then with each of these in
+# place of the deck's ".control" line, one at a time: ngspice's transient
+# operating point with the supplies ramped over 10 us (4 of 5 failed trim decks
+# at tt ran with it), Sparse, which changes no figure, and a gmin of ngspice's
+# own 1e-12 (1e-10 moved the trim taps by 0.17 mV against the decks at 1e-11,
+# more than the trim bench's pin check allows). RETRIED counts the reruns.
+FALLBACKS = (".control\noptran 1 1 1 100n 40u 10u", ".option sparse\n.control", ".option gmin=1e-12\n.control")
 RETRIED = []
 _RETRIED_LOCK = threading.Lock()
 
 
+def _retried(folder: Path, name: str, how: str) -> None:
+    with _RETRIED_LOCK:
+        RETRIED.append(f"{folder / name} with {how}")
+
+
 def run_deck_retried(folder: Path, name: str, text: str) -> str:
-    """run_deck, then each fallback option in turn on a deck that failed; the log
-    of every attempt is kept."""
+    """run_deck, then the reruns above in turn on a deck that failed; the log of
+    every attempt is kept. A fallback that sets optran is left out of a deck
+    that sets its own."""
     try:
         return run_deck(folder, name, text)
     except DeckError as first:
         failure = first
-    for count, option in enumerate(FALLBACKS, start=1):
-        if ".control" not in text:
-            break
-        changed = text.replace(".control", f"{option}\n.control", 1)
+    if ".control" not in text:
+        raise failure
+    rawfile = folder / f"{name}_powerup.raw"
+    ramped = powerup.powerup_deck(text, rawfile.name)
+    if ramped is not None:
+        try:
+            rawfile.unlink(missing_ok=True)
+            run_deck(folder, f"{name}_powerup", ramped)
+            guessed = powerup.with_nodesets(text, powerup.last_point(rawfile))
+            log_text = run_deck(folder, f"{name}_retry0", guessed)
+        except (DeckError, powerup.PowerUpError):
+            pass
+        else:
+            _retried(folder, name, "starting guesses from a power-up")
+            return log_text
+    for count, fallback in enumerate(FALLBACKS, start=1):
+        if "optran" in fallback and "\noptran" in text:
+            continue
+        changed = text.replace(".control", fallback, 1)
         try:
             log_text = run_deck(folder, f"{name}_retry{count}", changed)
         except DeckError:
             continue
-        with _RETRIED_LOCK:
-            RETRIED.append(f"{folder / name} with {option}")
+        _retried(folder, name, fallback.replace(".control", "").strip())
         return log_text
     raise failure
 

@@ -321,8 +321,10 @@ top = band(load_bottom, "nmosHV", "vss", pattern_row(LOAD_ROW, LOAD_PIECE, LOAD_
 load_area = (ROW_X, load_bottom, ROW_X + len(LOAD_ROW) * LOAD_PITCH - DEVICE_GAP, top)
 nmos_bottom = top + BAND_GAP
 nmos_top = band(nmos_bottom, "nmosHV", "vss", NMOS_ROW, ROW_X)
-band(nmos_bottom, "nmosHV", "vss", SWITCH_ROW, SWITCH_X, order=SWITCH_TRACKS)
-pair_bottom = nmos_bottom + PAIR_RAISE
+switch_top = band(nmos_bottom, "nmosHV", "vss", SWITCH_ROW, SWITCH_X, order=SWITCH_TRACKS)
+# The pair's tracks run left over the switch band's to the spines at g1..d2, so
+# the pair's channel starts above the switch channel whatever the pair's width
+pair_bottom = max(nmos_bottom + PAIR_RAISE, switch_top + BAND_GAP - (ROW_OFFSET + PAIR_PIECE[0] + 1.2))
 pair_top = band(pair_bottom, "pmosHV", "tail", pattern_row(PAIR_ROW, PAIR_PIECE, PAIR_NETS), PAIR_X, top_tap=True)
 pair_area = (PAIR_X, pair_bottom, PAIR_X + len(PAIR_ROW) * PAIR_PITCH - DEVICE_GAP, pair_top)
 top = band(max(nmos_top, pair_top) + 4.0, "pmosHV", "vdd", PMOS_ROW, ROW_X)

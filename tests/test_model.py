@@ -337,7 +337,7 @@ def test_failed_deck_is_run_again_with_each_fallback_then_fails(tmp_path, monkey
     monkeypatch.setattr(bench, "RETRIED", [])
     deck = "title\nV1 a 0 1\n.control\nop\n.endc\n.end\n"
     assert bench.run_deck_retried(tmp_path, "taps", deck) == "ran"
-    assert calls[1][0] == "taps_retry1" and f"{bench.FALLBACKS[0]}\n.control" in calls[1][1]
+    assert calls[1][0] == "taps_retry1" and ".control\noptran 1 1 1 100n 40u 10u\nop" in calls[1][1]
     assert len(bench.RETRIED) == 1
 
     def always_failing(folder, name, text):
@@ -348,4 +348,46 @@ def test_failed_deck_is_run_again_with_each_fallback_then_fails(tmp_path, monkey
     monkeypatch.setattr(bench, "run_deck", always_failing)
     with pytest.raises(bench.DeckError, match="taps failed"):
         bench.run_deck_retried(tmp_path, "taps", deck)
-    assert [name for name, _ in calls] == ["taps", "taps_retry1", "taps_retry2"]
+    assert [name for name, _ in calls] == ["taps", "taps_retry1", "taps_retry2", "taps_retry3"]
+    assert ".option sparse\n.control" in calls[2][1] and ".option gmin=1e-12\n.control" in calls[3][1]
+
+    # a deck with its own optran is not run again with the ramped one
+    calls.clear()
+    held = "title\nV1 a 0 1\n.control\noptran 0 0 0 20n 20u 0\nop\n.endc\n.end\n"
+    with pytest.raises(bench.DeckError):
+        bench.run_deck_retried(tmp_path, "cross", held)
+    assert [name for name, _ in calls] == ["cross", "cross_retry2", "cross_retry3"]
+
+
+def test_failed_deck_with_a_supply_is_run_again_from_power_up_guesses(tmp_path, monkeypatch):
+    calls = []
+    raw = (CASES / "powerup_two_points.raw").read_text(encoding="utf-8")
+
+    def power_up_runs(folder, name, text):
+        calls.append((name, text))
+        if name == "taps":
+            raise bench.DeckError("timestep too small")
+        if name == "taps_powerup":
+            (folder / "taps_powerup.raw").write_text(raw, encoding="utf-8")
+        return "ran"
+
+    monkeypatch.setattr(bench, "run_deck", power_up_runs)
+    monkeypatch.setattr(bench, "RETRIED", [])
+    deck = "title\nVsup sup 0 3.3\nRsup sup vdd 10\n.nodeset v(a)=1\n.control\nop\n.endc\n.end\n"
+    assert bench.run_deck_retried(tmp_path, "taps", deck) == "ran"
+    assert [name for name, _ in calls] == ["taps", "taps_powerup", "taps_retry0"]
+    assert ".nodeset v(vdd)=3.29 v(xdut.na)=0.79" in calls[2][1] and "v(a)=1" not in calls[2][1]
+    assert bench.RETRIED == [f"{tmp_path / 'taps'} with starting guesses from a power-up"]
+
+    # a power-up that writes no point leaves the other reruns to come
+    calls.clear()
+    (tmp_path / "taps_powerup.raw").unlink()
+    def no_point(folder, name, text):
+        calls.append((name, text))
+        if name in ("taps", "taps_retry1"):
+            raise bench.DeckError("failed")
+        return "ran"
+
+    monkeypatch.setattr(bench, "run_deck", no_point)
+    assert bench.run_deck_retried(tmp_path, "taps", deck) == "ran"
+    assert [name for name, _ in calls] == ["taps", "taps_powerup", "taps_retry1", "taps_retry2"]
