@@ -8,7 +8,7 @@
 XCN1 chop_b chop vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCP1 chop_b chop vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * second stage drives four gates and changes only with CHOP, so minimum size;
-* chop_b also drives the four reset devices of the gap delays
+* chop_b also drives the three reset devices of the gap delays
 XCN2 chop_on chop_b vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XCP2 chop_on chop_b vdd vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
@@ -82,12 +82,17 @@ XPP3 px2 sd vdd vdd sg13_hv_pmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88
 XPP4 nc s2 px2 vdd sg13_hv_pmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * gap delays: a 4 um PMOS slows only the edge that follows an input line's
-* fall, and a NOR with chop_b squares it up for the phase NOR. chop_b holds
-* both delayed lines low while CHOP is low, so the reset state is set by s2
-* and d alone: with plain inverters the 4 um devices were still too weak to
-* turn at 0.6 to 0.9 V of a supply ramp, both phase NORs stayed low (input
-* switches off, output switches on) and the phases flipped just as the core
-* started, which stopped power-up transients at slow and fast
+* fall, and a NOR-like stage with chop_b squares it up for the phase NOR.
+* While CHOP is low, chop_b cuts the second stage's pull-up, so a delayed line
+* that starts low at power-up stays low and the reset state is set by s2 and d
+* alone: with plain inverters the 4 um devices were still too weak to turn at
+* 0.6 to 0.9 V of a supply ramp, both phase NORs stayed low (input switches
+* off, output switches on) and the phases flipped just as the core started,
+* which stopped power-up transients at slow and fast. sd, which the reset
+* state does not use, is also pulled low, so that it has a level at DC; cd is
+* not, so that at a CHOP fall in the cross position in_straight still waits
+* for the delayed fall of in_cross (pulled low at once, the input phases
+* overlapped at that edge)
 XQN1 sd_b in_straight vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XQP1 sd_b in_straight vdd vdd sg13_hv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XQN2 sd sd_b vss vss sg13_hv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -99,7 +104,6 @@ XQP3 cd_b in_cross vdd vdd sg13_hv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=
 XQN4 cd cd_b vss vss sg13_hv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XQP4 cd cd_b cdp vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XRP2 cdp chop_b vdd vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XRN2 cd chop_b vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * line drivers, sized for 80 fF (twice the switches and wiring) in about 1 ns;
 * nsb and ncb each drive two of them

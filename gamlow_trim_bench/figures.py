@@ -157,7 +157,11 @@ def read_sweep(paths: list[str], nodes: Nodes, vdd: float) -> tuple[np.ndarray, 
     if not len(temps) or max(temps) < SWEEP_ENDS[0] - 1e-6 or min(temps) > SWEEP_ENDS[1] + 1e-6:
         shown = f"{min(temps):g} to {max(temps):g} C" if len(temps) else "nothing"
         raise TrimError(f"{' and '.join(paths)}: sweeps cover {shown} at {vdd:g} V")
-    return temps, vref
+    # both sweeps start at 25 C, and at a corner of 3.3 V their ramp points
+    # count too: each temperature once, the mean where both reach it
+    grid = np.round(temps, 6)
+    unique, where = np.unique(grid, return_inverse=True)
+    return unique, np.bincount(where, weights=vref) / np.bincount(where)
 
 
 def read_codes(path: str, nodes: Nodes, vdd: float) -> Codes:

@@ -40,7 +40,6 @@ NMOS = [
     ("cn7", 0.6, 0.45, "vss", "ncb", "out_cross"),
     ("qn3", 0.3, 0.45, "vss", "in_cross", "cd_b"),
     ("qn4", 0.3, 4.0, "vss", "cd_b", "cd"),
-    ("rn2", 0.3, 0.45, "vss", "chop_b", "cd"),
 ]
 PMOS = [
     ("cp1", 4.0, 2.0, "vdd", "chop", "chop_b"),

@@ -182,13 +182,28 @@ def test_bench_fails_on_an_open_or_short_sweep(monkeypatch, tmp_path, sweeps):
 def test_sweeps_out_of_25_c_are_joined_at_the_corner_supply():
     paths = [str(CASES / "trim_hot_b.txt"), str(CASES / "trim_cold_b.txt")]
     temps, vref = read_sweep(paths, FLAT, 2.7)
-    # the three ramp points of each sweep, 5 mV off, are left out
-    assert (len(temps), min(temps), max(temps)) == (52, -40, 85)
+    # the three ramp points of each sweep, 5 mV off, are left out, and 25 C,
+    # where both sweeps start, counts once
+    assert (len(temps), min(temps), max(temps)) == (51, -40, 85)
+    assert list(temps) == sorted(set(temps))
     assert max(vref) < 1.1645
     assert vref[np.argmax(temps)] == pytest.approx(1.1645 - 0.5e-3)
     assert vref[np.argmin(temps)] == pytest.approx(1.1645 - 2e-3)
     with pytest.raises(TrimError, match="at 3.6 V"):
         read_sweep(paths, FLAT, 3.6)
+
+
+def test_sweeps_at_a_corner_of_3p3_v_meet_on_the_mean():
+    # both cases are flat at 1.1645 V, the hot sweep 0.2 mV above the cold one
+    paths = [str(CASES / "trim_hot_tt.txt"), str(CASES / "trim_cold_tt.txt")]
+    temps, vref = read_sweep(paths, FLAT, 3.3)
+    assert len(temps) == 51 and np.count_nonzero(np.abs(temps - 25) < 1e-6) == 1
+    at = {round(t, 3): v for t, v in zip(temps, vref)}
+    # where both sweeps reach a point, their mean; elsewhere each alone
+    assert at[15.0] == pytest.approx(1.1645, abs=1e-9)
+    assert at[35.0] == pytest.approx(1.1647, abs=1e-9)
+    for shared in (17.5, 25.0, 32.5):
+        assert at[shared] == pytest.approx(1.1646, abs=1e-9)
 
 
 def test_bench_fails_when_the_pin_disagrees_with_the_tap(monkeypatch, tmp_path):

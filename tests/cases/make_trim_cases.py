@@ -116,6 +116,12 @@ def cases() -> dict[str, str]:
     out["trim_cold_open_ramp.txt"] = sweep_file(ramped(cold, flat, 32.5), gap_at=1)
     out["trim_cold_short.txt"] = sweep_file(ramped([t for t in cold if t >= -20], flat, 32.5))
     out["trim_hot_stuck.txt"] = sweep_file([(t, v, 3.3) for t, v, _ in ramped(hot, flat, 17.5)])
+    # at a corner of 3.3 V the ramp points are points of the corner too, and
+    # the two sweeps meet at 17.5 to 32.5 C; hot reads 0.2 mV above cold there
+    tt_hot = [17.5 + 2.5 * i for i in range(28)]
+    tt_cold = [32.5 - 2.5 * i for i in range(30)]
+    out["trim_hot_tt.txt"] = sweep_file([(t, flat(t) + 0.2e-3, 3.3) for t in tt_hot])
+    out["trim_cold_tt.txt"] = sweep_file([(t, flat(t), 3.3) for t in tt_cold])
 
     # code sweeps on sample a's string: a sound tree, one with the lines of bits
     # 1 and 2 crossed, and readings that must stop the bench
