@@ -15,6 +15,7 @@ import re
 from pathlib import Path
 
 from gamlow_chop_bench.circuit import PHASES, CircuitError
+from gamlow_model import powerup
 
 # The divider's nodes at each position, as shares of VDD
 DIVIDER = {"straight": {"s1": 0, "s2": 1, "d": 0, "m1": 0, "m2": 1},
@@ -54,34 +55,12 @@ def divider_nodeset(netlist: str, position: str, vdd: float) -> str:
 def read_rawfile(path: Path) -> dict[str, float]:
     """Node voltages of one operating point from an ASCII rawfile, by node name."""
     try:
-        lines = path.read_text(encoding="utf-8", errors="replace").splitlines()
-    except OSError as exc:
-        raise CircuitError(f"{path}: cannot read: {exc}") from None
-    try:
-        start = lines.index("Variables:")
-        end = lines.index("Values:")
-    except ValueError:
-        raise CircuitError(f"{path}: not an ASCII rawfile with Variables and Values") from None
-    names = []
-    for line in lines[start + 1:end]:
-        fields = line.split()
-        if len(fields) != 3:
-            raise CircuitError(f"{path}: cannot read the variable line {line!r}")
-        names.append((fields[1], fields[2]))
-    numbers = " ".join(lines[end + 1:]).split()
-    if len(numbers) != len(names) + 1:
-        raise CircuitError(f"{path}: {len(numbers) - 1} values for {len(names)} variables; one point expected")
-    levels = {}
-    for (name, kind), number in zip(names, numbers[1:]):
-        if kind != "voltage":
-            continue
-        match = re.fullmatch(r"v\((.+)\)", name, re.I)
-        node = (match.group(1) if match else name).lower()
-        try:
-            levels[node] = float(number)
-        except ValueError:
-            raise CircuitError(f"{path}: {name} has no number ({number!r})") from None
-    return levels
+        names, numbers = powerup.read_rawfile(path)
+        if len(numbers) != len(names) + 1:
+            raise CircuitError(f"{path}: {len(numbers) - 1} values for {len(names)} variables; one point expected")
+        return powerup.node_voltages(names, numbers[1:], path)
+    except powerup.PowerUpError as exc:
+        raise CircuitError(str(exc)) from None
 
 
 def phase_levels(levels: dict[str, float], prefix: str = "xdut.") -> dict[str, float]:

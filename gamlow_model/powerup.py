@@ -53,8 +53,9 @@ def powerup_deck(text: str, rawfile: str) -> str | None:
             f"tran 20n {STOP:g} {STOP - 0.1e-6:g} 50n\nwrite {rawfile}\n.endc\n.end\n")
 
 
-def last_point(path: Path) -> dict[str, float]:
-    """Node voltages of the last point of an ASCII rawfile, by node name."""
+def read_rawfile(path: Path) -> tuple[list[tuple[str, str]], list[str]]:
+    """The variables (name, kind) and every number after "Values:" of an ASCII
+    rawfile; each point's numbers start with its index."""
     try:
         lines = path.read_text(encoding="utf-8", errors="replace").splitlines()
     except OSError as exc:
@@ -69,19 +70,32 @@ def last_point(path: Path) -> dict[str, float]:
         if len(fields) != 3:
             raise PowerUpError(f"{path}: cannot read the variable line {line!r}")
         names.append((fields[1], fields[2]))
-    numbers = " ".join(lines[end + 1:]).split()
+    return names, " ".join(lines[end + 1:]).split()
+
+
+def node_voltages(names: list[tuple[str, str]], values: list[str], path: Path) -> dict[str, float]:
+    """Every voltage variable of one point, by node name."""
+    levels = {}
+    for (name, kind), number in zip(names, values):
+        if kind != "voltage":
+            continue
+        match = re.fullmatch(r"v\((.+)\)", name, re.I)
+        try:
+            levels[(match.group(1) if match else name).lower()] = float(number)
+        except ValueError:
+            raise PowerUpError(f"{path}: {name} has no number ({number!r})") from None
+    return levels
+
+
+def last_point(path: Path) -> dict[str, float]:
+    """Node voltages of the last point of an ASCII rawfile, by node name, without
+    the models' inner nodes and the ramp's own node."""
+    names, numbers = read_rawfile(path)
     width = len(names) + 1  # each point starts with its index
     if not names or not numbers or len(numbers) % width:
         raise PowerUpError(f"{path}: {len(numbers)} numbers do not make points of {len(names)} variables")
-    levels = {}
-    for (name, kind), number in zip(names, numbers[-len(names):]):
-        match = re.fullmatch(r"v\((.+)\)", name, re.I)
-        if kind != "voltage" or not match or "#" in name or match.group(1).lower() == RAMPED_NODE:
-            continue
-        try:
-            levels[match.group(1).lower()] = float(number)
-        except ValueError:
-            raise PowerUpError(f"{path}: {name} has no number ({number!r})") from None
+    levels = {node: level for node, level in node_voltages(names, numbers[-len(names):], path).items()
+              if "#" not in node and node != RAMPED_NODE}
     if not levels:
         raise PowerUpError(f"{path}: no node voltages")
     return levels
