@@ -301,9 +301,9 @@ fixed-seed mismatch samples at each corner.
      - at most 15 at tt; project row at every corner
      - model and extracted layout
    * - Area (mm2)
-     - drawn top cell, 278.7 x 439.4 um
+     - drawn top cell, 278.7 x 440.8 um
      -
-     - 0.1225
+     - 0.1228
      -
      - none
      - layout
@@ -803,12 +803,23 @@ or CHOP is low, and then draws nothing from VDD. With CHOP high, CLK must run
 between 2 and 4 MHz. The chopped supply current at tt is about 3.4 uA above
 the continuous one at CLK 4 MHz, most of it in the clock cell's wiring.
 
-**Simulating the block.** The whole reference's operating point and transients
-need every node shunted to ground (1 TOhm) and a gmin of 1e-11 in ngspice, or
-some mismatch samples stop with a singular matrix or a time step too small;
-a deck that still fails runs through with a gmin of 1e-10 or the Sparse
-solver. A stopped clock is set up by the divider's node voltages and an
-operating point found by the transient method alone (design notes).
+**Simulating the block.** In ngspice 45 the whole reference's operating point
+with CHOP low is not found for some mismatch samples (5 of 30 at tt in design
+runs on the extraction) by any of ngspice's methods, while the same samples
+power up in a transient; with the chopper phase lines held at fixed levels
+all 30 are found. A top level that finds no operating point can take its
+starting guesses from a power-up transient of the same circuit (every node's
+level at its end), or let ngspice's transient operating point ramp the
+supplies (optran with a 10 us ramp), which found 29 of the 30. 1 TOhm node
+shunts with a gmin of 1e-11, which the project's power-up and chopped decks
+still carry, made the operating point fail more often, not less. With CHOP
+high, the project's chopped EN sequence stopped at every corner ("timestep
+too small" at a Q2 unit) as the reference started with the clock running,
+at the EN rise or at the CHOP fall (design runs on commit 5bdbf2b), while
+the chopped power-up on a supply ramp ran at every corner. No form of that
+sequence that ngspice runs through is known yet; an earlier CI run also
+stopped at a CHOP rise. A stopped clock is set up by the divider's node voltages and
+an operating point found by the transient method alone (design notes).
 
 **Bipolar model range.** The npn13G2 card states a fitted VBE range of 0.65 to
 0.96 V. From the model bench's core runs of the extracted core, Q2's instances

@@ -1078,26 +1078,29 @@ specification. The notes below keep what went wrong on the way.
 Clock cell
 ~~~~~~~~~~
 
-The cell has 64 sg13_hv devices: the CHOP buffer (the EN buffer's first stage,
+The cell has 71 sg13_hv devices: the CHOP buffer (the EN buffer's first stage,
 then an inverter), a NAND of CLK, the buffered enable and the buffered CHOP
 with the CLK device at the VSS end, a static master-slave divider whose slave
 NAND holds the straight state while the enable or CHOP is low, and the phase
 generator. in_straight is the NOR of the divider's output and a delayed
 in_cross, and in_cross the NOR of the other output and a delayed in_straight;
-each NOR drives an output-chopper line, whose driver drives an input-chopper
-line, so the output chopper makes before it breaks for about as long as the
-input chopper's gap. The figures below are from the design bench ``clock``
-(``signoff sim ... clock``, cell alone with its switch loads, commit a7dcd42
-for the schematic and c8279f6 for the extracted cell).
+each NOR drives, through an inverter, two equal line drivers, one for its
+input-chopper line and one for its output-chopper line, so both choppers
+break before they make, with the same gap. The figures below are from the
+design bench ``clock`` (``signoff sim ... clock``, the extracted cell alone
+with its switch loads, design runs on commit 5bdbf2b). The output gap is the
+time with both output phases low; the cell of commit c8279f6, whose output
+chopper made before it broke, had an input gap of 6.5, 7.1 and 6.7 ns, the
+same overlap of its output phases, and drew 3.74, 2.77 and 4.41 uA.
 
 ==========================================  =========  =========  =========
 Figure                                      tt         slow       fast
 ==========================================  =========  =========  =========
-input gap, schematic / extracted (ns)       3.3 / 6.5  3.5 / 7.1  3.5 / 6.7
-output overlap, schematic / extracted (ns)  3.3 / 6.5  3.5 / 7.1  3.5 / 6.7
-duty of in_straight at CLK 30 and 70%       48.8%      48.7%      48.7%
-supply current, 4 MHz, extracted (uA)       3.74       2.77       4.41
-EN low or CHOP low, CLK at 4 MHz (nA)       0.24       -0.25      0.70
+input gap, to cross / to straight (ns)      7.0 / 7.9  7.7 / 8.7  7.3 / 8.1
+output gap, to cross / to straight (ns)     7.0 / 7.9  7.7 / 8.7  7.3 / 8.1
+duty of in_straight at CLK 50%              48.7%      48.6%      48.6%
+supply current, 4 MHz (uA)                  4.15       3.08       4.89
+EN low or CHOP low, CLK at 4 MHz (nA)       0.35       -0.12      0.98
 ==========================================  =========  =========  =========
 
 Failures met while it was built:
@@ -1116,9 +1119,46 @@ Failures met while it was built:
   every PMOS put the buried layers too close; the taps sit on a 4 um pitch.
 - A first layout with both rows facing one band of tracks could not be routed;
   the cell now has a band for each row, joined by Metal3 risers.
-- The extracted cell draws 3.74 uA at tt against the 1.80 uA of the schematic:
+- The extracted cell drew 3.74 uA at tt against the 1.80 uA of the schematic:
   165 fF of wiring at the nets' switching rates. This is the clock's share of
-  the chopped supply current below, and its largest term.
+  the chopped supply current below, and its largest term; the two line drivers
+  added for the output gap took it to 4.15 uA.
+- Output chopper made before it broke. With both output positions on for
+  about 7 ns at each edge, the switches joined o1 to n1 twice a chopping
+  period, a switched-capacitor path between the first stage's output and the
+  load's diode. The chopped power-up at slow crept into its band (1.094 V at
+  25 us, 1.131 V at 30 us) and settled in 25.7 us, and its final VREF was
+  1.1646 V. The same extracted top with the output switches' gates moved onto
+  the input lines, so that the output chopper broke before it made with the
+  input's gap, settled in 13.5 us with VREF at 1.1677 V (design runs of
+  ``chop_startup --corner slow`` on the extraction of commit 7bb0432, the
+  second with the four gate connections edited in its netlist). The output
+  lines now have drivers of their own on the input lines' timing; the pair's
+  drains float for the gap, which finding T9 of the design review weighs
+  against the ripple (see Ripple and its remedy).
+- Power-up with CHOP low. In the CI run of commit 7bb0432, 5 of the 30
+  startup mismatch transients at slow and 1 at fast stopped ("timestep too
+  small", trouble named on a Q2 unit) 3.2 us into the ramp at slow (VDD
+  0.86 V) and 1.8 us at fast (0.63 V). Each stop came as the phase generator
+  left a state that it held from the start of the ramp: the gap delays'
+  0.3/4 um devices had not yet turned at that supply, so both delayed lines
+  stayed high, both phase NORs low, the input switches all off and the
+  output switches all on; the delayed lines then fell together, and the
+  phases flipped, just as the start-up circuit was starting the core. With
+  the clock cell's supply ramped 1 us later, or with the cell taken out, the
+  same deck ran through. The second stage of each delay now has a pull-up in
+  series that chop_b turns off while CHOP is low, so a delayed line that
+  starts low stays low and the phases follow s2 and d from the lowest
+  supply; sd also has a pull-down from chop_b, which gives it a level at DC.
+  A first form pulled cd down from chop_b as well (commit 0b62020); at a
+  CHOP fall in the cross position that let in_straight rise before in_cross
+  had fallen, and the input phases overlapped for about 0.3 ns, so cd now
+  waits for its delayed fall as in running. On the extraction of commit
+  5bdbf2b the six stopped decks and four that had run all ran past the
+  ramp's first 5.5 us (slow) or 4.5 us (fast) (design runs on the decks of
+  that CI run, cut short; the first form also with ngspice's default
+  options). The cell grew from 70.55 x 26.0 to 76.62 x 27.4 um and the top
+  by 5.1 um in height.
 
 Choppers
 ~~~~~~~~
@@ -1179,6 +1219,16 @@ degeneration (next note): it divides every unit's transconductance from `gate`
 by about 1 + gm Rs = 1.8, so the ripple that reaches VREF through leg 3 falls by
 the same factor, with no element added to the loop, and it halves the legs'
 noise, which sets the chopped noise.
+
+With the output chopper breaking before it makes (Clock cell above), the
+pair's drains float for the 7 to 9 ns gap at each edge, which finding T9 of
+the design review feared for the ripple. The ripple bench at tt gave 378
+uVpp at CLK 2 MHz and 195 uVpp at 4 MHz on its three samples, against 411 and
+209 uVpp with the overlap (design runs ``chop_ripple --corner tt`` on commits
+0b62020 and 68609f3; 5bdbf2b drops one device of 0b62020 that is off while
+CHOP is high), so the
+gap cost nothing that the bench sees; the overlap's path from o1 to n1 had
+added its own share.
 
 Mirror source degeneration
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1279,11 +1329,15 @@ With CHOP high and CLK at 4 MHz, VREF at slow crept into its 1% band only
 about 36 us after VDD passed 2.7 V (1.096 V at 25 us, 1.147 V at 34 us, 1.163 V
 at 50 us), against 6.8 us with CHOP low on the same extraction
 (``signoff sim ... chop_startup --corner slow``, commit 28cae53). The cause
-is not found yet. A likely one is that while the amplifier is far from
-balance every edge of the output chopper connects d1 and d2, which sit at the
-diode's level, to o1, and of the input chopper swaps the pair's gates between
-na and nb, a 1.3 pF switched capacitor of about 100 kOhm between them. The row
-stands in the pending list.
+was the output chopper's overlap. A first guess, the input chopper's swap of
+the pair's gates between na and nb (a 1.3 pF switched capacitor of about 100
+kOhm between them), was not it: the creep went with the period of both
+output positions on, which joined o1 to n1 (Clock cell, failures). Saved node
+voltages of the run on commit 7bb0432 showed the core's nodes 40 mV apart at
+14 us and 23 mV at 25 us while the mirror gate fell by only 34 mV a
+microsecond. With the output chopper breaking before it makes, the chopped
+power-up at slow settles in 13.6 us (design run on commit 0b62020), and the
+row is met there.
 
 Reruns of failed decks
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -1301,9 +1355,45 @@ first ladder that began with ``gmin=1e-10`` failed the trim bench at every
 corner in the fourth CI run (commit 00a5153): the rerun taps sat 0.15 to 0.19
 mV off the confirmation at gmin 1e-11, more than the bench's 0.1 mV check
 between tap and pin, because the junctions' gmin draws nanoamps from VREF's
-100 kOhm. Sparse changes no figure. Why the whole reference's operating point is this fragile is not
-found yet; the datasheet's application notes give what a chip team's top
-level needs today.
+100 kOhm. Sparse changes no figure.
+
+Operating points with the clock cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the CI run of commit 7bb0432 the trim bench still lost a sample (24 at
+tt) after every rerun, and on the extraction with the clock's new reset
+sample 11 at tt failed in every form tried (KLU, Sparse, gmin 1e-12, without
+the deck's starting guesses or shunts). Design runs of the trim bench's taps
+deck (one operating point at 27 C and 3.3 V, tt) over the 30 seeds of the
+extraction of this commit, each count the decks that found no operating point:
+
+====================================================  ========
+Variant of the taps deck                              failed
+====================================================  ========
+as the bench ran it (guesses, shunts, gmin 1e-11)     5 of 30
+no guesses, no shunts, the [spice] options alone      5 of 30
+the same with Sparse                                  3 of 30
+the same, clock cell taken out, phase lines tied      0 of 30
+clock cell in, its four line drivers out, lines tied  0 of 30
+clock cell taken out, with the deck's shunts          3 of 30
+clock cell taken out, guesses and shunts              7 of 30
+no guesses, optran with the supplies ramped in 10 us  1 of 30
+====================================================  ========
+
+So the reference finds its operating point while the phase lines are fixed
+levels, and often does not while the clock's gates drive them: on its way
+ngspice passes through states where both positions of each chopper conduct,
+and every failure ended in ngspice's transient method with "timestep too
+small" at a Q2 unit. Neither a reset of the line drivers straight from
+chop_b and chop_on (2 and 3 of 30 still failed) nor 1 GOhm from each of the
+pair's gates to its input changed that, and the node shunts made it worse.
+Each failing deck that was tried did find its operating point from starting
+guesses of every node taken from a power-up transient of the same deck (the
+supply ramped from 0 over 10 us, 40 us long), as sample 11 did. The reruns
+of a failed deck therefore start with that (``gamlow_model.powerup``), then
+the ramped transient operating point, Sparse and gmin 1e-12. The cause
+inside ngspice is not found; the datasheet's application notes give what a
+chip team's top level may need.
 
 CPU time of the chopped mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -583,12 +583,16 @@ README, unless the row names another run.
    * - T9
      - A break-before-make gap in the output chopper floats the pair's drains.
      - moderate
-     - The output chopper makes before it breaks, for about as long as the
-       input chopper's gap, from the same cross-coupled NORs.
-     - Design bench clock (gap and overlap at every edge); bench chop_ripple.
-     - Input gap and output overlap 3.3 to 3.5 ns on the schematic and 6.5 to
-       8.0 ns on the extracted cell at every corner (design notes); ripple as
-       in T2.
+     - The output chopper first made before it broke; it now breaks before it
+       makes with the input chopper's gap, from the same cross-coupled NORs,
+       because the overlap joined o1 to n1 at every edge (a switched-capacitor
+       path that slowed the chopped power-up at slow from 13.5 to 25.7 us and
+       moved VREF by 3.1 mV, design notes).
+     - Design bench clock (gap at every edge); bench chop_ripple.
+     - Input and output gaps of 7.0 to 8.7 ns on the extracted cell at every
+       corner (design runs on commit 5bdbf2b); ripple as in T2, 378 uVpp at
+       CLK 2 MHz and 195 at 4 MHz at tt with the gap against 411 and 209 with
+       the overlap (design runs on 0b62020 and 68609f3).
    * - T10
      - Ripple enters the overshoot peak and the last exit from the 1% band.
      - moderate
@@ -597,4 +601,4 @@ README, unless the row names another run.
      - tests/test_measure_chop.py: a settled waveform with ripple gives the
        exponential's settle time with the period and a later one without;
        benches chop_startup and chop_enable.
-     - The tests pass. The chopped power-up settles in 12.8 us at tt and 7.7 us at fast but 25.7 us at slow, and the chopped EN rise in 23.1 us at tt: both rows stand in the pending list (design notes).
+     - The tests pass. With the output chopper breaking before it makes, the chopped power-up settles in 9.0, 13.6 and 6.7 us at tt, slow and fast (design runs on commits 5bdbf2b and 0b62020; 25.7 us at slow with the overlap). The chopped EN sequence stops in ngspice at every corner, so chop_settle_enable has no figure and stands in the pending list (23.1 us at tt with the overlap, CI run of 49402da).

@@ -22,7 +22,7 @@ The core combines a 1:8 emitter-area ratio with a 4:1 branch-current ratio, so R
  VSS ──┴───────────────┴───────────────┴──────────────────┴────────────
 ```
 
-Every block is its own drawn cell, made by a KLayout Python script in layout/ from the kit's PCells. The top cell `gamlow` (278.7 x 439.4 um, 0.122 mm2) has the trim cell, the core and the mirror side by side above the amplifier, wired over one channel between them, with the clock cell in a row of its own below the channel and every port on the left edge.
+Every block is its own drawn cell, made by a KLayout Python script in layout/ from the kit's PCells. The top cell `gamlow` (278.7 x 440.8 um, 0.123 mm2) has the trim cell, the core and the mirror side by side above the amplifier, wired over one channel between them, with the clock cell in a row of its own below the channel and every port on the left edge.
 
 ![Drawn reference](doc/gamlow_layout.png)
 
