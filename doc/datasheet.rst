@@ -115,9 +115,10 @@ Electrical characteristics
 
 Every figure comes from the CI run of commit 49402da (``.ci/run`` on a clean
 clone, stopped after its benches of the reference had run), with CHOP low and
-TRIM at 000000, unless the source says otherwise; the sources of that commit
-differ from the released ones only in reruns of failed decks with other
-solver options.
+TRIM at 000000, unless the source says otherwise; a source marked (e05bbe6)
+names the CI run of that commit, after the clock cell's reset and output gap
+were changed. The rows without a mark were checked against that run and did
+not move by more than their last digit, where that run prints them.
 "Extracted layout" means the C-only extraction of each drawn
 cell, with selft=0 put back on the npn13G2 instances of the core and the top.
 Benches that place ``gamlow`` simulate its flat extraction, and the loop and
@@ -162,18 +163,18 @@ fixed-seed mismatch samples at each corner.
      - extracted layout
    * - VREF (V)
      - 30 mismatch samples at each corner
-     - 1.1502
+     - 1.1469
      - 1.1654
-     - 1.1795
+     - 1.1840
      - 1.067 to 1.2875
-     - extracted layout (CI run of 00a5153)
+     - extracted layout (e05bbe6)
    * - VREF sigma (mV)
      - 30 mismatch samples, tt
      -
-     - 7.87
+     - 6.66
      -
      - at most 4 (stretch), missed
-     - extracted layout
+     - extracted layout (e05bbe6)
    * - Temperature coefficient (ppm/C)
      - box method, -40 to 85 C
      - 10.6
@@ -233,15 +234,15 @@ fixed-seed mismatch samples at each corner.
    * - Settling time (us)
      - EN rising, 30 mismatch samples
      - 5.7
-     - 9.5
+     - 9.4
      - 15.4
      - at most 20 (project row)
-     - extracted layout
+     - extracted layout (e05bbe6)
    * - Overshoot (%)
      - power-up, ramps of 10 us to 1 ms
      - 0.03
      - 0.83
-     - 4.13
+     - 4.14
      - at most 10 (project row)
      - extracted layout
    * - Overshoot (%)
@@ -267,11 +268,11 @@ fixed-seed mismatch samples at each corner.
      - extracted layout
    * - Supply current (nA)
      - EN at VSS
-     - 1.5
+     - 1.6
      - 1.9
-     - 3.1
+     - 3.2
      - at most 200 at fast
-     - extracted layout, with 1 TOhm node shunts
+     - extracted layout, with 1 TOhm node shunts (e05bbe6)
    * - Supply current (nA)
      - EN at 0.3 VDD
      - 268
@@ -485,8 +486,8 @@ blocks' noise with the amplifier's input-referred flicker noise replaced by its
 white floor (the lowest density up to 1 MHz, about 37 nV/rtHz), and its
 unchopped sum is checked against the whole reference's .noise. Settle time
 and overshoot with CHOP high are read after VREF is averaged over whole
-chopping periods. Figures from the CI run named in the electrical
-characteristics, on the extracted layout.
+chopping periods. Figures from the CI run of commit e05bbe6, on the extracted
+layout, unless the source names another run.
 
 .. list-table::
    :header-rows: 1
@@ -511,50 +512,56 @@ characteristics, on the extracted layout.
      - at most 12; the specification's stretch row of 20 is met
      - model from .noise of the extracted blocks
    * - VREF after power-up (V)
-     - 1.1621
-     - 1.1646
-     - 1.1575
+     - 1.1633
+     - 1.1671
+     - 1.1579
      - 1.067 to 1.2875
      - extracted layout
    * - Settling from VDD at 2.7 V, 10 us ramp (us)
-     - 12.8
-     - 25.7
-     - 7.7
-     - at most 20, missed at slow
+     - 9.0
+     - 13.6
+     - 6.7
+     - at most 20
      - extracted layout
    * - Settling from EN rising (us)
-     - 23.1
-     - not measured
-     - 15.2 (CI run of 07c6939)
-     - at most 20, missed at tt
+     - no figure
+     - no figure
+     - no figure
+     - at most 20; the transient stops in ngspice (application notes)
      - extracted layout
    * - Supply current (uA)
-     - 49.2
-     - 31.9
-     - 70.3
+     - 49.7
+     - 32.2
+     - 70.7
      - at most 50 at tt
      - extracted layout
    * - Supply current, EN low, CLK running (nA)
-     - 2.2
-     - not measured
-     - not measured
-     - at most 200 (CHOP low: 1.8, 0.50, 3.4)
+     - no figure
+     - no figure
+     - no figure
+     - at most 200 (CHOP low: 1.9, 0.47, 3.6)
      - extracted layout
    * - Ripple at the pin, worst of 3 samples (uVpp)
-     - 411 at CLK 2 MHz, 209 at 4 MHz
-     - not measured
-     - not measured
+     - 375 at CLK 2 MHz, 198 at 4 MHz
+     - 208, 131
+     - 561, 260
      - at most 1000
-     - extracted layout, design run on commit 68609f3
+     - extracted layout
    * - VREF, stopped clock, both positions, 30 samples (V)
-     - 1.1496 to 1.1799
-     - not measured
-     - not measured
+     - 1.1509 to 1.1841
+     - 1.1568 to 1.1829
+     - 1.1433 to 1.1827
      - 1.067 to 1.2875
      - extracted layout
+   * - Trimmed error, chopped, 30 samples (% of VTRIM)
+     - 0.152
+     - no figure
+     - 0.172
+     - at most 0.25; slow lost one sample
+     - extracted layout
    * - Loop phase margin, clock stopped, both positions (degrees)
-     - 74.2
-     - 73.5
+     - 74.1
+     - 73.4
      - 72.4
      - at least 45
      - extracted blocks
@@ -563,8 +570,10 @@ characteristics, on the extracted layout.
 choppers in whichever position they were in, both valid and with the loop
 closed; the reference then carries the amplifier's offset of that position,
 4.9 Vos, and a part trimmed chopped moves by half the difference between the
-positions (up to 7.5 mV between the positions over 30 samples at tt, so up to 3.8 mV). CHOP may be toggled while the reference runs: VREF
-settles as after an EN rise.
+positions (up to 7.5 mV between the positions over 30 samples at tt, so up
+to 3.8 mV). CHOP may be toggled while the reference runs; how VREF settles
+after a CHOP edge has no figure yet, because the project's transient of it
+stops in ngspice (application notes).
 
 **Trim in chopped mode.** A part is trimmed in the mode it will run in. For a
 chopped part, set CHOP high with CLK at its working frequency before step 1 of
@@ -683,8 +692,9 @@ Share of each source in the output noise at 100 Hz, from the model at tt:
 Typical performance
 -------------------
 
-The plots were made by ``make plots`` from bench runs of the extracted layout
-on the sources of commit 104cd89; the dashed noise curves are the model's.
+The plots were made by ``scripts/plots.py`` (the last step of ``make
+plots``) from the bench runs of the CI run of commit e05bbe6 on the extracted
+layout; the dashed noise curves are the model's.
 
 .. figure:: vref_temperature.png
 
@@ -708,6 +718,17 @@ on the sources of commit 104cd89; the dashed noise curves are the model's.
 
    VREF over the 30 mismatch samples at tt, extracted layout.
 
+.. figure:: chop_spectrum.png
+
+   Chopped output noise at tt, slow and fast, an estimate from .noise of the
+   extracted blocks (bench chop_noise), with the CHOP-low spectra dotted.
+
+.. figure:: chop_ripple.png
+
+   Chopping ripple at the VREF pin at tt, CLK 2 and 4 MHz, on sample 16,
+   whose amplifier offset (0.65 mV) is the largest of the 30, extracted
+   layout.
+
 Layout
 ------
 
@@ -717,8 +738,11 @@ mirror side by side above the amplifier, with the start-up below the mirror
 and the enable in the amplifier's spare corner, and wires them over one
 routing channel between the rows. Every port is on the left edge, the TRIM
 pins and EN apart from VREF. The drawn reference passes the kit's DRC and LVS
-in the layout configuration. The top takes 0.108 mm2 (gamlow.area_um2 of the
-layout configuration in the CI run of commit 5d6badd).
+in the layout configuration. The top takes 0.1228 mm2 (278.7 x 440.8 um,
+from the drawn top of commit e05bbe6), with the clock cell in a row of its
+own below the channel; before the chopped mode it took 0.108 mm2
+(gamlow.area_um2 of the layout configuration in the CI run of commit
+5d6badd).
 
 .. figure:: gamlow_layout.png
 

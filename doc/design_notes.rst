@@ -1425,6 +1425,8 @@ trim                  3           7.2      2.5 (tt)
 
 The ripple, stopped-clock and chopped trim benches had not finished when the
 session ended, so they are not in the table; chop_enable's longest run, 16.5
-minutes, is the chopped EN sequence at tt. CI now misses its 30-minute aim
-(README). Chopped statistics over all 30 samples are a make target
-(``make chop-statistics``), not part of CI; they were not run.
+minutes, is the chopped EN sequence at tt. In the CI run of commit e05bbe6,
+which ran every bench, the spec check took 3260 s; its trim bench reran 14,
+16 and 3 decks at tt, slow and fast from the power-up's guesses and the
+chopped trim 12 at tt and none at fast. CI misses its 30-minute aim (README). Chopped statistics over all 30 samples are
+a make target (``make chop-statistics``), not part of CI; they were not run.

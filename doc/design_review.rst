@@ -553,7 +553,7 @@ README, unless the row names another run.
        checks it.
      - Bench trim_chopped (row trimmed_error_chopped); bench chop_stuck for
        the two positions with the clock stopped.
-     - The chopped trim never ran to its end in a CI run of this session, so its row is not measured. With the clock stopped, the two positions differ by up to 7.5 mV over 30 samples (chop_stuck).
+     - Trimmed error in chopped mode 0.152% at tt and 0.172% at fast (CI run of e05bbe6; the chopped transient of sample 1 sits 1.9 mV below the mean of the two held positions at both corners). At slow the bench lost sample 3 (its straight sweep found no operating point at the cold sweep's first point after every rerun), so that corner has no figure and the row stands in the pending list. With the clock stopped, VREF stays within 1.1433 to 1.1841 V in both positions over 30 samples at every corner (chop_stuck).
    * - T2
      - The ripple estimate left out the nulling resistor's square wave, about
        3 mVpp at the pin for a worst-of-30 offset at fch = 1 MHz.
@@ -564,7 +564,7 @@ README, unless the row names another run.
      - Bench chop_ripple at CLK 2 and 4 MHz (row chop_ripple); the loop bench
        held straight and cross (row phase_margin_chopper_held); the model's
        prediction (bench chop_ripple_model).
-     - At tt the worst of the three samples (seed 21, the largest offset) gives 411 uVpp at CLK 2 MHz and 209 uVpp at 4 MHz (signoff sim on commit 68609f3): under the 1000 uVpp row, over the 300 uVpp aim at 2 MHz. Slow and fast were not measured, because the ripple bench lost a sample's operating point in each CI run before its reruns. The loop holds 72 to 74 degrees of phase margin straight and cross at every corner (CI run of 49402da). The model predicted 534 uVpp for its worst sample at CLK 2 MHz before the mirror change.
+     - The worst of the three samples gives 375, 208 and 561 uVpp at CLK 2 MHz and 198, 131 and 260 uVpp at 4 MHz at tt, slow and fast (CI run of e05bbe6): under the 1000 uVpp row at every corner, over the 300 uVpp aim at 2 MHz at tt and fast. The loop holds 72 to 74 degrees of phase margin straight and cross at every corner (same run). The model predicted 534 uVpp for its worst sample at CLK 2 MHz before the mirror change.
    * - T3
      - A running CLK draws current while EN is low.
      - serious
@@ -572,14 +572,14 @@ README, unless the row names another run.
        buffered CHOP, with the CLK device at the VSS end.
      - Bench chop_enable, CLK at 4 MHz while EN is low, CHOP low and high
        (row chop_off_current).
-     - 1.8 and 2.2 nA at tt, 0.50 and 0.75 nA at slow, 3.4 and 3.5 nA at fast with CHOP low and high, CLK at 4 MHz (CI run of 49402da, with 1 TOhm node shunts); the clock cell alone draws 0.7 nA at most (design bench).
+     - With CHOP low, 1.9, 0.47 and 3.6 nA at tt, slow and fast, CLK at 4 MHz (CI run of e05bbe6, with 1 TOhm node shunts). With CHOP high the chopped EN sequence stops in ngspice at every corner in that run, so the row has no figure there and stands in the pending list; the CI run of 49402da gave 2.2, 0.75 and 3.5 nA. The clock cell alone draws 1.0 nA at most with EN or CHOP low (design bench).
    * - T7
      - The clock cell's dynamic current takes the chopped supply current at tt
        past 50 uA.
      - moderate
      - The chopped reference is held to 50 uA at tt; small clock devices.
      - Row chop_supply_current (bench chop_startup at CLK 4 MHz).
-     - 49.2 uA at tt with CLK at 4 MHz against 45.9 uA with CHOP low (CI run of 49402da); met with 0.8 uA to spare. The clock cell's extracted wiring takes most of the 3.4 uA.
+     - 49.66 uA at tt with CLK at 4 MHz against 45.9 uA with CHOP low (CI run of e05bbe6); met with 0.34 uA to spare. The clock cell's extracted wiring and the two line drivers added for the output chopper's gap take most of the 3.8 uA.
    * - T9
      - A break-before-make gap in the output chopper floats the pair's drains.
      - moderate
@@ -601,4 +601,4 @@ README, unless the row names another run.
      - tests/test_measure_chop.py: a settled waveform with ripple gives the
        exponential's settle time with the period and a later one without;
        benches chop_startup and chop_enable.
-     - The tests pass. With the output chopper breaking before it makes, the chopped power-up settles in 9.0, 13.6 and 6.7 us at tt, slow and fast (design runs on commits 5bdbf2b and 0b62020; 25.7 us at slow with the overlap). The chopped EN sequence stops in ngspice at every corner, so chop_settle_enable has no figure and stands in the pending list (23.1 us at tt with the overlap, CI run of 49402da).
+     - The tests pass. With the output chopper breaking before it makes, the chopped power-up settles in 9.0, 13.6 and 6.7 us at tt, slow and fast (CI run of e05bbe6; 25.7 us at slow with the overlap). The chopped EN sequence stops in ngspice at every corner in that run, so chop_settle_enable has no figure and stands in the pending list (23.1 us at tt with the overlap, CI run of 49402da).

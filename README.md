@@ -28,41 +28,42 @@ Every block is its own drawn cell, made by a KLayout Python script in layout/ fr
 
 ## Results
 
-Every transistor figure below comes from the extracted layout, and the model rows from the Python model fed by simulations of the extracted blocks. The figures come from the CI run of commit 00a5153 (`.ci/run` on a clean clone with an empty HOME, stopped by the end of the session before its chopped command benches, the layout configuration and the planted faults had run, so it has no verdict), except those marked (49402da), which come from the CI run of that commit, stopped before its end; its sources differ only in reruns of failed decks with other solver options. The corners are tt (3.3 V, 27 C), slow (ss, wcs passives and bipolars, 2.7 V, -40 C) and fast (ff, bcs, 3.6 V, 85 C). Mismatch rows use 30 fixed-seed samples at each corner. Every row runs with TRIM held at 000000 and CHOP low unless it names codes or the chopped mode; chopped rows run CLK at 4 MHz unless they name 2 MHz. The column "before" gives the figure of the CI run of commit 5d6badd, before the chopped mode and the mirror's source resistors.
+Every transistor figure below comes from the extracted layout, and the model rows from the Python model fed by simulations of the extracted blocks. The figures come from the CI run of commit e05bbe6 (`.ci/run` on a clean clone with an empty HOME), whose spec check failed only on rows of the pending list and on trimmed_error_chopped at slow, which the next commit (e0fe748) adds to that list; the two commits differ in that line alone. The corners are tt (3.3 V, 27 C), slow (ss, wcs passives and bipolars, 2.7 V, -40 C) and fast (ff, bcs, 3.6 V, 85 C). Mismatch rows use 30 fixed-seed samples at each corner. Every row runs with TRIM held at 000000 and CHOP low unless it names codes or the chopped mode; chopped rows run CLK at 4 MHz unless they name 2 MHz. The column "before" gives the figure of the CI run of commit 5d6badd, before the chopped mode and the mirror's source resistors.
 
-The whole CI run has grown with the chopped mode: the third run (49402da) needed 31 minutes to reach the chopped benches, against 22 minutes 21 seconds for the whole of commit 5d6badd, and the chopped transients add about 70 CPU minutes (CPU table in the design notes). CI now misses its 30-minute aim.
+The spec check of that run took 54 minutes on this machine (3260 s), against 22 minutes 21 seconds for the whole of commit 5d6badd: the chopped transients and the reruns of failed decks carry most of it. CI misses its 30-minute aim.
 
 | Row | Limit | tt | slow | fast | Before (worst) | Status |
 |---|---|---|---|---|---|---|
-| noise_100hz (uV/rtHz) | at most 1.5 | 0.642 | 0.554 | 0.724 | 0.817 | met in both configurations (49402da) |
-| noise_integrated, 0.5 to 150 Hz (uVrms) | at most 20, stretch | 17.2 | 14.6 | 19.7 | 22.6 | met (49402da) |
+| noise_100hz (uV/rtHz) | at most 1.5 | 0.642 | 0.554 | 0.724 | 0.817 | met |
+| noise_integrated, 0.5 to 150 Hz (uVrms) | at most 20, stretch | 17.2 | 14.6 | 19.7 | 22.6 | met |
 | vref_typical (V) | 1.10 to 1.25, tt | 1.1654 | | | 1.1654 | met |
 | vref_high, vref_low (V) | 1.067 to 1.2875 | 1.1654 | 1.1684 | 1.1603 | 1.1603 | met |
-| vref_mismatch_high, _low, 30 samples (V) | 1.067 to 1.2875 | 1.1502 to 1.1788 | 25 of 30 runs, up to 1.1795 | 29 of 30 runs, up to 1.1759 | 1.1411 | 6 runs stop with timestep too small, pending |
-| vref_sigma, 30 samples (mV) | at most 4, stretch | 7.87 | | | 5.93 | unmet, pending (49402da) |
-| tempco, box -40 to 85 C (ppm/C) | at most 50 | 10.6 | 27.7 | 11.2 | 27.7 | met (49402da) |
-| psrr_100hz (dB) | at least 50 | 89.2 | 87.2 | 89.6 | 87.3 | met (49402da) |
-| settle_ramp_10us (us) | at most 20 | 5.7 | 6.8 | 5.2 | 4.9 | met (49402da) |
-| settle_ramp_1ms (us) | at most 20 | 0 | 0 | 0 | 0 | met (49402da) |
-| settle_enable (us) | at most 20 | 9.3 | 15.2 | 5.7 | 13.3 | met (49402da) |
-| supply_current (uA) | at most 50, tt | 45.9 | | | 45.9 | met (49402da) |
-| off_current (nA) | at most 200 | 1.9 | 1.5 | 3.1 | 0.73 | met (49402da); the node shunts and gmin of 1e-11 add a few nA |
-| phase_margin (deg) | at least 45 | 73.9 | 73.2 | 72.2 | 56.9 | met (49402da) |
-| model_noise_agreement (%) | at most 15, tt; project row at slow and fast | 0.19 | 0.24 | 0.17 | 0.21 | met (49402da) |
-| trimmed_error, 30 samples (% of VTRIM), project row | at most 0.25 | not measured | not measured | not measured | 0.193 | not measured: the trim bench lost one sample at every corner in the last two CI runs (design notes, Reruns of failed decks); the rerun ladder that should carry it was not run through CI |
-| chop_noise_100hz, estimate (uV/rtHz), project row | at most 0.45 | 0.293 | 0.267 | 0.316 | (0.493 at fast before the mirror change) | met (49402da) |
-| chop_noise_integrated, estimate (uVrms), project row | at most 12 | 5.94 | 4.98 | 6.82 | (13.0) | met (49402da) |
-| chop_supply_current (uA), project row | at most 50, tt | 49.2 | | | | met (49402da) |
-| chop_settle_startup (us), project row | at most 20 | 12.8 | 25.7 | 7.7 | | unmet at slow, pending (49402da) |
-| chop_settle_enable (us), project row | at most 20 | 23.1 | no figure | 15.2 (07c6939) | | unmet, pending (49402da) |
-| chop_off_current, CLK 4 MHz with EN low (nA), project row | at most 200 | 1.8, 2.2 | 0.50, 0.75 | 3.4, 3.5 | | met with CHOP low and high (49402da) |
-| chop_vref (V), project rows | 1.067 to 1.2875 | 1.1621 | 1.1646 | 1.1575 | | met (49402da) |
-| chop_ripple, worst of 3 samples (uVpp), project row | at most 1000 (aim 300) | 411 at 2 MHz, 209 at 4 MHz | not measured | not measured | | met at tt in a design run (signoff sim, commit 68609f3); slow and fast not measured |
-| chop_stuck_vref, 30 samples, both positions (V), project rows | 1.067 to 1.2875 | 1.1496 to 1.1799 | not measured | not measured | | met at tt (00a5153); slow and fast not measured by the end of the session |
-| phase_margin_chopper_held (deg), project row | at least 45 | 74.2 | 73.5 | 72.4 | | met at tt and slow; fast straight 72.4, fast cross 72.6 in a design run (49402da) |
-| trimmed_error_chopped, 30 samples (%), project row | at most 0.25 | not measured | not measured | not measured | | not measured: the chopped trim never ran to its end in a CI run of this session |
+| vref_mismatch_high, _low, 30 samples (V) | 1.067 to 1.2875 | 1.1538 to 1.1840 | 1.1590 to 1.1828 | 1.1469 to 1.1827 | 1.1411 | met, all 90 runs |
+| vref_sigma, 30 samples (mV) | at most 4, stretch | 6.66 | | | 5.93 | unmet, pending |
+| tempco, box -40 to 85 C (ppm/C) | at most 50 | 10.6 | 27.7 | 11.2 | 27.7 | met |
+| psrr_100hz (dB) | at least 50 | 89.2 | 87.2 | 89.6 | 87.3 | met |
+| settle_ramp_10us (us) | at most 20 | 5.7 | 6.8 | 5.2 | 4.9 | met |
+| settle_ramp_1ms (us) | at most 20 | 0 | 0 | 0 | 0 | met |
+| settle_enable (us) | at most 20 | 9.3 | 15.2 | 5.7 | 13.3 | met |
+| supply_current (uA) | at most 50, tt | 45.9 | | | 45.9 | met |
+| off_current (nA) | at most 200 | 1.9 | 1.6 | 3.2 | 0.73 | met; the node shunts and gmin of 1e-11 add a few nA |
+| phase_margin (deg) | at least 45 | 73.9 | 73.2 | 72.2 | 56.9 | met |
+| model_noise_agreement (%) | at most 15, tt; project row at slow and fast | 0.19 | 0.24 | 0.17 | 0.21 | met |
+| trimmed_error, 30 samples (% of VTRIM), project row | at most 0.25 | 0.183 | 0.187 | 0.187 | 0.193 | met; 14, 16 and 3 decks needed a rerun |
+| trim_step_max (%), project row | at most 0.15 | 0.131 | 0.130 | 0.133 | 0.131 | met |
+| chop_noise_100hz, estimate (uV/rtHz), project row | at most 0.45 | 0.293 | 0.267 | 0.316 | (0.493 at fast before the mirror change) | met |
+| chop_noise_integrated, estimate (uVrms), project row | at most 12 | 5.94 | 4.98 | 6.82 | (13.0) | met |
+| chop_supply_current (uA), project row | at most 50, tt | 49.66 | | | | met |
+| chop_settle_startup (us), project row | at most 20 | 9.0 | 13.6 | 6.7 | | met (25.7 at slow before the output gap) |
+| chop_vref (V), project rows | 1.067 to 1.2875 | 1.1633 | 1.1671 | 1.1579 | | met |
+| chop_settle_enable, chop_overshoot_enable, chop_inputs_above_vss (project rows) | | no figure | no figure | no figure | | the chopped EN sequence stops in ngspice at every corner; pending |
+| chop_off_current, CLK 4 MHz with EN low (nA), project row | at most 200 | 1.9 (CHOP low) | 0.47 | 3.6 | | no figure with CHOP high (same stopped runs); pending |
+| chop_ripple, worst of 3 samples (uVpp), project row | at most 1000 (aim 300) | 375 at 2 MHz, 198 at 4 MHz | 208, 131 | 561, 260 | | met; over the aim at fast and 2 MHz |
+| chop_stuck_vref, 30 samples, both positions (V), project rows | 1.067 to 1.2875 | 1.1509 to 1.1841 | 1.1568 to 1.1829 | 1.1433 to 1.1827 | | met |
+| phase_margin_chopper_held (deg), project row | at least 45 | 74.1 | 73.4 | 72.4 | | met |
+| trimmed_error_chopped, 30 samples (%), project row | at most 0.25 | 0.152 | no figure | 0.172 | | met at tt and fast; slow lost sample 3, pending |
 
-The planted faults: one unit short in mirror leg 1 fails vref_low, the input pair drawn a tenth as wide fails noise_100hz, two bit lines of the trim tree crossed fail nonmonotonic_steps, one switch of the input chopper wired to the wrong input fails chop_stuck_vref_low (0.068 V at tt in a design run of the patched copy), and Q2's base left open in the core fails LVS in the layout configuration. In the last complete fault check (CI run of 07c6939) leg1_one_unit was caught and the other circuit faults could not be judged because their rows failed without them too. Everything not met stands in signoff/pending, which CI prints.
+The planted faults: one unit short in mirror leg 1 fails vref_low, the input pair drawn a tenth as wide fails noise_100hz, two bit lines of the trim tree crossed fail nonmonotonic_steps, one switch of the input chopper wired to the wrong input fails chop_stuck_vref_low, and Q2's base left open in the core fails LVS in the layout configuration. Everything not met stands in signoff/pending, which CI prints.
 
 ## Tools
 
