@@ -1391,9 +1391,13 @@ Each failing deck that was tried did find its operating point from starting
 guesses of every node taken from a power-up transient of the same deck (the
 supply ramped from 0 over 10 us, 40 us long), as sample 11 did. The reruns
 of a failed deck therefore start with that (``gamlow_model.powerup``), then
-the ramped transient operating point, Sparse and gmin 1e-12. The cause
-inside ngspice is not found; the datasheet's application notes give what a
-chip team's top level may need.
+the ramped transient operating point, Sparse and gmin 1e-12. In the CI run
+of commit e05bbe6 the trim bench reran 14, 16 and 3 decks at tt, slow and
+fast and lost none; the chopped trim lost sample 3 at slow, whose straight
+trim deck found no operating point at the first point of its cold sweep
+(32.5 C, still at 3.3 V) by any rerun, the power-up's guesses, taken at 27 C,
+included. The cause inside ngspice is not found; the datasheet's application
+notes give what a chip team's top level may need.
 
 CPU time of the chopped mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
