@@ -63,7 +63,7 @@ The spec check of that run took 54 minutes on this machine (3260 s), against 22 
 | phase_margin_chopper_held (deg), project row | at least 45 | 74.1 | 73.4 | 72.4 | | met |
 | trimmed_error_chopped, 30 samples (%), project row | at most 0.25 | 0.152 | no figure | 0.172 | | met at tt and fast; slow lost sample 3, pending |
 
-The planted faults: one unit short in mirror leg 1 fails vref_low, the input pair drawn a tenth as wide fails noise_100hz, two bit lines of the trim tree crossed fail nonmonotonic_steps, one switch of the input chopper wired to the wrong input fails chop_stuck_vref_low, and Q2's base left open in the core fails LVS in the layout configuration. Everything not met stands in signoff/pending, which CI prints.
+The planted faults: one unit short in mirror leg 1 fails vref_low, the input pair drawn a tenth as wide fails noise_100hz, two bit lines of the trim tree crossed fail nonmonotonic_steps, one switch of the input chopper wired to the wrong input fails chop_stuck_vref_low, and Q2's base left open in the core fails LVS in the layout configuration. In the CI run of e05bbe6 the four circuit faults were caught (vref_low 0.939 V at fast, noise_100hz 3.16 uV/rtHz at fast, nonmonotonic_steps 8 at every corner, chop_stuck_vref_low 0.023 V at slow); that run stopped before the layout configuration. Everything not met stands in signoff/pending, which CI prints.
 
 ## Tools
 
