@@ -97,6 +97,8 @@ XQN1 sd_b in_straight vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.10
 XQP1 sd_b in_straight vdd vdd sg13_hv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XQN2 sd sd_b vss vss sg13_hv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XQP2 sd sd_b sdp vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* reset devices at minimum size: they switch only with CHOP, and the series
+* pull-up keeps the 0.3/0.45 um pull-up of the stage it serves
 XRP1 sdp chop_b vdd vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XRN1 sd chop_b vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XQN3 cd_b in_cross vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
