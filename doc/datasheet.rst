@@ -74,9 +74,12 @@ Pins
        characteristics; static CMOS level on VDD
    * - CLK
      - input
-     - chopping clock, 2 to 4 MHz, duty cycle 30 to 70%, CMOS levels on VDD;
-       the choppers run at CLK/2; gated off at its first stage while EN or
-       CHOP is low, so it may run then
+     - chopping clock, 2 to 4 MHz, duty cycle 30 to 70%, CMOS levels on VDD
+       with rise and fall times of at most 5 ns; the choppers run at CLK/2;
+       gated off at its first stage while EN or CHOP is low, so it may run
+       then; the pin carries 13.1 fF of wiring to the other nets in the
+       extracted layout (Magic's extraction of commit 0950690) and the gates
+       of one NMOS and one PMOS of the clock gate
 
 Operating conditions
 --------------------
@@ -478,7 +481,8 @@ flicker noise and offset move to the chopping frequency, and the mirror's legs
 amplifier is the continuous-time one of the electrical characteristics, whose
 figures are all taken with CHOP low. The clock cell divides CLK by two, so the
 choppers run at 50% duty whatever CLK's duty, and its first stage is gated by
-EN and CHOP, so a running CLK draws nothing while either is low.
+EN and CHOP, so a running CLK draws no current from VDD while either is low.
+Its driver still charges the CLK pin's capacitance on every edge.
 
 ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the chopped noise is an estimate from .noise: the model sums the
@@ -826,12 +830,16 @@ gate of the clock cell's first stage; neither may float. CLK may run while EN
 or CHOP is low, and then draws nothing from VDD. With CHOP high, CLK must run
 between 2 and 4 MHz. The chopped supply current at tt is about 3.4 uA above
 the continuous one at CLK 4 MHz, most of it in the clock cell's wiring.
+That figure is for the benches' 5 ns CLK edges. Slower edges add crowbar
+current in the clock gate and can take the chopped supply current past 50 uA
+at tt.
 
 **Simulating the block.** In ngspice 45 the whole reference's operating point
 with CHOP low is not found for some mismatch samples (5 of 30 at tt in design
 runs on the extraction) by any of ngspice's methods, while the same samples
 power up in a transient; with the chopper phase lines held at fixed levels
-all 30 are found. A top level that finds no operating point can take its
+all 30 are found. With EN at VSS it is not found at tt even without
+mismatch. A top level that finds no operating point can take its
 starting guesses from a power-up transient of the same circuit (every node's
 level at its end), or let ngspice's transient operating point ramp the
 supplies (optran with a 10 us ramp), which found 29 of the 30. 1 TOhm node
